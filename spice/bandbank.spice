@@ -1,0 +1,21 @@
+* bandbank: one-bit cap_cmim bank. BAND = 1 closes the switch and adds 1.425 pF
+* differential (2.85 pF a side): the low band, about 0.8 GHz.
+.subckt bandbank LP LN BAND VBMID VSS
+* 3.1 pF a side (45.5 x 45.5 um): 2.85 pF by the plan, +0.25 pF found in the first run
+* (the off state's junctions in series take part of it in the high band).
+XCB1 LP BP cap_cmim w=45.5u l=45.5u
+XCB2 LN BN cap_cmim w=45.5u l=45.5u
+* Switch W 300 um L 0.13 um (75 fingers of 4 um): Ron 2.5 ohm at ss, -20 C, Vgs 1.08 V,
+* so the bank's Q stays above 40 at 0.8 GHz (Ron/2 in series with each 2.85 pF).
+XMS BP BAND BN VSS sg13_lv_nmos w=300u l=0.13u ng=75
+* Pull-downs hold BP/BN at 0 V when on, so the switch sees its full Vgs.
+XMP1 BP BAND VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMP2 BN BAND VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* Off state: BP/BN held at VBMID (about 0.55 V) through 50 kohm, so the swing on them
+* (up to 0.47 V) neither forward-biases the junctions nor turns the switch on; RC 140 ns.
+XRM1 BP VBMID VSS rppd w=0.5u l=95u
+XRM2 BN VBMID VSS rppd w=0.5u l=95u
+* Fixed differential 0.76 pF (22.5 x 22.5 um), 1.5 pF a side: with the devices' own 1.2 pF it
+* puts both bands' centres at Vtune 0.6 V (architecture: Frequency).
+XCFIX LP LN cap_cmim w=22.5u l=22.5u
+.ends bandbank

@@ -1,0 +1,17 @@
+* varactor: two sg13_lv_nmos used as MOS varactors, gates at VTUNE (referred to ground),
+* source and drain joined and AC-coupled to the tank; held at VBV (about 0.2 V) through
+* large rppd, so the C-V step sits near VBV + Vth = 0.6 V (R1). KVCO is negative.
+.subckt varactor LP LN VTUNE VBV VSS
+* 500 um^2 of gate each (W 1000 um, L 0.5 um, 200 fingers of 5 um): C 1.2 pF in depletion
+* to 7 pF in inversion (14 fF/um^2). L 0.5 um keeps the channel's Q above 1000 at 1 GHz.
+XMV1 SP VTUNE SP VSS sg13_lv_nmos w=1000u l=0.5u ng=200
+XMV2 SN VTUNE SN VSS sg13_lv_nmos w=1000u l=0.5u ng=200
+* Coupling 12 pF (90 x 90 um): seen from the tank 1.1 to 4.4 pF a side, a 2.9 pF swing
+* that tunes the low band +-9% (architecture: Frequency).
+XCV1 LP SP cap_cmim w=90u l=90u
+XCV2 LN SN cap_cmim w=90u l=90u
+* Bias 500 kohm a side (0.5 um x 960 um rppd): node corner about 17 kHz with 19 pF, so its
+* noise through K stays near -127 dBc/Hz at 1 MHz (R4).
+XRV1 SP VBV VSS rppd w=0.5u l=960u
+XRV2 SN VBV VSS rppd w=0.5u l=960u
+.ends varactor
