@@ -15,7 +15,7 @@ XMP2 BN BAND VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * (up to 0.47 V) neither forward-biases the junctions nor turns the switch on; RC 140 ns.
 XRM1 BP VBMID VSS rppd w=0.5u l=95u
 XRM2 BN VBMID VSS rppd w=0.5u l=95u
-* Fixed differential 0.76 pF (22.5 x 22.5 um), 1.5 pF a side: with the devices' own 1.2 pF it
+* Fixed differential 0.57 pF (19.5 x 19.5 um), 1.14 pF a side: with the devices' own C it
 * puts both bands' centres at Vtune 0.6 V (architecture: Frequency).
-XCFIX LP LN cap_cmim w=22.5u l=22.5u
+XCFIX LP LN cap_cmim w=19.5u l=19.5u
 .ends bandbank

@@ -10,8 +10,9 @@ XMV2 SN VTUNE SN VSS sg13_lv_nmos w=1000u l=0.5u ng=200
 * that tunes the low band +-9% (architecture: Frequency).
 XCV1 LP SP cap_cmim w=90u l=90u
 XCV2 LN SN cap_cmim w=90u l=90u
-* Bias 500 kohm a side (0.5 um x 960 um rppd): node corner about 17 kHz with 19 pF, so its
-* noise through K stays near -127 dBc/Hz at 1 MHz (R4).
-XRV1 SP VBV VSS rppd w=0.5u l=960u
-XRV2 SN VBV VSS rppd w=0.5u l=960u
+* Bias 508 kohm a side at typical (0.5 um x 1000 um rppd; the model widens w by 12 nm):
+* node corner about 17 kHz with 19 pF, so its noise through K stays near -127 dBc/Hz at
+* 1 MHz (R4).
+XRV1 SP VBV VSS rppd w=0.5u l=1000u
+XRV2 SN VBV VSS rppd w=0.5u l=1000u
 .ends varactor

@@ -1,0 +1,159 @@
+"""Post script of chunktank's oscillator benches: prints each bench's figures.
+
+    python3 benches/post.py BENCH      (BENCH: func, tune, startup, push, stress)
+
+Reads what the deck wrote with wrdata in $SIGNOFF_DIR (or the current folder) and
+prints figures as 'name = number' in each row's unit. A frequency or a time is taken
+only from a live, settled swing (design review R7); without one, the figure is not
+printed, so its row fails as not measured, and the swing that failed is printed.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import osc  # noqa: E402
+
+HERE = os.environ.get("SIGNOFF_DIR", ".")
+VTUNES = ["0.1", "0.35", "0.6", "0.85", "1.1"]
+T_EN = 10e-9
+
+
+def path(name):
+    return os.path.join(HERE, name)
+
+
+def measured(name):
+    """(frequency or None, peak, drift) of one 150-200 ns window."""
+    t, v = osc.read_wrdata(path(name))
+    p, drift, ok = osc.live_settled(t, v)
+    return (osc.frequency(t, v) if ok else None), p, drift
+
+
+def func():
+    f, p, drift = measured("func_vd.txt")
+    osc.emit("swing_mv", p * 1e3)
+    osc.emit("settle_drift", drift)
+    if f is None:
+        print("no live, settled swing: no frequency")
+    else:
+        osc.emit("freq_ghz", f / 1e9)
+
+
+def tune():
+    freqs, peaks = [], []
+    for vt in VTUNES:
+        f, p, drift = measured(f"tune_vt{vt}.txt")
+        print(f"vtune {vt} V: peak {p * 1e3:.1f} mV, drift {drift:.4f}, "
+              + (f"f {f / 1e9:.5f} GHz" if f else "no live, settled swing"))
+        freqs.append(f)
+        peaks.append(p)
+    osc.emit("swing_min_mv", min(peaks) * 1e3)
+    if any(f is None for f in freqs):
+        print("a point has no live, settled swing: no band reach")
+        return
+    osc.emit("f_lowest_ghz", min(freqs) / 1e9)
+    osc.emit("f_highest_ghz", max(freqs) / 1e9)
+    # steepest segment (design review R1: the varactor's step lies between 0.45 and 0.75 V)
+    vts = [float(v) for v in VTUNES]
+    slopes = [(freqs[i + 1] - freqs[i]) / (vts[i + 1] - vts[i]) for i in range(len(vts) - 1)]
+    k = max(range(len(slopes)), key=lambda i: abs(slopes[i]))
+    osc.emit("kvco_max_mhz_per_v", abs(slopes[k]) / 1e6)
+    osc.emit("steepest_mid_v", 0.5 * (vts[k] + vts[k + 1]))
+
+
+def startup():
+    t, v = osc.read_wrdata(path("startup_vd.txt"))
+    f_guess = None
+    tw, vw = osc.window(t, v, t[-1] - 0.2e-6, t[-1])
+    final, drift, ok = osc.live_settled(tw, vw)
+    osc.emit("final_mv", final * 1e3)
+    osc.emit("settle_drift", drift)
+    if not ok:
+        print("no live, settled final swing: no t90")
+        return
+    f_guess = osc.frequency(tw, vw)
+    mids, peaks = osc.envelope(t, v, 1.0 / f_guess)
+    above = mids[(peaks >= 0.9 * final) & (mids > T_EN)]
+    osc.emit("t90_us", (above[0] - T_EN) * 1e6)
+    osc.emit("peak_over_final", peaks[mids > T_EN].max() / final)
+
+
+def push():
+    f1, p1, d1 = measured("push_v1_vd.txt")
+    f2, p2, d2 = measured("push_v2_vd.txt")
+    v1 = float(open(path("push_v1.txt")).read())
+    v2 = float(open(path("push_v2.txt")).read())
+    print(f"run at {v1:.3f} V: peak {p1 * 1e3:.1f} mV; run at {v2:.3f} V: peak {p2 * 1e3:.1f} mV")
+    osc.emit("swing_mv", min(p1, p2) * 1e3)
+    if f1 is None or f2 is None:
+        print("a run has no live, settled swing: no pushing figure")
+        return
+    osc.emit("f_ghz", f1 / 1e9)
+    osc.emit("mhz_per_v", abs(f2 - f1) / abs(v2 - v1) / 1e6)
+
+
+def stress():
+    """Largest |Vg - Vs|, |Vg - Vd|, |Vg - Vb| and |Vd - Vs|, |Vd - Vb|, |Vs - Vb| over every
+    MOS device of the IP and the whole run (source and drain are interchangeable)."""
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "pn"))
+    import netlist
+    import rawfile
+    deck = path("run.sp")
+    net = netlist.Netlist()
+    text = open(deck).read()
+    net.read_text(text, deck, HERE)
+    top = [(i, c) for i, c in netlist.cards(text, deck) if c.startswith("xdut ")]
+    if len(top) != 1:
+        raise osc.BenchError(f"{deck}: expected one 'xdut' line, found {len(top)}")
+    env = {"vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
+    mos = netlist.flatten(net, top, env, {"sg13_lv_nmos", "sg13_lv_pmos"},
+                          {"rppd", "cap_cmim"})
+    if not mos:
+        raise osc.BenchError("no MOS device found under xdut")
+    raw = path("stress.raw")
+    plot = rawfile.read_raw(raw)[-1]
+    names = [n.lower() for n in plot["names"]]
+    data = plot["data"].real
+
+    def volts(node):
+        if node in ("0", "gnd"):
+            return np.zeros(len(data))
+        for key in (node, f"v({node})"):
+            if key in names:
+                return data[:, names.index(key)]
+        raise osc.BenchError(f"{raw}: node {node} was not saved")
+
+    t = data[:, names.index("time")]
+    worst_g, worst_d = (0.0, "", 0.0), (0.0, "", 0.0)
+    for m in mos:
+        d, g, s_, b = (volts(n) for n in m.nodes)
+        vg = np.maximum.reduce([abs(g - s_), abs(g - d), abs(g - b)])
+        vd = np.maximum.reduce([abs(d - s_), abs(d - b), abs(s_ - b)])
+        worst_g = max(worst_g, (vg.max(), m.path, t[vg.argmax()]))
+        worst_d = max(worst_d, (vd.max(), m.path, t[vd.argmax()]))
+    print(f"{len(mos)} MOS devices; worst gate {worst_g[1]} at {worst_g[2] * 1e6:.3f} us, "
+          f"worst drain {worst_d[1]} at {worst_d[2] * 1e6:.3f} us")
+    # the same maxima in each stretch of the run: enable, running, band switch, disable
+    for a, b in ((0, 0.2e-6), (0.2e-6, 1.6e-6), (1.6e-6, 2.4e-6), (2.4e-6, t[-1] + 1)):
+        sel = (t >= a) & (t < b)
+        if sel.any():
+            g_w = max(np.maximum.reduce([abs(volts(m.nodes[1]) - volts(n))
+                                         for n in (m.nodes[0], m.nodes[2], m.nodes[3])])[sel].max()
+                      for m in mos)
+            print(f"  {a * 1e6:.1f} to {min(b, t[-1]) * 1e6:.1f} us: gate {g_w:.3f} V")
+    osc.emit("vg_max_v", worst_g[0])
+    osc.emit("vd_max_v", worst_d[0])
+    os.remove(raw)  # waveforms are not kept
+
+
+BENCHES = {"func": func, "tune": tune, "startup": startup, "push": push, "stress": stress}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        osc.fail(f"usage: post.py {{{','.join(BENCHES)}}}")
+    try:
+        BENCHES[sys.argv[1]]()
+    except (osc.BenchError, OSError, ValueError, ImportError) as err:
+        osc.fail(str(err))
