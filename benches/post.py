@@ -44,7 +44,7 @@ def func():
 def tune():
     freqs, peaks = [], []
     for vt in VTUNES:
-        f, p, drift = measured(f"tune_vt{vt}.txt")
+        f, p, drift = measured(f"tune_vt{vt}")
         print(f"vtune {vt} V: peak {p * 1e3:.1f} mV, drift {drift:.4f}, "
               + (f"f {f / 1e9:.5f} GHz" if f else "no live, settled swing"))
         freqs.append(f)

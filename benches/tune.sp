@@ -26,7 +26,7 @@ foreach vt 0.1 0.35 0.6 0.85 1.1
   reset
   tran 5p 200n 150n 10p
   let vd = v(outp) - v(outn)
-  wrdata tune_vt$vt.txt vd
+  wrdata tune_vt$vt vd
   destroy
 end
 .endc

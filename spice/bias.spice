@@ -1,58 +1,66 @@
 * bias: every reference from the bench current IREF (100 uA, sunk here); none from a
 * VDD divider. EN switches the pair's and the buffer's legs; the IREF diode, the tail
 * filter and the standby references stay biased (architecture: Pins and blocks).
-*   IREF  is also the tail reference VBT: the IREF diode is 1/24 of the tail (same fingers)
+*   VBT   tail reference: the IREF diode (1/12 of each tail device, same fingers)
 *   VB    pair gate bias: replica of a pair device at its current density over 0.2 V
 *   VBD   standby dummy's gate: VDD in standby, 0 V when running
 *   VBV   varactor bias, about 0.2 V, low-passed near 20 kHz (R4)
 *   VBBUF buffer tail gate: a diode at 50 uA (the buffer's tail is 24 of it)
 *   VBMID the bank's off-state level, about 0.55 V
 * BAND is not used here: the low band's extra current is the tail block's second device.
-.subckt bias IREF EN BAND VB VBV VBBUF VBMID VBD VDD VSS
-* IREF diode: W 70 um L 1 um (7 fingers of 10 um, the tail's finger): each tail device
-* (84 fingers) is 12 of it, 1.2 mA.
-XMI IREF IREF VSS VSS sg13_lv_nmos w=70u l=1.1u ng=7
-* NMOS mirror, 100 uA into the PMOS diode of the always-on group.
-XMNA PA IREF VSS VSS sg13_lv_nmos w=70u l=1.1u ng=7
-* PMOS diode W 40 um L 1 um: wide so that each output's Vdsat is about 0.1 V at ss, 1.08 V.
-XMPA PA PA VDD VDD sg13_lv_pmos w=40u l=1u ng=8
+* Supply rejection (pushing budget: dVBV/dVDD <= 0.02): the NMOS mirror is cascoded and the
+* PMOS mirror is 3 um long; with a plain 1 um mirror VBV moved 0.1 V/V and the pushing
+* reached 105 MHz/V (design notes).
+.subckt bias IREF EN BAND VB VBV VBT VBBUF VBMID VBD VDD VSS
+* IREF diode: W 70 um L 1.1 um (7 fingers of 10 um, the tail's finger): each tail device
+* (84 fingers) is 12 of it, 1.2 mA. Its cascode diode XMIC on top sets the IREF pin about
+* one VGS higher, the gate of the mirror's cascode.
+XMI VBT VBT VSS VSS sg13_lv_nmos w=70u l=1.1u ng=7
+XMIC IREF IREF VBT VSS sg13_lv_nmos w=70u l=1.1u ng=7
+* Cascoded NMOS mirror: 100 uA into the PMOS diode of the always-on group; its VDS stays at
+* the diode's whatever VDD does.
+XMNA NA VBT VSS VSS sg13_lv_nmos w=70u l=1.1u ng=7
+XMNC PA IREF NA VSS sg13_lv_nmos w=70u l=1.1u ng=7
+* PMOS diode W 120 um L 3 um (24 fingers of 5 um): long for output resistance, wide so that
+* each output's Vdsat is about 0.1 V at ss, 1.08 V. Outputs are fingers of the same size.
+XMPA PA PA VDD VDD sg13_lv_pmos w=120u l=3u ng=24
 * Complement of EN for the pull-downs (a two-transistor inverter, not logic).
 XMIP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 *
-* VB: 50 uA (PMOS W 20 um) through a PMOS switch on EN into a pair replica W 15 um
-* (360 um x 50 uA / 1.2 mA) over 4 kohm (0.2 V of tail headroom, R2 headroom line).
-XMPB VP1 PA VDD VDD sg13_lv_pmos w=20u l=1u ng=4
+* VB: 100 uA (24 fingers) through a PMOS switch on EN into a pair replica W 40 um L 0.18 um
+* (480 um x 100 uA / 1.2 mA) over 3 kohm: 0.3 V of tail headroom (R2 headroom line), which
+* also lifts VB to about 0.7 V at tt for the ceiling Vgd,max. 100 uA charges the pair's and
+* the buffer's gate nodes (about 5 pF behind 10 to 20 kohm) within about 50 ns of EN.
+XMPB VP1 PA VDD VDD sg13_lv_pmos w=120u l=3u ng=24
 XMSB VB ENB VP1 VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XMRB VB VB HB VSS sg13_lv_nmos w=15u l=0.13u ng=4
-XRHB HB VSS VSS rppd w=1u l=15u
+XMRB VB VB HB VSS sg13_lv_nmos w=40u l=0.18u ng=10
+XRHB HB VSS VSS rppd w=1u l=11.3u
 * Standby pull-down: weak and long (W 0.5 um, L 4 um, about 10 uA) so that VB falls over
 * about 200 ns, well after the tank has decayed (second review, case 4).
 XMDB VB ENB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
-* VB decoupling 2 pF (36.5 x 36.5 um): keeps the replica's noise off the pair's gates.
-XCB VB VSS cap_cmim w=36.5u l=36.5u
 *
 * VBD, the standby dummy's gate: pulled to VDD by a PMOS on EN within a nanosecond when EN
 * falls, so the dummy takes the tail current before VB moves and the pair stops while its
 * gates still sit at VB (second review, case 4); pulled down by a weak, long NMOS (W 0.5 um,
-* L 8 um, a few uA on the dummy's 1.5 pF) over about 0.3 us when EN rises, so VB is up
+* L 4 um, about 10 uA on the dummy's 1.5 pF) over about 0.1 us when EN rises, so VB is up
 * before the dummy lets go and TAIL never falls into deep triode (R6).
 XMSD VBD EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-XMND VBD EN VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+XMND VBD EN VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 * VBBUF: 50 uA through a PMOS switch on EN into a diode W 2 um L 1 um; pulled down in standby.
-XMPF VP3 PA VDD VDD sg13_lv_pmos w=20u l=1u ng=4
+XMPF VP3 PA VDD VDD sg13_lv_pmos w=60u l=3u ng=12
 XMSF VBBUF ENB VP3 VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XMRF VBBUF VBBUF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMDF VBBUF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 *
-* VBV: 20 uA into 10 kohm (0.2 V), then 400 kohm and 20 pF: 20 kHz (R4). The PMOS
-* output resistance keeps dVBV/dVDD below 0.01 (pushing budget).
-XMPV VP4 PA VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XRV0 VP4 VSS VSS rppd w=1u l=38u
+* VBV: 21 uA (5 fingers) into 14 kohm (0.29 V), then 400 kohm and 20 pF: 20 kHz (R4). 0.29 V
+* centres the varactor's C-V midpoint over the corners (R1: 0.45 to 0.75 V).
+XMPV VP4 PA VDD VDD sg13_lv_pmos w=25u l=3u ng=5
+XRV0 VP4 VSS VSS rppd w=1u l=53u
 XRVF VP4 VBV VSS rppd w=0.5u l=770u
 XCVF VBV VSS cap_cmim w=115u l=115u
 *
-* VBMID: 20 uA into a diode W 1 um L 1 um, about 0.55 V.
-XMPM VBMID PA VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+* VBMID: 21 uA (5 fingers) into a diode W 1 um L 1 um, about 0.55 V.
+XMPM VBMID PA VDD VDD sg13_lv_pmos w=25u l=3u ng=5
 XMRM VBMID VBMID VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 .ends bias

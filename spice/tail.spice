@@ -1,7 +1,7 @@
 * tail: NMOS tail with tail-noise filtering, the design's technique.
 *  - gate low-pass: rppd + cap_cmim near 210 kHz blocks the mirror's noise;
 *  - drain shunt: cap_cmim on TAIL shunts the pair's noise near 2 f0;
-*  - the tail's own flicker is set by its area (1680 um^2 in all).
+*  - the tail's own flicker is set by its area (1770 um^2 in all).
 * BAND = 1 adds the low band's current through a second device cut at its drain, so no
 * filtered gate has to move when the band changes (second review, case 1).
 * VBD holds TAIL near its running voltage in standby: the dummy XMD, gate at VDD, carries the
@@ -9,15 +9,18 @@
 * dumps no channel charge on its filtered gate at enable (R6); at disable it takes the
 * current at once, so the tank stops before VB falls (second review, case 4).
 .subckt tail TAIL VBT BAND VBD VDD VSS
-* Main tail: W 840 um L 1 um (84 fingers of 10 um), 12 x the IREF diode (7 such fingers):
-* 1.2 mA, the high band's current; gm/ID about 15 at tt (sizing sheet: W >= 1600 um in all).
+* Main tail: W 840 um L 1.1 um (84 fingers of 10 um), 12 x the IREF diode (7 such fingers):
+* 1.2 mA, the high band's current; gm/ID about 15 at tt (sizing sheet).
 XMT TAIL G VSS VSS sg13_lv_nmos w=840u l=1.1u ng=84
-* Low band's extra 1.2 mA: the same device, drain cut by XMSW when BAND = 0.
-XMT2 T2 G VSS VSS sg13_lv_nmos w=840u l=1.1u ng=84
-* Its switch: W 60 um L 0.13 um, about 15 ohm: 18 mV at 1.2 mA.
+* Low band's extra 1.1 mA: 77 fingers, drain cut by XMSW when BAND = 0. 77 rather than 84:
+* the ceiling Vgd,max at ff, top of the low band, is 1.39 V (1.41 V with 84 fingers) while
+* the start-up gain at ss stays 2.02 x (sizing sheet).
+XMT2 T2 G VSS VSS sg13_lv_nmos w=770u l=1.1u ng=77
+* Its switch: W 60 um L 0.13 um, about 15 ohm: 17 mV at 1.1 mA.
 XMSW TAIL BAND T2 VSS sg13_lv_nmos w=60u l=0.13u ng=15
-* Gate filter: 12.4 kohm (1 um x 48 um rppd) with 45 pF of MIM and about 12.6 pF of tail
-* gate: 1 / (2 pi 12.4k 58p) = 221 kHz (R4: 200-230 kHz, R 10-15 kohm, C 50-60 pF).
+* Gate filter: 12.4 kohm (1 um x 48 um rppd) with 46.5 pF of MIM and 10 to 11 pF of tail
+* gate: 1 / (2 pi 12.4k 57p) = 222 to 227 kHz (R4: 200-230 kHz, R 10-15 kohm, C 50-60 pF).
+
 XRF VBT G VSS rppd w=1u l=48u
 XCF G VSS cap_cmim w=176u l=176u
 * Drain shunt 5.4 pF (60 x 60 um): 15 ohm at 2 GHz.

@@ -1,0 +1,40 @@
+# chunktank: make targets (the specification's brief names them).
+# Every simulation goes through the kit under PDK_ROOT; one thread a ngspice run.
+export PDK_ROOT ?= /opt/pdk
+export PDK = ihp-sg13g2
+PYTHON ?= python3
+BAND ?= 0
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables size tune pn layout model datasheet test check-lock clean
+
+all: tables size
+
+# gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss -20 C, ff 85 C
+tables:
+	$(PYTHON) sizing/tables.py
+
+# the sizing sheet: fails where a hand-written size falls short (needs the tables)
+size:
+	$(PYTHON) sizing/size.py
+
+# frequency against Vtune 0.1 to 1.1 V (transient; the schematic until the core is drawn)
+tune:
+	signoff sim signoff/chunktank.toml tune --corner $(CORNER) --at band=$(BAND)
+
+# phase-noise estimate at 100 kHz, 1 MHz, 10 MHz (an estimate: see pn/README.md)
+pn:
+	signoff sim signoff/chunktank.toml pn --corner $(CORNER) --at band=$(BAND)
+
+# not built yet: each stands in signoff/pending
+layout model datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# the project's tests: pytest, then signoff run on each configuration in signoff/
+test:
+	$(PYTHON) -m pytest -q tests
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+clean:
+	rm -rf build
