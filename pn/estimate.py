@@ -1,0 +1,925 @@
+#!/usr/bin/env python3
+"""Phase-noise estimate of an LC oscillator (estimate): ISF by charge injection,
+device noise from .noise with each device held at each phase's voltages, tuning
+ports from K = df/dV and .noise at the node.
+
+    python3 pn/estimate.py pn/chunktank.toml [--corner tt] [--band 0] [--work DIR]
+
+Under signoff (SIGNOFF_DIR set) the corner, band, header and netlist come from
+the SIGNOFF_* variables and every file is written in $SIGNOFF_DIR.
+
+Cost, measured with 3 ngspice runs at once: one run of the product (chunktank at tt,
+Vtune 0.6 V) takes 5.5 minutes wall, about 14 ngspice-minutes, in either band (band 0:
+15 ngspice runs; band 1: 17, two more fast nodes). The test tanks take 2 to 5 s each.
+
+Method (architecture.md, "The estimate (R5)"):
+  fast nodes n:  h_n(phi) = dphi/dq from a charge dq at 32 phases, 30 ns apart, in one
+                 transient per node against a reference transient
+  devices i:     S_i(phi, f) = S_i,white(phi) + S_i,flicker(phi, f), short-circuit noise
+                 current of a copy of the device held at the phase's node voltages
+  L_isf(df)  = sum_i [ <h_i^2 S_i,white> + <h_i sqrt(S_i,flicker(df))>^2 ] / (2 (2 pi df)^2),
+                 h_i = h_a - h_b across the device's noise pins (0 off the fast nodes)
+  slow nodes m:  K_m = partial df/dV_m (the other slow nodes held), solved from one
+                 perturbed settled run a node against run0; the frequency noise
+                 S_f(df) = |sum_m K_m v_m(df)|^2 from one .noise of sum_m K_m v(m) at
+                 the DC operating point, per generator (correlations kept)
+  L_tune(df) = S_f(df) / (2 df^2)
+  L(df)      = L_isf(df) + L_tune(df), less the bench elements listed as quiet
+                 (the bench's VTUNE source), whose share is printed beside.
+
+Exit status: 0 with the figures printed; 1 when a simulation fails, an output file is
+missing, empty or unread, or the oscillator is not alive and settled.
+"""
+import argparse
+import concurrent.futures as cf
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import netlist as NL  # noqa: E402
+from rawfile import RawError, column, read_raw  # noqa: E402
+
+KB = 1.380649e-23
+TAG = "(estimate)"
+CORNERS = {  # outside signoff: the kit's corner libraries, temperature, supply
+    "tt": ("mos_tt", "res_typ", "cap_typ", 27.0, 1.2),
+    "ss": ("mos_ss", "res_wcs", "cap_wcs", -20.0, 1.08),
+    "ff": ("mos_ff", "res_bcs", "cap_bcs", 85.0, 1.32),
+}
+FLICKER = re.compile(r"flicker|1/f|1overf", re.I)
+ERRLINE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|"
+                     r"singular matrix|no such vector|doanalyses", re.I)
+
+
+class Fail(Exception):
+    """A failed step: the run exits non-zero with this message."""
+
+
+# --------------------------------------------------------------------------- setup
+
+class Setup:
+    def __init__(self, args):
+        self.root = os.getcwd()
+        self.cfg = tomllib.load(open(args.description, "rb"))
+        self.desc = args.description
+        self.signoff = bool(os.environ.get("SIGNOFF_DIR"))
+        if self.signoff:
+            self.work = os.path.abspath(os.environ["SIGNOFF_DIR"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+            self.band = float(os.environ.get("SIGNOFF_BAND", args.band))
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
+            self.leaves = [os.path.abspath(os.environ["SIGNOFF_NETLIST"])]
+            for f in [self.header] + self.leaves:
+                if not os.path.isfile(f):
+                    raise Fail(f"{f}: missing")
+        else:
+            if args.corner not in CORNERS:
+                raise Fail(f"unknown corner {args.corner!r} (tt, ss, ff)")
+            self.corner = args.corner
+            mos, res, cap, self.temp, self.vdd = CORNERS[args.corner]
+            self.band = float(args.band)
+            self.work = os.path.abspath(args.work or os.path.join(
+                "build", "pn", f"{os.path.splitext(os.path.basename(args.description))[0]}"
+                f"_{args.corner}_b{args.band}"))
+            os.makedirs(self.work, exist_ok=True)
+            self.header = os.path.join(self.work, "header.spice")
+            self._write_header(mos, res, cap)
+            self.leaves = [os.path.join(self.root, p) for p in self.cfg.get("leaves", [])]
+        os.makedirs(self.work, exist_ok=True)
+        self.vtune = float(args.vtune if args.vtune is not None else
+                           os.environ.get("SIGNOFF_VTUNE", self.cfg.get("vtune", 0.0))
+                           if self.signoff else self.cfg.get("vtune", 0.0))
+        self.upper = [os.path.join(self.root, p) for p in self.cfg.get("upper", [])]
+        for f in self.leaves + self.upper:
+            if not os.path.isfile(f):
+                raise Fail(f"{f}: missing")
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        init = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+        if not os.path.isfile(init):
+            raise Fail(f"{init}: missing")
+        shutil.copy(init, os.path.join(self.work, ".spiceinit"))
+        self.env = dict(os.environ, PDK_ROOT=pdk, PDK="ihp-sg13g2")  # the kit is IHP whatever the shell says
+        self.kt = KB * (self.temp + 273.15)
+        self.jobs = int(args.jobs)
+        self.times = {}
+        self.procs = []        # the ngspice runs this estimate started (ended on a failure)
+        self.stopping = False
+        self.plot = getattr(args, "plot", None)
+        self.bench = self.cfg["bench"]
+        self.ip = self.cfg["ip"].lower()
+
+    def _write_header(self, mos, res, cap):
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        m = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+        lines = [f"* pn estimate header, corner written by pn/estimate.py",
+                 f".lib {m}/cornerMOSlv.lib {mos}", f".lib {m}/cornerRES.lib {res}",
+                 f".lib {m}/cornerCAP.lib {cap}", f".temp {self.temp:g}",
+                 f".param vdd={self.vdd:g}"]
+        for p in self.cfg.get("header_extra", []):
+            lines.append(f".include {os.path.join(self.root, p)}")
+        open(self.header, "w").write("\n".join(lines) + "\n")
+
+    def deck(self, title, body, control):
+        """A whole deck: the header, the IP's netlists, the bench, body, control lines."""
+        opts = self.cfg.get("options", "")
+        lines = [f"* {title} {TAG}",
+                 f".include {self.header}"]
+        lines += [f".include {f}" for f in self.leaves + self.upper]
+        lines += [f".param band={self.band:g} vtune={self.vtune:g}"]
+        if opts:
+            lines.append(f".options {opts}")
+        lines += [self.bench.strip(), body.strip(), ".control", "set num_threads=1"]
+        lines += [control.strip(), ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def netlist(self):
+        net = NL.Netlist()
+        for f in [self.header] + self.leaves + self.upper:
+            net.read_file(f)
+        top = NL.cards(self.bench, "bench")
+        env = {"vdd": self.vdd, "band": self.band, "vtune": self.vtune}
+        kinds = {k.lower() for k in self.cfg["noise"]["kinds"]}
+        quiet = {k.lower() for k in self.cfg["noise"].get("noiseless", [])}
+        return NL.flatten(net, top, env, kinds, quiet)
+
+
+# --------------------------------------------------------------------------- ngspice
+
+def run_ngspice(setup, name, text, outputs):
+    """Write NAME.cir, run ngspice in the work folder, check the log and the outputs.
+
+    Tests may wrap this function (a hook) to remove an output between the run and the
+    check; the product never changes it."""
+    deck = os.path.join(setup.work, f"{name}.cir")
+    log = os.path.join(setup.work, f"{name}.log")
+    open(deck, "w").write(text)
+    t0 = time.time()
+    if setup.stopping:
+        raise Fail(f"{deck}: not run (an earlier step failed)")
+    with open(log, "w") as lf:
+        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=setup.work, env=setup.env,
+                                stdout=lf, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        setup.procs.append(proc)
+        code = proc.wait()
+    setup.times[name] = time.time() - t0
+    check_run(setup, name, code, outputs)
+    return [os.path.join(setup.work, o) for o in outputs]
+
+
+def check_run(setup, name, code, outputs):
+    log = os.path.join(setup.work, f"{name}.log")
+    bad = [ln.strip() for ln in open(log, errors="replace") if ERRLINE.search(ln)]
+    if code != 0 or bad:
+        raise Fail(f"{log}: ngspice failed (exit {code}): {'; '.join(bad[:3]) or 'see the log'}")
+    for o in outputs:
+        p = os.path.join(setup.work, o)
+        if not os.path.isfile(p):
+            raise Fail(f"{p}: missing (ngspice wrote no output, see {log})")
+        if os.path.getsize(p) == 0:
+            raise Fail(f"{p}: empty (see {log})")
+
+
+def load(path):
+    try:
+        return read_raw(path)
+    except RawError as exc:
+        raise Fail(str(exc)) from None
+
+
+def vname(node):
+    return f"v({node})"
+
+
+# --------------------------------------------------------------------------- waveforms
+
+def crossings(t, v, rising=None):
+    """Zero-crossing times (linear interpolation), with their direction (+1/-1)."""
+    s = np.signbit(v)
+    idx = np.nonzero(s[:-1] != s[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    tc = t0 - v0 * (t1 - t0) / (v1 - v0)
+    d = np.where(v1 > v0, 1, -1)
+    if rising is not None:
+        keep = d == (1 if rising else -1)
+        return tc[keep], d[keep]
+    return tc, d
+
+
+def diff_out(plot, pair):
+    t = column(plot, "time")
+    v = column(plot, vname(pair[0]))
+    if pair[1] not in NL.GROUND:
+        v = v - column(plot, vname(pair[1]))
+    return t, v
+
+
+def live_window(setup, plot, t_a, t_b, what):
+    """Frequency, differential peak and node means over [t_a, t_b]; fails on a dead or
+    unsettled oscillator."""
+    pair = setup.cfg["output"]["pair"]
+    t, v = diff_out(plot, pair)
+    up, _ = crossings(t, v, rising=True)
+    up = up[(up >= t_a) & (up <= t_b)]
+    if len(up) < 8:
+        raise Fail(f"{what}: fewer than 8 cycles in {t_a*1e9:.0f}-{t_b*1e9:.0f} ns: "
+                   f"the oscillator is not running")
+    n = np.arange(len(up))
+    period = np.polyfit(n, up, 1)[0]
+    sel = (t >= up[0]) & (t <= up[-1])
+    amp = 0.5 * (v[sel].max() - v[sel].min())
+    half = (t >= 0.5 * (up[0] + up[-1])) & sel
+    amp2 = 0.5 * (v[sel & ~half].max() - v[sel & ~half].min())
+    amp3 = 0.5 * (v[half].max() - v[half].min())
+    min_amp = float(setup.cfg["output"].get("min_peak_v", 0.05))
+    if amp < min_amp:
+        raise Fail(f"{what}: differential peak {amp*1e3:.1f} mV < {min_amp*1e3:.0f} mV: not live")
+    if abs(amp3 - amp2) > 0.02 * amp:
+        raise Fail(f"{what}: swing moves {abs(amp3-amp2)/amp*100:.1f}% within the window "
+                   f"(> 2%): not settled; raise settle_ns")
+    return 1.0 / period, amp, up[0], up[-1]
+
+
+def mean_over(plot, node, ta, tb):
+    if node in NL.GROUND:
+        return 0.0
+    t = column(plot, "time")
+    v = column(plot, vname(node))
+    sel = (t >= ta) & (t <= tb)
+    return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+
+# --------------------------------------------------------------------------- step A: DC
+
+def slow_nodes(setup):
+    return [n.lower() for n in setup.cfg.get("slow", {}).get("nodes", [])]
+
+
+def step_dc(setup):
+    """Resistance seen at each slow node at the DC operating point (tf), to size the
+    perturbation current for K."""
+    nodes = slow_nodes(setup)
+    body = "\n".join(f"ipq{j} 0 {n} dc 0" for j, n in enumerate(nodes))
+    ctl = ["op", "set filetype=binary"]
+    outs = []
+    for j, n in enumerate(nodes):
+        ctl += [f"tf {vname(n)} ipq{j}", f"write dc_tf{j}.raw"]
+        outs.append(f"dc_tf{j}.raw")
+    run_ngspice(setup, "dc", setup.deck("pn DC resistance of the slow nodes", body,
+                                       "\n".join(ctl)), outs)
+    rdc = {}
+    for j, n in enumerate(nodes):
+        p = load(os.path.join(setup.work, outs[j]))[0]
+        rdc[n] = abs(float(column(p, "v(transfer_function)")[0]))
+        if not rdc[n] > 0:
+            raise Fail(f"{outs[j]}: no DC resistance at {n}")
+    return rdc
+
+
+# --------------------------------------------------------------------------- settled runs
+
+def settle(setup):
+    return float(setup.cfg["settle_ns"]) * 1e-9
+
+
+def tran_line(setup, tstop, tstart):
+    tmax = float(setup.cfg.get("tmax_ps", 20)) * 1e-12
+    return f"tran {tmax:.4g} {tstop:.6g} {tstart:.6g} {tmax:.4g}"
+
+
+def run_settled(setup, name, extra, save, more=0.0):
+    """One transient to settle + window (+ more); returns the plot."""
+    win = float(setup.cfg.get("window_ns", 60)) * 1e-9
+    tstop = settle(setup) + max(win, more)
+    ctl = [f"save {' '.join(vname(n) for n in save)}", tran_line(setup, tstop, settle(setup)),
+           "set filetype=binary", f"write {name}.raw {' '.join(vname(n) for n in save)}"]
+    run_ngspice(setup, name, setup.deck(f"pn settled run {name}", extra, "\n".join(ctl)),
+                [f"{name}.raw"])
+    return load(os.path.join(setup.work, f"{name}.raw"))[0]
+
+
+def k_of(setup, plot0, plotk, node, nodes, what):
+    """One perturbed run against run0: the frequency change and the change of every slow
+    node's mean voltage (a perturbation at one slow node moves the others too)."""
+    ta = settle(setup) + 5e-9
+    tb = settle(setup) + float(setup.cfg.get("window_ns", 60)) * 1e-9
+    f0, _, a, b = live_window(setup, plot0, ta, tb, "run0")
+    fk, _, _, _ = live_window(setup, plotk, ta, tb, what)
+    dvs = np.array([mean_over(plotk, m, a, b) - mean_over(plot0, m, a, b) for m in nodes])
+    if abs(dvs[nodes.index(node)]) < 1e-5:
+        raise Fail(f"{what}: the perturbation moved {node} by only "
+                   f"{dvs[nodes.index(node)]*1e3:.4f} mV")
+    return fk - f0, dvs
+
+
+def partial_k(nodes, runs):
+    """K_m = partial df/dV_m, each slow node's own effect with the others held: solve
+    df_j = sum_m K_m dV_jm over the perturbed runs j. A total derivative (df/dV_j alone)
+    would count a node twice where it acts through another slow node (VBV reaches the
+    tank only through the varactor's bias nodes, which its perturbation moves too)."""
+    D = np.array([runs[n][1] for n in nodes])
+    df = np.array([runs[n][0] for n in nodes])
+    cond = np.linalg.cond(D)
+    if not np.isfinite(cond) or cond > 1e6:
+        raise Fail(f"the slow nodes' perturbations are not independent (condition {cond:.3g})")
+    return dict(zip(nodes, np.linalg.solve(D, df))), cond
+
+
+# --------------------------------------------------------------------------- ISF runs
+
+def isf_span(setup):
+    """Length of the injection train after the settle time (an upper bound)."""
+    c = setup.cfg["isf"]
+    return (int(c.get("phases", 32)) + 2) * float(c.get("spacing_ns", 30)) * 1e-9 * 1.1
+
+
+def isf_plan(setup, plot0):
+    """Injection times from run0's own cycles (run0 runs as long as the ISF runs): the
+    k-th charge falls k/N of a cycle after a rising crossing near t0 + k spacing, so the
+    phases stay spread over the cycle while the frequency drifts with the slow nodes."""
+    c = setup.cfg["isf"]
+    nph = int(c.get("phases", 32))
+    spacing = float(c.get("spacing_ns", 30)) * 1e-9
+    t, v = diff_out(plot0, setup.cfg["output"]["pair"])
+    up, _ = crossings(t, v, rising=True)
+    t0 = settle(setup) + 0.5 * spacing
+    times = []
+    for k in range(nph):
+        j = int(np.argmin(np.abs(up - (t0 + k * spacing))))
+        if j + 1 >= len(up):
+            raise Fail("run0 ends before the injection train does")
+        times.append(up[j] + (k / nph) * (up[j + 1] - up[j]))
+    times = np.array(times)
+    T = float(np.median(np.diff(up)))
+    w = T * float(c.get("pulse_share", 1 / 50))
+    return times, spacing, w
+
+
+def dq_of(setup, node):
+    """The injected charge at a fast node (C): isf.dq_fc, a number or a table by node
+    with a 'default' entry."""
+    d = setup.cfg["isf"].get("dq_fc", 10)
+    if isinstance(d, dict):
+        d = {k.lower(): v for k, v in d.items()}
+        d = d.get(node, d.get("default", 10))
+    return float(d) * 1e-15
+
+
+def pwl(times, w, amp):
+    pts = ["0 0"]
+    for tk in times:
+        pts.append(f"{tk - w:.6e} 0 {tk:.6e} {amp:.6e} {tk + w:.6e} 0")
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def run_isf(setup, name, times, w, inject, fast, save):
+    # every fast node gets a source; only 'inject' carries charge
+    """A transient with a zero-amplitude (or, at node 'inject', dq) pulse train on every
+    fast node: every run has the same breakpoints."""
+    lines = []
+    for j, n in enumerate(fast):
+        amp = dq_of(setup, n) / w if n == inject else 0.0
+        lines.append(f"iinj{j} 0 {n} {pwl(times, w, amp)}")
+    step = float(setup.cfg["isf"].get("spacing_ns", 30)) * 1e-9
+    tstop = times[-1] + step + 1e-9
+    tstart = times[0] - step
+    ctl = [f"save {' '.join(vname(n) for n in save)}", tran_line(setup, tstop, tstart),
+           "set filetype=binary", f"write {name}.raw {' '.join(vname(n) for n in save)}"]
+    run_ngspice(setup, name, setup.deck(f"pn ISF run {name}", "\n".join(lines), "\n".join(ctl)),
+                [f"{name}.raw"])
+    return load(os.path.join(setup.work, f"{name}.raw"))[0]
+
+
+def phase_offsets(setup, ref, run, times):
+    """theta_k: mean phase of run against ref (rad, advance positive) in the window before
+    injection k, k = 0..N (N: after the last)."""
+    pair = setup.cfg["output"]["pair"]
+    tr, vr = diff_out(ref, pair)
+    ti, vi = diff_out(run, pair)
+    cr, dr = crossings(tr, vr)
+    ci, di = crossings(ti, vi)
+    step = float(setup.cfg["isf"].get("spacing_ns", 30)) * 1e-9
+    T = 2 * np.median(np.diff(cr))
+    ends = list(times) + [times[-1] + step]
+    n0 = np.sum(cr < times[0] - 0.08 * step)
+    if np.sum(ci < times[0] - 0.08 * step) != n0 or n0 == 0 or np.max(
+            np.abs(ci[:n0] - cr[:n0])) > 1e-3 * T or np.any(di[:n0] != dr[:n0]):
+        raise Fail(f"{run['title']}: differs from the reference before the first charge "
+                   f"(did the circuit files change while it ran?)")
+    out = []
+    for te in ends:
+        a, b = te - 0.45 * step, te - 0.08 * step
+        sel = np.nonzero((cr >= a) & (cr <= b))[0]
+        if len(sel) < 4:
+            raise Fail(f"too few crossings before {te*1e9:.1f} ns to read the phase")
+        shifts = []
+        for i in sel:
+            j = np.searchsorted(ci, cr[i])
+            best = min((k for k in (j - 1, j) if 0 <= k < len(ci)),
+                       key=lambda k: abs(ci[k] - cr[i]))
+            if di[best] != dr[i] or abs(ci[best] - cr[i]) > T / 4:
+                raise Fail("the injected run lost track of the reference (dq too large?)")
+            shifts.append(ci[best] - cr[i])
+        out.append(-2 * np.pi * np.mean(shifts) / T)
+    return np.array(out), T
+
+
+def phases_at(setup, ref, times):
+    pair = setup.cfg["output"]["pair"]
+    t, v = diff_out(ref, pair)
+    up, _ = crossings(t, v, rising=True)
+    ph = []
+    for tk in times:
+        j = np.searchsorted(up, tk) - 1
+        if j < 0 or j + 1 >= len(up):
+            raise Fail("an injection time lies outside the reference's cycles")
+        ph.append(2 * np.pi * (tk - up[j]) / (up[j + 1] - up[j]))
+    return np.array(ph)
+
+
+def weights(ph):
+    """Share of the cycle each phase sample stands for (circular midpoints)."""
+    order = np.argsort(ph)
+    s = ph[order]
+    nxt = np.roll(s, -1) + np.where(np.arange(len(s)) == len(s) - 1, 2 * np.pi, 0)
+    prv = np.roll(s, 1) - np.where(np.arange(len(s)) == 0, 2 * np.pi, 0)
+    w = np.empty(len(s))
+    w[order] = (nxt - prv) / 2 / (2 * np.pi)
+    gap = np.max(nxt - s)
+    if gap > 3 * 2 * np.pi / len(s):
+        raise Fail(f"the injection phases leave a gap of {gap/2/np.pi:.2f} cycle")
+    return w
+
+
+def interp_circ(ph, h, at):
+    order = np.argsort(ph)
+    x = np.concatenate([ph[order] - 2 * np.pi, ph[order], ph[order] + 2 * np.pi])
+    y = np.tile(h[order], 3)
+    return np.interp(np.mod(at, 2 * np.pi), x, y)
+
+
+# --------------------------------------------------------------------------- noise
+
+def noise_freqs(setup):
+    c = setup.cfg.get("grid", {})
+    return (float(c.get("fmin", 1e3)), float(c.get("fmax", 1e8)), int(c.get("per_decade", 10)))
+
+
+def noise_cmd(out, src, setup):
+    fmin, fmax, ppd = noise_freqs(setup)
+    return f"noise {out} {src} dec {ppd} {fmin:g} {fmax:g} 1"
+
+
+def noise_plot(setup, path):
+    """The spectral plot of a noise raw file, with a frequency column and generators."""
+    plots = load(path)
+    for p in plots:
+        if p["names"] and p["names"][0].lower() == "frequency" and len(p["data"]) > 0:
+            return p
+    raise Fail(f"{path}: no noise spectrum in the file")
+
+
+def generators(plot, path):
+    """Per generator: name -> list of one-sided densities squared (V^2/Hz) over frequency.
+    Primitive totals (a name that prefixes others) are dropped; each name kept once with
+    duplicates summed."""
+    names = [n for n in plot["names"] if n.lower().startswith("onoise_")
+             and n.lower() != "onoise_spectrum"]
+    if not names:
+        raise Fail(f"{path}: no per-generator noise (was .noise run with a summary count?)")
+    low = [n.lower() for n in names]
+    gens = {}
+    idx = {n.lower(): [] for n in names}
+    for i, n in enumerate(plot["names"]):
+        if n.lower() in idx:
+            idx[n.lower()].append(i)
+    for n in set(low):
+        if any(o.startswith(n + "_") for o in low if o != n):
+            continue  # a device's total: its generators are listed
+        cols = idx[n]
+        gens[n] = np.sum(plot["data"][:, cols] ** 2, axis=1)
+    total = column(plot, "onoise_spectrum") ** 2
+    s = np.sum(list(gens.values()), axis=0)
+    bad = np.abs(s - total) > 0.02 * total + 1e-60
+    if np.any(bad):
+        raise Fail(f"{path}: generators do not add up to onoise_spectrum "
+                   f"({s[bad][0]:.3e} against {total[bad][0]:.3e})")
+    return gens
+
+
+def owner(gen, devices):
+    """The flattened device path a generator vector belongs to (the longest device path
+    it starts with, after ngspice's one-letter prefix), or its first name segment."""
+    g = gen[len("onoise_"):].lower()
+    g = re.sub(r"^[a-z]\.", "", g)
+    best = None
+    for d in devices:
+        p = d.path
+        if g == p or g.startswith(p + ".") or g.startswith(p + "_"):
+            if best is None or len(p) > len(best):
+                best = p
+    if best:
+        return best
+    if "." in g:  # a primitive inside a kit cell that is no listed kind: that cell
+        return g.rsplit(".", 1)[0]
+    return re.split(r"[_ ]", g)[0]
+
+
+def step_tune(setup, devices, K):
+    """Frequency noise of the tuning ports at the DC operating point: one .noise of
+    sum_m K_m v(m), per generator, and one .noise per node for the table."""
+    nodes = slow_nodes(setup)
+    chain, prev = [], "0"
+    for j, n in enumerate(nodes):
+        chain.append(f"efm{j} fm{j} {prev} {n} 0 {K[n]:.9e}")
+        prev = f"fm{j}"
+    body = "\n".join(chain + ["vnin nin 0 dc 0 ac 1"])
+    ctl = ["op", "set filetype=binary", noise_cmd(f"v({prev})", "vnin", setup),
+           "setplot noise1", "write tune_fm.raw"]
+    outs = ["tune_fm.raw"]
+    for j, n in enumerate(nodes):
+        ctl += [noise_cmd(vname(n), "vnin", setup), f"setplot noise{2*j+3}", f"write tune_v{j}.raw"]
+        outs.append(f"tune_v{j}.raw")
+    run_ngspice(setup, "tune", setup.deck("pn tuning-port noise at the DC operating point", body,
+                                         "\n".join(ctl)), outs)
+    p = noise_plot(setup, os.path.join(setup.work, outs[0]))
+    f = p["data"][:, 0].real
+    gens = generators(p, outs[0])
+    per = {}
+    for g, s in gens.items():
+        k = owner(g, devices)
+        fl = bool(FLICKER.search(g))
+        w, fk = per.setdefault(k, [np.zeros_like(f), np.zeros_like(f)])
+        (fk if fl else w)[:] += s
+    node_sv = {}
+    for j, n in enumerate(nodes):
+        pj = noise_plot(setup, os.path.join(setup.work, outs[j + 1]))
+        node_sv[n] = column(pj, "onoise_spectrum").real ** 2
+    return f, per, node_sv
+
+
+def step_devices(setup, devices, volts, f0):
+    """One deck, every device copy at every phase held by sources; one .noise over the
+    offset grid and one at f0, per generator. Returns S_white[k, d] at f0 and
+    S_flicker[k, d, f] over the grid (A^2/Hz)."""
+    kinds = {k.lower(): v for k, v in setup.cfg["noise"]["kinds"].items()}
+    lines, chain, prev = [], [], "0"
+    nph = len(volts)
+    for k in range(nph):
+        for d, dev in enumerate(devices):
+            pins = kinds[dev.kind]
+            nodes = []
+            for p, node in enumerate(dev.nodes):
+                nn = f"q{k}d{d}p{p}"
+                lines.append(f"vq{k}d{d}p{p} {nn} 0 dc {volts[k][node]:.9e}")
+                if p == pins[0] - 1:
+                    lines.append(f"vaq{k}d{d} {nn} {nn}a 0")
+                    nn = nn + "a"
+                nodes.append(nn)
+            if dev.kind == "resistor":
+                lines.append(f"rqp{k}d{d} {' '.join(nodes)} {dev.params}")
+            else:
+                lines.append(f"xqp{k}d{d} {' '.join(nodes)} {dev.kind} {dev.params}")
+            chain.append(f"hq{k}d{d} hc{k}d{d} {prev} vaq{k}d{d} 1")
+            prev = f"hc{k}d{d}"
+    lines.append("vnin nin 0 dc 0 ac 1")
+    ctl = ["op", "set filetype=binary", noise_cmd(f"v({prev})", "vnin", setup),
+           "setplot noise1", "write dev_grid.raw",
+           f"noise v({prev}) vnin lin 1 {f0:.9e} {f0:.9e} 1", "setplot noise3",
+           "write dev_f0.raw"]
+    run_ngspice(setup, "devices", setup.deck("pn device noise held at each phase",
+                                            "\n".join(lines + chain), "\n".join(ctl)),
+                ["dev_grid.raw", "dev_f0.raw"])
+    grid = noise_plot(setup, os.path.join(setup.work, "dev_grid.raw"))
+    at0 = noise_plot(setup, os.path.join(setup.work, "dev_f0.raw"))
+    f = grid["data"][:, 0].real
+    sw = np.zeros((nph, len(devices)))
+    sf = np.zeros((nph, len(devices), len(f)))
+    pat = re.compile(r"(?:^|\.)[xr]qp(\d+)d(\d+)(?:[._]|$)")
+    for plot, path, white in ((at0, "dev_f0.raw", True), (grid, "dev_grid.raw", False)):
+        gens = generators(plot, path)
+        for g, s in gens.items():
+            m = pat.search(g[len("onoise_"):])
+            if not m:
+                if np.any(s > 0):
+                    raise Fail(f"{path}: noise from {g}, which is no device copy")
+                continue
+            k, d = int(m.group(1)), int(m.group(2))
+            if FLICKER.search(g):
+                if not white:
+                    sf[k, d] += s
+            elif white:
+                sw[k, d] += s[0]
+    return f, sw, sf
+
+
+# --------------------------------------------------------------------------- main
+
+def logi(f, y, at):
+    return float(np.exp(np.interp(np.log(at), np.log(f), np.log(np.maximum(y, 1e-300)))))
+
+
+def db(x):
+    return 10 * math.log10(max(x, 1e-300))
+
+
+def estimate(setup):
+    t_start = time.time()
+    cfg = setup.cfg
+    fast = [n.lower() for n in cfg["isf"]["nodes"]]
+    fast += [n.lower() for n in cfg["isf"].get("band", {}).get(f"{setup.band:g}", [])]
+    mirror = {k.lower(): v.lower() for k, v in cfg["isf"].get("mirror", {}).items()
+              if v.lower() in fast}
+    allfast = fast + list(mirror)
+    slow = slow_nodes(setup)
+    quiet = {q.lower() for q in cfg.get("slow", {}).get("quiet", [])}
+    pair = [p.lower() for p in cfg["output"]["pair"]]
+    lpair = [p.lower() for p in cfg.get("leeson", {}).get("pair", pair)]
+
+    devices_all = setup.netlist()
+    ipdev = [d for d in devices_all if d.path.startswith(setup.ip + ".")]
+    kinds = {k.lower(): v for k, v in cfg["noise"]["kinds"].items()}
+    isfdev = []
+    for d in ipdev:
+        a, b = kinds[d.kind]
+        if d.nodes[a - 1] in allfast or d.nodes[b - 1] in allfast:
+            isfdev.append(d)
+    print(f"pn {TAG}: {setup.desc}, corner {setup.corner}, band {setup.band:g}, "
+          f"vtune {setup.vtune:g} V, {setup.temp:g} C, {setup.vdd:g} V")
+    print(f"  {len(ipdev)} noise devices in the IP, {len(isfdev)} on fast nodes; "
+          f"work folder {setup.work}")
+
+    pool = cf.ThreadPoolExecutor(max_workers=setup.jobs)
+    try:
+        return _estimate(setup, pool, fast, mirror, allfast, slow, quiet, pair, lpair,
+                         devices_all, ipdev, kinds, isfdev, t_start)
+    finally:
+        setup.stopping = True
+        pool.shutdown(wait=False, cancel_futures=True)
+
+
+def _estimate(setup, pool, fast, mirror, allfast, slow, quiet, pair, lpair, devices_all,
+              ipdev, kinds, isfdev, t_start):
+    cfg = setup.cfg
+    basic = sorted(set(pair + lpair + slow) - NL.GROUND)
+    # step A and the settled runs (run0, one per slow node)
+    rdc = step_dc(setup) if slow else {}
+    dv = float(cfg.get("slow", {}).get("dv_mv", 10)) * 1e-3
+    futs = {"run0": pool.submit(run_settled, setup, "run0", "", basic, isf_span(setup))}
+    for j, n in enumerate(slow):
+        di = dv / rdc[n]
+        futs[n] = pool.submit(run_settled, setup, f"k{j}", f"ipk 0 {n} dc {di:.6e}", basic)
+    plot0 = futs["run0"].result()
+    f0, amp0, _, _ = live_window(setup, plot0, settle(setup) + 5e-9,
+                                 settle(setup) + float(cfg.get("window_ns", 60)) * 1e-9, "run0")
+    # ISF runs
+    times, step, w = isf_plan(setup, plot0)
+    save_ref = sorted(set(basic + fast + [n for d in isfdev for n in d.nodes]) - NL.GROUND)
+    fut_ref = pool.submit(run_isf, setup, "isf_ref", times, w, None, fast, save_ref)
+    fut_inj = {n: pool.submit(run_isf, setup, f"isf{j}", times, w, n, fast,
+                              sorted(set(pair) - NL.GROUND)) for j, n in enumerate(fast)}
+    runs = {n: k_of(setup, plot0, futs[n].result(), n, slow, f"k{j} ({n})")
+            for j, n in enumerate(slow)}
+    K, _cond = partial_k(slow, runs) if slow else ({}, 0.0)
+    Ktot = {n: runs[n][0] / runs[n][1][j] for j, n in enumerate(slow)}
+    fut_tune = pool.submit(step_tune, setup, devices_all, K) if slow else None
+    ref = fut_ref.result()
+    ph = phases_at(setup, ref, times)
+    wts = weights(ph)
+    h = {}
+    floor = []
+    for n in fast:
+        th, _T = phase_offsets(setup, ref, fut_inj[n].result(), times)
+        h[n] = np.diff(th) / dq_of(setup, n)
+        floor.append(abs(th[0]) / dq_of(setup, n))
+    for m, src in mirror.items():
+        h[m] = interp_circ(ph, h[src], ph + np.pi)
+    # device voltages at each phase
+    tref = column(ref, "time")
+    volts = []
+    for tk in times:
+        vk = {}
+        for d in isfdev:
+            for node in d.nodes:
+                if node in NL.GROUND:
+                    vk[node] = 0.0
+                elif node not in vk:
+                    vk[node] = float(np.interp(tk, tref, column(ref, vname(node))))
+        volts.append(vk)
+    if isfdev:
+        fgrid, sw, sf = step_devices(setup, isfdev, volts, f0)
+    else:
+        fmin, fmax, ppd = noise_freqs(setup)
+        nf = int(round(ppd * math.log10(fmax / fmin))) + 1
+        fgrid = fmin * 10 ** (np.arange(nf) / ppd)
+        sw = np.zeros((len(times), 0))
+        sf = np.zeros((len(times), 0, nf))
+    if fut_tune:
+        ft, tune_per, node_sv = fut_tune.result()
+        if len(ft) != len(fgrid) or np.max(np.abs(ft / fgrid - 1)) > 1e-6:
+            raise Fail("the tuning and device noise grids differ")
+    else:
+        tune_per, node_sv = {}, {}
+
+    # sum up: per source, white and flicker parts of L (1/Hz)
+    om2 = (2 * np.pi * fgrid) ** 2
+    rows = {}
+    for d, dev in enumerate(isfdev):
+        a, b = kinds[dev.kind]
+        hd = h.get(dev.nodes[a - 1], 0) - h.get(dev.nodes[b - 1], 0)
+        hd = hd * np.ones(len(times))
+        white = np.sum(wts * hd ** 2 * sw[:, d]) / (2 * om2)
+        flick = np.sum(wts[:, None] * hd[:, None] * np.sqrt(sf[:, d, :]), axis=0) ** 2 / (2 * om2)
+        rows[dev.path] = [white, flick, np.zeros_like(fgrid), np.zeros_like(fgrid)]
+    for who, (wv, fv) in tune_per.items():
+        r = rows.setdefault(who, [np.zeros_like(fgrid)] * 2 + [np.zeros_like(fgrid)] * 2)
+        rows[who] = [r[0], r[1], r[2] + wv / (2 * fgrid ** 2), r[3] + fv / (2 * fgrid ** 2)]
+    bench_quiet = {k: v for k, v in rows.items() if k in quiet}
+    ip_rows = {k: v for k, v in rows.items() if k not in quiet}
+    lw = sum((v[0] + v[2] for v in ip_rows.values()), np.zeros_like(fgrid))
+    lf = sum((v[1] + v[3] for v in ip_rows.values()), np.zeros_like(fgrid))
+    ltot = lw + lf
+    if not np.all(np.isfinite(ltot)) or np.all(ltot <= 0):
+        raise Fail("the estimate has no finite, positive noise: check the noise kinds")
+
+    # 1/f^3 corner: where the flicker-made part equals the white-made part
+    ratio = lf / np.maximum(lw, 1e-300)
+    above = np.nonzero(ratio >= 1)[0]
+    if len(above) == 0:
+        corner = fgrid[0] * ratio[0]
+        cnote = "below the grid, extrapolated as 1/f"
+    elif above[-1] == len(fgrid) - 1:
+        corner = fgrid[-1] * ratio[-1]
+        cnote = "above the grid, extrapolated as 1/f"
+    else:
+        i = above[-1]
+        x = np.interp(0.0, [math.log(ratio[i + 1]), math.log(ratio[i])],
+                      [math.log(fgrid[i + 1]), math.log(fgrid[i])])
+        corner, cnote = math.exp(x), "flicker-made part equals the white-made part"
+
+    # Leeson beside it
+    lc = cfg.get("leeson", {})
+    ta, tb = settle(setup) + 5e-9, settle(setup) + float(cfg.get("window_ns", 60)) * 1e-9
+    tl, vl = diff_out(plot0, lpair)
+    sel = (tl >= ta) & (tl <= tb)
+    amp_l = 0.5 * (vl[sel].max() - vl[sel].min())
+    ind = float(lc.get("l_nh", 0)) * 1e-9
+    w0 = 2 * np.pi * f0
+    if "rs_ohm" in lc:
+        rp = (w0 * ind) ** 2 / float(lc["rs_ohm"]) + float(lc["rs_ohm"])
+    else:
+        rp = float(lc.get("rp_ohm", 0))
+    F = float(lc.get("f", 3))
+    have_leeson = ind > 0 and rp > 0
+    if have_leeson:
+        cap = 1 / (w0 ** 2 * ind)
+
+        def leeson(df):
+            return F * setup.kt / (rp * cap ** 2 * amp_l ** 2 * (2 * np.pi * df) ** 2)
+    else:
+        raise Fail(f"{setup.desc}: [leeson] needs l_nh and rs_ohm or rp_ohm")
+
+    at = [1e5, 1e6, 1e7]
+    L = {x: logi(fgrid, ltot, x) for x in at}
+    elapsed = (time.time() - t_start) / 60
+    print(f"  f0 {f0/1e9:.6f} GHz, differential peak {amp0*1e3:.1f} mV (output pair), "
+          f"{amp_l*1e3:.1f} mV (Leeson pair)")
+    print(f"  ISF read floor (phase before the first charge / dq): "
+          f"{max(floor):.3e} rad/C; h rms by node:")
+    for n in list(fast) + list(mirror):
+        src = " (mirrored)" if n in mirror else ""
+        print(f"    {n:34s} {np.sqrt(np.sum(wts*h[n]**2)):.4e} rad/C{src}")
+    print(f"\nPhase noise {TAG}, IP only, VTUNE driven quietly:")
+    for x in at:
+        print(f"  L({x/1e6:g} MHz) = {db(L[x]):7.2f} dBc/Hz {TAG}   Leeson (F={F:g}, Rp "
+              f"{rp:.0f} ohm, A {amp_l*1e3:.0f} mV): {db(leeson(x)):7.2f} dBc/Hz")
+    print(f"  1/f^3 corner {corner/1e3:.1f} kHz {TAG} ({cnote})")
+    print(f"\nShares at 1 MHz {TAG} (ISF white, ISF flicker, tuning white, tuning flicker):")
+    tot1 = L[1e6]
+    share = sorted(ip_rows.items(), key=lambda kv: -sum(logi(fgrid, p, 1e6) for p in kv[1]))
+    print(f"  {'source':40s} {'dBc/Hz':>8s} {'share':>7s}  isf_w  isf_f  tun_w  tun_f")
+    for who, parts in share:
+        vals = [logi(fgrid, p, 1e6) for p in parts]
+        s = sum(vals)
+        if s < 1e-4 * tot1:
+            continue
+        print(f"  {who:40s} {db(s):8.2f} {100*s/tot1:6.1f}%  " +
+              "  ".join(f"{100*v/tot1:5.1f}" for v in vals))
+    rest = sum(sum(logi(fgrid, p, 1e6) for p in parts) for _, parts in share
+               if sum(logi(fgrid, p, 1e6) for p in parts) < 1e-4 * tot1)
+    print(f"  {'(each under 0.01%, together)':40s} {db(rest):8.2f} {100*rest/tot1:6.1f}%")
+    if slow:
+        print(f"\nTuning ports {TAG}: K = partial df/dV (the other slow nodes held), solved "
+              f"from one perturbed run a node against run0; total df/dV beside; S_v at the DC "
+              f"point:")
+        print(f"  {'node':34s} {'K MHz/V':>10s} {'total MHz/V':>12s} {'S_v(1M) nV/rtHz':>16s} "
+              f"{'alone dBc/Hz':>13s}")
+        for n in slow:
+            sv = logi(fgrid, node_sv[n], 1e6)
+            print(f"  {n:34s} {K[n]/1e6:10.3f} {Ktot[n]/1e6:12.3f} {math.sqrt(sv)*1e9:16.3f} "
+                  f"{db(K[n]**2*sv/(2*1e12)):13.2f}")
+        for q in sorted(quiet):
+            if q in bench_quiet:
+                s = sum(logi(fgrid, p, 1e6) for p in bench_quiet[q])
+                print(f"  bench source {q} (not in the figure): {db(s):.2f} dBc/Hz at 1 MHz {TAG}")
+            else:
+                print(f"  bench source {q} (not in the figure): no noise reaches the ports")
+    if setup.times:
+        longest = max(setup.times, key=setup.times.get)
+        print(f"\nrun cost {elapsed:.2f} min wall (at most {setup.jobs} ngspice runs at once); "
+              f"{len(setup.times)} ngspice runs, {sum(setup.times.values())/60:.2f} min "
+              f"in all, longest {longest} {setup.times[longest]/60:.2f} min")
+    print(f"l100k_dbc = {db(L[1e5]):.2f}")
+    print(f"l1m_dbc = {db(L[1e6]):.2f}")
+    print(f"l10m_dbc = {db(L[1e7]):.2f}")
+    print(f"corner_khz = {corner/1e3:.2f}")
+    print(f"leeson_1m_dbc = {db(leeson(1e6)):.2f}")
+    if setup.plot:
+        draw(setup, fgrid, ip_rows, ltot, leeson, corner)
+    return {"f0": f0, "amp": amp0, "amp_leeson": amp_l, "L": L, "corner": corner,
+            "leeson_1m": leeson(1e6), "K": K, "h": h, "phases": ph, "weights": wts,
+            "fgrid": fgrid, "ltot": ltot, "rows": rows, "minutes": elapsed}
+
+
+def draw(setup, f, rows, ltot, leeson, corner):
+    """L(df) with its parts and Leeson's line, for the datasheet (a small PNG)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    parts = [sum((v[i] for v in rows.values()), np.zeros_like(f)) for i in range(4)]
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    ax.semilogx(f, 10 * np.log10(ltot), "k", lw=2, label="L (estimate)")
+    for p, lab, st in zip(parts, ["ISF, white", "ISF, flicker", "tuning ports, white",
+                                  "tuning ports, flicker"], ["-", "--", "-.", ":"]):
+        if np.any(p > 0):
+            ax.semilogx(f, 10 * np.log10(np.maximum(p, 1e-30)), st, label=lab)
+    ax.semilogx(f, 10 * np.log10(leeson(f)), color="grey", lw=1, label="Leeson")
+    ax.axvline(corner, color="grey", lw=0.5)
+    ax.set_ylim(10 * np.log10(ltot.min()) - 20, 10 * np.log10(ltot.max()) + 5)
+    ax.set_xlabel("offset (Hz)")
+    ax.set_ylabel("L (dBc/Hz)")
+    ax.set_title(f"phase noise (estimate), {setup.corner}, band {setup.band:g}, "
+                 f"Vtune {setup.vtune:g} V", fontsize=10)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(setup.plot)
+    print(f"plot {setup.plot}")
+
+
+def stop_runs(setup):
+    """End the ngspice runs this estimate started that still run (by their own ids)."""
+    setup.stopping = True
+    for p in setup.procs:
+        if p.poll() is None:
+            p.terminate()
+    for p in setup.procs:
+        try:
+            p.wait(timeout=10)
+        except subprocess.TimeoutExpired:
+            p.kill()
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("description", help="circuit description (TOML)")
+    ap.add_argument("--corner", default="tt", help="tt, ss or ff (outside signoff)")
+    ap.add_argument("--band", default="0", help="band pin (outside signoff)")
+    ap.add_argument("--vtune", default=None, help="tuning voltage (default: the description's)")
+    ap.add_argument("--work", default=None, help="work folder (outside signoff)")
+    ap.add_argument("--plot", default=None, help="draw L(df) into this PNG")
+    ap.add_argument("--jobs", default=os.environ.get("PN_JOBS", "3"),
+                    help="ngspice runs at once (at most 3)")
+    args = ap.parse_args(argv)
+    if int(args.jobs) > 3 or int(args.jobs) < 1:
+        print("pn: --jobs must be 1 to 3", file=sys.stderr)
+        return 2
+    setup = None
+    try:
+        setup = Setup(args)
+        try:
+            estimate(setup)
+        finally:
+            stop_runs(setup)
+    except (Fail, NL.NetlistError, RawError, KeyError, OSError) as exc:
+        print(f"pn {TAG}: FAILED: {exc}", file=sys.stderr)
+        print(f"pn {TAG}: FAILED: {exc}")
+        return 1
+    except Exception as exc:  # a crash is a failure too, never a figure
+        print(f"pn {TAG}: FAILED (crash): {type(exc).__name__}: {exc}", file=sys.stderr)
+        print(f"pn {TAG}: FAILED (crash): {type(exc).__name__}: {exc}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

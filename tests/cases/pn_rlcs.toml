@@ -1,0 +1,31 @@
+# Test case of pn/estimate.py: tank with the loss in series with L (as the coil),
+# noiseless negative conductance. Expected L = kT / (Rp C^2 A^2 (2 pi df)^2),
+# Rp = Rs (1 + Q^2) (tests/test_pn.py).
+ip = "xdut"
+vtune = 0.0
+settle_ns = 60
+window_ns = 40
+tmax_ps = 10
+options = "reltol=1e-5 abstol=1e-15 vntol=1e-9"
+upper = ["tests/cases/pn_rlc.spice"]
+bench = """
+xdut a pn_rlcs
+ikick 0 a pulse(0 1m 1n 20p 20p 40p)
+"""
+
+[output]
+pair = ["a", "0"]
+
+[isf]
+nodes = ["a", "xdut.n1"]
+phases = 32
+spacing_ns = 30
+dq_fc = 10
+
+[noise]
+kinds = { resistor = [1, 2] }
+
+[leeson]
+l_nh = 25.330296
+rs_ohm = 15.915
+f = 1

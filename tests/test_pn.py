@@ -1,0 +1,190 @@
+"""Tests of the phase-noise estimate (pn/estimate.py) on circuits whose answer is known.
+
+Test circuits (tests/cases/pn_*.spice) use ideal elements; they are not product IP.
+Each case must land within 1 dB of its closed form at 100 kHz, 1 MHz and 10 MHz, so a
+factor of 2 (3 dB) fails. The whole file takes well under a minute on 2 cores.
+"""
+import math
+import os
+import re
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "pn"))
+import estimate as E  # noqa: E402
+
+KT = 1.380649e-23 * 300.15   # tt: 27 C
+OFFSETS = {"l100k_dbc": 1e5, "l1m_dbc": 1e6, "l10m_dbc": 1e7}
+
+
+def run(case, tmp_path, capsys, monkeypatch, *extra):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code = E.main([os.path.join("tests", "cases", case), "--jobs", "2",
+                   "--work", str(tmp_path / "work"), *extra])
+    out = capsys.readouterr()
+    return code, out.out, out.err
+
+
+def figures(text):
+    got = dict(re.findall(r"^(\w+) = (-?[0-9.eE+-]+)$", text, re.M))
+    return {k: float(v) for k, v in got.items()}
+
+
+def db(x):
+    return 10 * math.log10(x)
+
+
+def check_offsets(fig, expected):
+    for name, df in OFFSETS.items():
+        assert name in fig, f"{name} not printed"
+        want = db(expected(df))
+        assert abs(fig[name] - want) < 1.0, f"{name}: {fig[name]:.2f} against {want:.2f} dBc/Hz"
+
+
+def test_parallel_rlc(tmp_path, capsys, monkeypatch):
+    """R 1 kohm, C 1 pF, A 1 V (cubic negative conductance): L = kT / (R C^2 A^2 w^2)."""
+    code, out, err = run("pn_rlc.toml", tmp_path, capsys, monkeypatch)
+    assert code == 0, err
+    assert "(estimate)" in out
+    R, C, A = 1e3, 1e-12, 1.0
+    check_offsets(figures(out), lambda df: KT / (R * C**2 * A**2 * (2 * math.pi * df)**2))
+
+
+def test_series_loss_through_an_inner_node(tmp_path, capsys, monkeypatch):
+    """The loss in series with L (the coil's form), charge injected at the inner node:
+    Rp = Rs (1 + Q^2), Q = w0 L / Rs = 10."""
+    code, out, err = run("pn_rlcs.toml", tmp_path, capsys, monkeypatch)
+    assert code == 0, err
+    Rs, L, C, A = 15.915, 25.330296e-9, 1e-12, 1.0
+    Q = 2 * math.pi * 1e9 * L / Rs
+    Rp = Rs * (1 + Q**2)
+    check_offsets(figures(out), lambda df: KT / (Rp * C**2 * A**2 * (2 * math.pi * df)**2))
+
+
+def test_tuned_through_noisy_rc(tmp_path, capsys, monkeypatch):
+    """Noiseless tank, C tuned by node vc fed through R 100 kohm, C 10 pF:
+    L = K^2 4kTR / (1 + (w R C)^2) / (2 df^2), K = -200 MHz/V."""
+    code, out, err = run("pn_tuned.toml", tmp_path, capsys, monkeypatch)
+    assert code == 0, err
+    K, R, C = -200e6, 100e3, 10e-12
+    check_offsets(figures(out), lambda df: K**2 * 4 * KT * R
+                  / (1 + (2 * math.pi * df * R * C)**2) / (2 * df**2))
+    m = re.search(r"^\s+vc\s+(-?[0-9.]+)", out, re.M)
+    assert m and abs(float(m.group(1)) + 200) < 6, "K of vc not within 3% of -200 MHz/V"
+
+
+def _hook(monkeypatch, victim, action):
+    """Between ngspice's run and the estimate's check of it, remove or empty one output
+    (a test hook: the product's path is unchanged)."""
+    real = E.check_run
+
+    def hooked(setup, name, code, outputs):
+        p = os.path.join(setup.work, victim)
+        if victim in outputs and os.path.exists(p):
+            if action == "delete":
+                os.remove(p)
+            else:
+                open(p, "w").close()
+        return real(setup, name, code, outputs)
+
+    monkeypatch.setattr(E, "check_run", hooked)
+
+
+@pytest.mark.parametrize("victim,action,word", [
+    ("dev_f0.raw", "delete", "missing"),
+    ("dev_grid.raw", "empty", "empty"),
+    ("tune_fm.raw", "delete", "missing"),
+])
+def test_missing_noise_output_fails(tmp_path, capsys, monkeypatch, victim, action, word):
+    case = "pn_tuned.toml" if victim.startswith("tune") else "pn_rlc.toml"
+    _hook(monkeypatch, victim, action)
+    code, out, err = run(case, tmp_path, capsys, monkeypatch)
+    assert code != 0
+    assert victim in err and word in err, err
+    assert "l1m_dbc =" not in out
+
+
+def test_unread_netlist_fails(tmp_path, capsys, monkeypatch):
+    """An instance of a subcircuit the estimate cannot read fails, naming the line."""
+    text = open(os.path.join(ROOT, "tests", "cases", "pn_rlc.toml")).read()
+    bad = tmp_path / "pn_bad.toml"
+    bad.write_text(text.replace("xdut a pn_rlc", "xdut a pn_nowhere"))
+    monkeypatch.chdir(ROOT)
+    code = E.main([str(bad), "--jobs", "1", "--work", str(tmp_path / "w")])
+    err = capsys.readouterr().err
+    assert code != 0 and "pn_nowhere" in err
+
+
+def test_device_noise_as_held(tmp_path, capsys, monkeypatch):
+    """The held-copy method on kit devices: an rppd's white noise is 4kT/R (R from its
+    own operating point), an sg13_lv_nmos in saturation gives 4kT gamma gm with gamma
+    between 0.5 and 1.5, and its flicker falls as 1/f."""
+    monkeypatch.chdir(ROOT)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    args = E.argparse.Namespace(description="tests/cases/pn_devices.toml", corner="tt",
+                                band="0", vtune=None, work=str(tmp_path), jobs="1")
+    setup = E.Setup(args)
+    devs = [E.NL.Device("rppd", "xdut.xr", ["a", "b", "0"], "w=0.5u l=50u", "test"),
+            E.NL.Device("sg13_lv_nmos", "xdut.xm", ["d", "g", "0", "0"],
+                        "w=10u l=0.13u ng=4", "test")]
+    volts = [{"a": 0.3, "b": 0.0, "0": 0.0, "d": 0.6, "g": 0.7}]
+    f, sw, sf = E.step_devices(setup, devs, volts, 1e9)
+    # the same devices' operating point
+    body = """
+va a 0 0.3
+xr a 0 0 rppd w=0.5u l=50u
+vd d 0 0.6
+vg g 0 0.7
+xm d g 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+"""
+    ctl = ("op\nlet ir = -i(va)\nlet gm = @n.xm.nsg13_lv_nmos[gm]\n"
+           "set filetype=binary\nwrite devop.raw ir gm")
+    E.run_ngspice(setup, "devop", setup.deck("device operating point", body, ctl),
+                  ["devop.raw"])
+    p = E.load(os.path.join(str(tmp_path), "devop.raw"))[0]
+    ir, gm = (float(x) for x in p["data"][0][-2:])   # written as "ir gm", the last two
+    R = 0.3 / ir
+    assert abs(sw[0, 0] / (4 * KT / R) - 1) < 0.02, (sw[0, 0], 4 * KT / R)
+    gamma = sw[0, 1] / (4 * KT * gm)
+    assert 0.5 < gamma < 1.5, gamma
+    i1, i2 = list(f).index(min(f, key=lambda x: abs(x - 1e3))), \
+        list(f).index(min(f, key=lambda x: abs(x - 1e5)))
+    slope = sf[0, 1, i1] / sf[0, 1, i2] * f[i1] / f[i2]
+    assert 0.7 < slope < 1.4, slope
+
+
+def test_signoff_mode(tmp_path, capsys, monkeypatch):
+    """As a signoff command bench: header, netlist and work folder from SIGNOFF_*; every
+    deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST; nothing is written elsewhere."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    m = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {m}/cornerMOSlv.lib mos_ss\n.lib {m}/cornerRES.lib res_wcs\n"
+                      f".lib {m}/cornerCAP.lib cap_wcs\n.temp -20\n.param vdd=1.08\n")
+    netl = tmp_path / "netlist.spice"
+    netl.write_text("* the listed leaf cells (none in this test case)\n")
+    work = tmp_path / "signoff"
+    work.mkdir()
+    for k, v in {"SIGNOFF_DIR": work, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netl,
+                 "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-20",
+                 "SIGNOFF_BAND": "1"}.items():
+        monkeypatch.setenv(k, str(v))
+    monkeypatch.chdir(ROOT)
+    before = set(os.listdir(ROOT))
+    code = E.main([os.path.join("tests", "cases", "pn_rlc.toml"), "--jobs", "2"])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert set(os.listdir(ROOT)) == before
+    decks = [f for f in os.listdir(work) if f.endswith(".cir")]
+    assert len(decks) >= 4
+    for d in decks:
+        text = open(work / d).read()
+        assert f".include {header}" in text and f".include {netl}" in text, d
+    assert "band 1" in out and "-20 C" in out
+    # kT at -20 C: the figure moves by 10 log(253.15 / 300.15) = -0.74 dB from tt
+    R, C, A = 1e3, 1e-12, 1.0
+    want = db(1.380649e-23 * 253.15 / (R * C**2 * A**2 * (2 * math.pi * 1e6)**2))
+    assert abs(figures(out)["l1m_dbc"] - want) < 1.0

@@ -1,0 +1,69 @@
+# chunktank: design notes
+
+Each design failure met on the way, with its cause and its fix. Figures name the run
+that gave them; all come from the schematic (no block is drawn yet) unless a line says
+the model or the sizing sheet.
+
+## First circuit (issue 2)
+
+1. **The oscillator did not start: the tail had no current.** First `func` run, tt, high
+   band: power 1.1 mW, no swing. Cause: the bias block's VBT port was never tied to the
+   IREF diode inside it, so the tail's filtered gate floated at 0.13 V. Fix: the IREF
+   diode's node is the tail reference VBT (a port of the bias block).
+2. **The first live run oscillated at 1.20 GHz, not 1.0.** Cause: the devices' own
+   capacitance was about 1.2 pF a side, not the 2.3 pF the plan's budget assumed. Fix: a
+   fixed differential cap_cmim (XCFIX in the band bank) and a 9% larger bank capacitor;
+   re-centred twice since, as the pair and the varactor bias changed (func at tt now
+   1.0025 and 0.8024 GHz).
+3. **The sizing sheet failed k, the start-up gain and the tail mirror.** `make size`:
+   k = 0.48 (the pair's Cgd counts (1 + 1/k) times, so 0.6 pF of coupling was too little),
+   k gm / 2 over the tank loss 1.57 x against 2 x at ss, -20 C, 0.71 GHz, and a tail
+   current of 2.77 mA against 2.4 (the IREF diode had 5.2 um fingers, the tail 10 um).
+   Fix: the IREF diode uses the tail's 10 um finger; the pair became W 480 um L 0.18 um
+   (L 0.18 halves gds, a fifth of the tank's loss) with 1.59 pF coupling (k 0.63).
+4. **Start-up gain and the swing ceiling pulled the low band's current two ways.** With
+   2.77 mA the ceiling Vgd,max at ff, top of the low band, was 1.46 V (budget 1.4 V); with
+   2.4 mA the gain at ss was 1.90 x. Fix: the pair change above, then the low band's extra
+   tail trimmed to 77 fingers: 2.02 x at ss and 1.39 V at ff on the sizing sheet. Both are
+   close to their bounds: the sheet is a hand budget, the stress and start-up benches are
+   what the rows hold.
+5. **Supply pushing 82 to 105 MHz/V at tt.** `push` at tt, high band, and a hand run at
+   1.20 and 1.26 V: VBV moved 6.3 mV for 60 mV of VDD (0.105 V/V against the budget's
+   0.02) and alone gave about 90 MHz/V: the plain 1 um NMOS and PMOS mirrors had too
+   little output resistance. Fix: a cascoded NMOS mirror (its cascode gate from a diode
+   stacked on the IREF diode) and a 3 um PMOS mirror: 22 and 15 MHz/V at tt (high, low).
+6. **The plan's VB window (0.65 to 0.72 V) cannot hold with a replica.** VB follows the
+   pair's VGS, which spreads about 0.2 V from ss, -20 C to ff, 85 C. What the window
+   protects is held instead on the real VB: the ceiling Vgd,max (sizing sheet) and the
+   headroom TAIL >= 0.15 V at ss; the replica's resistor was raised to 0.3 V so that VB
+   sits near 0.72 V at tt. The sheet prints VB without gating it.
+7. **The varactor's C-V midpoint fell to 0.42 V at ff.** Sizing sheet after the mirror
+   change (VBV 0.195 V at ff). Fix: VBV 0.29 V at tt (14 kohm): midpoints 0.60, 0.70 and
+   0.50 V at tt, ss and ff (R1: 0.45 to 0.75 V).
+8. **Disabling overstressed the pair's gates: 1.62 V.** `stress` at ff, low band, Vtune
+   0.1 V, worst at 2.437 us, 37 ns after EN fell. Cause: when EN fell, VB lost its current
+   and fell through the replica diode within 30 ns, while the standby dummy's gate rose
+   slowly through a small PMOS pass: the gates dropped under a tank still at full swing
+   (second review, case 4). Fix: the dummy's gate is pulled to VDD by a PMOS on EN, so the
+   dummy takes the tail current within a nanosecond and the tank stops before VB moves;
+   it is released by a weak NMOS when EN rises, after VB is up (R6). Worst gate 1.469 V.
+9. **VB and the dummy's release were too slow for a 150 ns settle.** `func` at tt, low
+   band: the swing still grew 2.0% between 150-175 and 175-200 ns, so no frequency was
+   taken (R7 check working). Cause: 50 uA charging about 7 pF on VB, and a dummy released
+   over 0.3 us. Fix: a 100 uA replica, no decoupling capacitor on VB (the replica's 1 kohm
+   with 2 pF gave a corner near 80 MHz, no help at 1 MHz), and a dummy released over about
+   0.1 us: drift 0.1 to 0.2%.
+10. **Buffer tail starved** (block bench, benches/blocks/cmlbuf_tb.sp). A 16x tail with its
+    gate from a 2 um diode gave 0.34 mA and 220 mV at ss, 1.2 GHz: the tail's drain sits at
+    VB - VGS, only 0.08 to 0.25 V. Fix: 24 fingers, a 32 um pair and 150 fF coupling: at
+    least 344 mV at every corner. The buffer's current now follows VB (0.55 to 1.09 mA over
+    corners).
+11. **A cold operating point at ff, high band, can land on a non-physical point** (sizing
+    sheet's .op: tail gate at -2.5e14 V, no error from ngspice). The sizing sheet steps
+    BAND from VDD down with .dc and checks every voltage; the benches start from the
+    standby operating point, where the tail's gate is a diode's.
+
+Tool facts found on the way (for the known-tools notes): ngspice's `wrdata name$var.txt`
+reads `$var.txt` as one variable name; ngspice has no wildcard in `save`, and `save all`
+keeps every model-internal node (450 MB for 3.2 us of stress), hence the generated save
+list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
