@@ -19,8 +19,9 @@ Method (architecture.md, "The estimate (R5)"):
                  current of a copy of the device held at the phase's node voltages
   L_isf(df)  = sum_i [ <h_i^2 S_i,white> + <h_i sqrt(S_i,flicker(df))>^2 ] / (2 (2 pi df)^2),
                  h_i = h_a - h_b across the device's noise pins (0 off the fast nodes)
-  slow nodes m:  K_m = partial df/dV_m (the other slow nodes held), solved from one
-                 perturbed settled run a node against run0; the frequency noise
+  slow nodes m:  K_m from one perturbed settled run a node against run0, solved less the
+                 slow nodes' linear DC coupling (tf at the operating point), which the
+                 .noise below carries with its frequency dependence; the frequency noise
                  S_f(df) = |sum_m K_m v_m(df)|^2 from one .noise of sum_m K_m v(m) at
                  the DC operating point, per generator (correlations kept)
   L_tune(df) = S_f(df) / (2 df^2)
@@ -265,24 +266,28 @@ def slow_nodes(setup):
 
 
 def step_dc(setup):
-    """Resistance seen at each slow node at the DC operating point (tf), to size the
-    perturbation current for K."""
+    """Transfer resistances among the slow nodes at the DC operating point (tf): R[m][j] =
+    dV_m / dI_j for a current into node j. The diagonal sizes the perturbation current
+    for K; the rest is the linear coupling among the slow nodes that .noise also sees."""
     nodes = slow_nodes(setup)
     body = "\n".join(f"ipq{j} 0 {n} dc 0" for j, n in enumerate(nodes))
     ctl = ["op", "set filetype=binary"]
-    outs = []
-    for j, n in enumerate(nodes):
-        ctl += [f"tf {vname(n)} ipq{j}", f"write dc_tf{j}.raw"]
-        outs.append(f"dc_tf{j}.raw")
-    run_ngspice(setup, "dc", setup.deck("pn DC resistance of the slow nodes", body,
-                                       "\n".join(ctl)), outs)
-    rdc = {}
-    for j, n in enumerate(nodes):
-        p = load(os.path.join(setup.work, outs[j]))[0]
-        rdc[n] = abs(float(column(p, "v(transfer_function)")[0]))
+    outs = {}
+    for j in range(len(nodes)):
+        for m, nm in enumerate(nodes):
+            ctl += [f"tf {vname(nm)} ipq{j}", f"write dc_tf{m}_{j}.raw"]
+            outs[(m, j)] = f"dc_tf{m}_{j}.raw"
+    run_ngspice(setup, "dc", setup.deck("pn DC transfer resistances of the slow nodes", body,
+                                       "\n".join(ctl)), list(outs.values()))
+    rtf = {}
+    for (m, j), name in outs.items():
+        p = load(os.path.join(setup.work, name))[0]
+        rtf[(nodes[m], nodes[j])] = float(column(p, "v(transfer_function)")[0].real)
+    rdc = {n: abs(rtf[(n, n)]) for n in nodes}
+    for n in nodes:
         if not rdc[n] > 0:
-            raise Fail(f"{outs[j]}: no DC resistance at {n}")
-    return rdc
+            raise Fail(f"{outs[(nodes.index(n),) * 2]}: no DC resistance at {n}")
+    return rdc, rtf
 
 
 # --------------------------------------------------------------------------- settled runs
@@ -321,12 +326,15 @@ def k_of(setup, plot0, plotk, node, nodes, what):
     return fk - f0, dvs
 
 
-def partial_k(nodes, runs):
-    """K_m = partial df/dV_m, each slow node's own effect with the others held: solve
-    df_j = sum_m K_m dV_jm over the perturbed runs j. A total derivative (df/dV_j alone)
-    would count a node twice where it acts through another slow node (VBV reaches the
-    tank only through the varactor's bias nodes, which its perturbation moves too)."""
-    D = np.array([runs[n][1] for n in nodes])
+def partial_k(nodes, runs, rtf, di):
+    """K_m for the tuning-port sum: solve df_j = sum_m K_m dV_jm over the perturbed runs j,
+    where dV_jm is the DC shift of node m that the current into node j makes at the DC
+    operating point (linear, from tf). That linear coupling among the slow nodes is also in
+    the .noise of sum_m K_m v(m), with its frequency dependence (VBV reaches the varactor's
+    bias nodes through a 17 kHz RC), so a total derivative df/dV_j would count it twice.
+    What a perturbation does only while the tank runs (a tail-gate step moves the swing,
+    and with it the varactor nodes' mean at once) stays in that node's own K."""
+    D = np.array([[rtf[(m, j)] * di[j] for m in nodes] for j in nodes])
     df = np.array([runs[n][0] for n in nodes])
     cond = np.linalg.cond(D)
     if not np.isfinite(cond) or cond > 1e6:
@@ -672,12 +680,13 @@ def _estimate(setup, pool, fast, mirror, allfast, slow, quiet, pair, lpair, devi
     cfg = setup.cfg
     basic = sorted(set(pair + lpair + slow) - NL.GROUND)
     # step A and the settled runs (run0, one per slow node)
-    rdc = step_dc(setup) if slow else {}
+    rdc, rtf = step_dc(setup) if slow else ({}, {})
     dv = float(cfg.get("slow", {}).get("dv_mv", 10)) * 1e-3
     futs = {"run0": pool.submit(run_settled, setup, "run0", "", basic, isf_span(setup))}
+    di = {}
     for j, n in enumerate(slow):
-        di = dv / rdc[n]
-        futs[n] = pool.submit(run_settled, setup, f"k{j}", f"ipk 0 {n} dc {di:.6e}", basic)
+        di[n] = dv / rdc[n]
+        futs[n] = pool.submit(run_settled, setup, f"k{j}", f"ipk 0 {n} dc {di[n]:.6e}", basic)
     plot0 = futs["run0"].result()
     f0, amp0, _, _ = live_window(setup, plot0, settle(setup) + 5e-9,
                                  settle(setup) + float(cfg.get("window_ns", 60)) * 1e-9, "run0")
@@ -689,7 +698,7 @@ def _estimate(setup, pool, fast, mirror, allfast, slow, quiet, pair, lpair, devi
                               sorted(set(pair) - NL.GROUND)) for j, n in enumerate(fast)}
     runs = {n: k_of(setup, plot0, futs[n].result(), n, slow, f"k{j} ({n})")
             for j, n in enumerate(slow)}
-    K, _cond = partial_k(slow, runs) if slow else ({}, 0.0)
+    K, _cond = partial_k(slow, runs, rtf, di) if slow else ({}, 0.0)
     Ktot = {n: runs[n][0] / runs[n][1][j] for j, n in enumerate(slow)}
     fut_tune = pool.submit(step_tune, setup, devices_all, K) if slow else None
     ref = fut_ref.result()
@@ -818,9 +827,9 @@ def _estimate(setup, pool, fast, mirror, allfast, slow, quiet, pair, lpair, devi
                if sum(logi(fgrid, p, 1e6) for p in parts) < 1e-4 * tot1)
     print(f"  {'(each under 0.01%, together)':40s} {db(rest):8.2f} {100*rest/tot1:6.1f}%")
     if slow:
-        print(f"\nTuning ports {TAG}: K = partial df/dV (the other slow nodes held), solved "
-              f"from one perturbed run a node against run0; total df/dV beside; S_v at the DC "
-              f"point:")
+        print(f"\nTuning ports {TAG}: K from one perturbed run a node against run0, less the "
+              f"slow nodes' linear DC coupling (which the .noise carries); the total df/dV "
+              f"beside; S_v at the DC point:")
         print(f"  {'node':34s} {'K MHz/V':>10s} {'total MHz/V':>12s} {'S_v(1M) nV/rtHz':>16s} "
               f"{'alone dBc/Hz':>13s}")
         for n in slow:

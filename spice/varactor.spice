@@ -10,9 +10,10 @@ XMV2 SN VTUNE SN VSS sg13_lv_nmos w=1000u l=0.5u ng=200
 * that tunes the low band +-9% (architecture: Frequency).
 XCV1 LP SP cap_cmim w=90u l=90u
 XCV2 LN SN cap_cmim w=90u l=90u
-* Bias 508 kohm a side at typical (0.5 um x 1000 um rppd; the model widens w by 12 nm):
-* node corner about 17 kHz with 19 pF, so its noise through K stays near -127 dBc/Hz at
-* 1 MHz (R4).
-XRV1 SP VBV VSS rppd w=0.5u l=1000u
-XRV2 SN VBV VSS rppd w=0.5u l=1000u
+* Bias 1.02 Mohm a side at typical (0.5 um x 2000 um rppd; the model widens w by 12 nm):
+* node corner about 8 kHz with 19 pF. Above the corner its noise falls as 1 / (R (w C)^2), so
+* doubling R takes 3 dB off: 508 kohm gave -125.9 dBc/Hz a resistor at 1 MHz (pn, tt, high
+* band), over the -127 of each tuning-path term (R4).
+XRV1 SP VBV VSS rppd w=0.5u l=2000u
+XRV2 SN VBV VSS rppd w=0.5u l=2000u
 .ends varactor
