@@ -1,12 +1,18 @@
 func: chunktank at Vtune 0.6 V, one band: frequency, swing at the divider input, power
 * EN rises at 10 ns from standby; a small fixed kick follows at 20 ns; 150 ns settle, then
 * 50 ns measured. The post script takes the frequency only from a live, settled swing (R7).
+* The varactor's bias nodes settle over about 20 us (1 Mohm with 19 pF), far beyond the run,
+* and the swing moves their mean by about 11 mV (second review, case 3): each run is made
+* twice. The first, from the nodes' own operating point, measures their mean offset from VBV
+* over the window; the second starts them (.ic) that far the other way, VBV at its own
+* operating point, so that each bias resistor carries no current on average. The post
+* script takes no frequency from a run whose offset stays over 2 mV.
 .include ../spice/chunktank.spice
 .include ../spice/core.spice
 .include ../spice/wireload.spice
 .include lib/div2_load.spice
 .include lib/drive.spice
-.param vtune=0.6 ten_off=1 vrun={vdd}
+.param vtune=0.6 ten_off=1 vrun={vdd} vsp0=0.29 vsn0=0.29 vbv0=0.29
 * IP supply through 1 ohm; the divider load has a supply of its own (not the IP's power).
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 1
@@ -18,10 +24,35 @@ rband band_s band 1k
 ikick 0 xdut.lp pwl(0 0 20n 0 20.1n 20u 21n 20u 21.1n 0)
 xdut vdd 0 iref en band vtune outp outn chunktank
 xload outp outn vddl 0 div2_load
+.ic v(xdut.xcore.xvar.sp)={vsp0} v(xdut.xcore.xvar.sn)={vsn0} v(xdut.vbv)={vbv0}
 .control
 set num_threads=1
-save v(outp) v(outn) i(vsup) v(vdd_s)
+save v(outp) v(outn) v(xdut.xcore.xvar.sp) v(xdut.xcore.xvar.sn) v(xdut.vbv) i(vsup) v(vdd_s)
+op
+let vbv_op = v(xdut.vbv)
+set vbvop = "$&vbv_op"
+alterparam vsp0 = $vbvop
+alterparam vsn0 = $vbvop
+alterparam vbv0 = $vbvop
+reset
 tran 5p 200n 150n 10p
+meas tran osp avg v(xdut.xcore.xvar.sp) from=150n to=200n
+meas tran osn avg v(xdut.xcore.xvar.sn) from=150n to=200n
+meas tran ovbv avg v(xdut.vbv) from=150n to=200n
+let nsp = $vbvop + ovbv - osp
+let nsn = $vbvop + ovbv - osn
+set lastsp = "$&nsp"
+set lastsn = "$&nsn"
+alterparam vsp0 = $lastsp
+alterparam vsn0 = $lastsn
+reset
+tran 5p 200n 150n 10p
+meas tran osp2 avg v(xdut.xcore.xvar.sp) from=150n to=200n
+meas tran osn2 avg v(xdut.xcore.xvar.sn) from=150n to=200n
+meas tran ovbv2 avg v(xdut.vbv) from=150n to=200n
+let sp_off = 1000 * (osp2 - ovbv2)
+let sn_off = 1000 * (osn2 - ovbv2)
+echo "$&sp_off $&sn_off" > func_off
 let vd = v(outp) - v(outn)
 let psup = -i(vsup) * v(vdd_s)
 meas tran psup_avg avg psup from=150n to=200n

@@ -5,7 +5,9 @@
 Reads what the deck wrote with wrdata in $SIGNOFF_DIR (or the current folder) and
 prints figures as 'name = number' in each row's unit. A frequency or a time is taken
 only from a live, settled swing (design review R7); without one, the figure is not
-printed, so its row fails as not measured, and the swing that failed is printed.
+printed, so its row fails as not measured, and the swing that failed is printed. Nor is a
+frequency taken where the varactor's bias nodes were not preset to within 2 mV of VBV
+(second review, case 3).
 """
 import os
 import sys
@@ -24,15 +26,33 @@ def path(name):
     return os.path.join(HERE, name)
 
 
-def measured(name):
+VAR_OFFSET_MV = 2.0
+
+
+def preset_ok(name):
+    """The varactor bias nodes' mean offset from VBV in the measured run (second review,
+    case 3): within VAR_OFFSET_MV, or no frequency is taken."""
+    words = open(path(name)).read().split()
+    if len(words) != 2:
+        raise osc.BenchError(f"{path(name)}: expected two offsets, got {words!r}")
+    off = [float(w) for w in words]
+    worst = max(abs(o) for o in off)
+    print(f"{name}: varactor bias offsets {off[0]:.3f}, {off[1]:.3f} mV")
+    return worst <= VAR_OFFSET_MV, worst
+
+
+def measured(name, offset_file):
     """(frequency or None, peak, drift) of one 150-200 ns window."""
     t, v = osc.read_wrdata(path(name))
     p, drift, ok = osc.live_settled(t, v)
-    return (osc.frequency(t, v) if ok else None), p, drift
+    preset, worst = preset_ok(offset_file)
+    if ok and not preset:
+        print(f"{name}: the varactor's bias is {worst:.2f} mV off VBV: no frequency")
+    return (osc.frequency(t, v) if ok and preset else None), p, drift
 
 
 def func():
-    f, p, drift = measured("func_vd.txt")
+    f, p, drift = measured("func_vd.txt", "func_off")
     osc.emit("swing_mv", p * 1e3)
     osc.emit("settle_drift", drift)
     if f is None:
@@ -44,7 +64,7 @@ def func():
 def tune():
     freqs, peaks = [], []
     for vt in VTUNES:
-        f, p, drift = measured(f"tune_vt{vt}")
+        f, p, drift = measured(f"tune_vt{vt}", f"tune_off{vt}")
         print(f"vtune {vt} V: peak {p * 1e3:.1f} mV, drift {drift:.4f}, "
               + (f"f {f / 1e9:.5f} GHz" if f else "no live, settled swing"))
         freqs.append(f)
@@ -81,8 +101,8 @@ def startup():
 
 
 def push():
-    f1, p1, d1 = measured("push_v1_vd.txt")
-    f2, p2, d2 = measured("push_v2_vd.txt")
+    f1, p1, d1 = measured("push_v1_vd.txt", "push_off1")
+    f2, p2, d2 = measured("push_v2_vd.txt", "push_off2")
     v1 = float(open(path("push_v1.txt")).read())
     v2 = float(open(path("push_v2.txt")).read())
     print(f"run at {v1:.3f} V: peak {p1 * 1e3:.1f} mV; run at {v2:.3f} V: peak {p2 * 1e3:.1f} mV")
@@ -92,6 +112,19 @@ def push():
         return
     osc.emit("f_ghz", f1 / 1e9)
     osc.emit("mhz_per_v", abs(f2 - f1) / abs(v2 - v1) / 1e6)
+    # the step while running: the frequency 1 us after it against the one before it
+    t, v = osc.read_wrdata(path("push_step_vd.txt"))
+    tb, vb = osc.window(t, v, 150e-9, 200e-9)
+    ta, va = osc.window(t, v, 1.15e-6, 1.25e-6)
+    pb, db_, okb = osc.live_settled(tb, vb)
+    pa, da, oka = osc.live_settled(ta, va)
+    if not (okb and oka):
+        print(f"step run: peak {pb * 1e3:.1f} mV before, {pa * 1e3:.1f} mV after, not live "
+              f"and settled: no step figure")
+        return
+    fb, fa = osc.frequency(tb, vb), osc.frequency(ta, va)
+    print(f"step run: {fb / 1e9:.5f} GHz before the step, {fa / 1e9:.5f} GHz 1 us after it")
+    osc.emit("mhz_per_v_step", abs(fa - fb) / abs(v2 - v1) / 1e6)
 
 
 def stress():

@@ -179,7 +179,13 @@ def run_ngspice(setup, name, text, outputs):
 
 def check_run(setup, name, code, outputs):
     log = os.path.join(setup.work, f"{name}.log")
-    bad = [ln.strip() for ln in open(log, errors="replace") if ERRLINE.search(ln)]
+    text = open(log, errors="replace").read()
+    bad = [ln.strip() for ln in text.splitlines() if ERRLINE.search(ln)]
+    # A singular matrix met on the way to an operating point that gmin stepping then
+    # reached is no failure; one that no stepping resolved is.
+    if re.search(r"(?i)gmin stepping completed", text) and not re.search(
+            r"(?i)gmin stepping failed|source stepping failed|no convergence", text):
+        bad = [ln for ln in bad if not re.search(r"(?i)^warning: singular matrix", ln)]
     if code != 0 or bad:
         raise Fail(f"{log}: ngspice failed (exit {code}): {'; '.join(bad[:3]) or 'see the log'}")
     for o in outputs:

@@ -15,7 +15,7 @@ XMP2 BN BAND VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * (up to 0.47 V) neither forward-biases the junctions nor turns the switch on; RC 140 ns.
 XRM1 BP VBMID VSS rppd w=0.5u l=95u
 XRM2 BN VBMID VSS rppd w=0.5u l=95u
-* Fixed differential 0.78 pF (22.8 x 22.8 um), 1.56 pF a side: with the devices' own C it
+* Fixed differential 0.73 pF (22 x 22 um), 1.45 pF a side: with the devices' own C it
 * puts both bands' centres at Vtune 0.6 V (architecture: Frequency).
-XCFIX LP LN cap_cmim w=22.8u l=22.8u
+XCFIX LP LN cap_cmim w=22u l=22u
 .ends bandbank

@@ -67,3 +67,45 @@ Tool facts found on the way (for the known-tools notes): ngspice's `wrdata name$
 reads `$var.txt` as one variable name; ngspice has no wildcard in `save`, and `save all`
 keeps every model-internal node (450 MB for 3.2 us of stress), hence the generated save
 list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
+
+## Corners and the second review (issue 2, with the second review's cases)
+
+12. **The low band's top missed at ss by 0.06 MHz.** `tune` at ss, low band: 0.8234 GHz
+    against 0.824. Fix: the bank's capacitor from 3.1 to 3.0 pF a side: 0.8298 GHz.
+13. **The varactor's bias nodes drift for microseconds, and the swing moves their mean by
+    11 mV** (second review, case 3). `func` at tt with a first and a preset run: the mean of
+    the varactor's source/drain sat 11.4 mV above VBV over 150-200 ns, and presetting it
+    lowered the high band's frequency from 1.0025 to 0.9901 GHz (1.2%); a 4 us `startup`
+    run at tt, low band, showed the same drift still under way (0.8012 to 0.7983 GHz).
+    A first preset held VBV's node at the wrong value (the .ic on the bias nodes pulled
+    VBV 5 mV down through the 1 Mohm resistors); VBV is now held at its own operating
+    point too. Fix in the benches: func, tune and push run each point twice and preset the
+    nodes; the post script takes no frequency where the offset stays over 2 mV (measured
+    -1.3 to +1.3 mV). The bank's fixed capacitor was then trimmed (0.78 to 0.73 pF) to
+    re-centre: 0.9998 and 0.8070 GHz at tt.
+14. **Phase noise at ff, high band: -110.7 dBc/Hz against -115.** pn at ff: the tail
+    filter's rppd gave 63% of it through the tail gate's K of 960 MHz/V (the swing moves
+    the frequency: the varactor's C-V midpoint sits at 0.50 V at ff and 0.70 V at ss, so
+    at Vtune 0.6 V the varactor's average capacitance depends on the swing, with opposite
+    signs at the two corners). The filter's R and C are the specification's. Fix: source
+    degeneration of the tail (84 and 91 ohm, 0.1 V, matched by 1 kohm under the IREF
+    diode and its mirror), which cuts the tail's gm 2.5 times: -115.1 dBc/Hz at ff, high
+    band. The margin is small; a VBV that follows the varactor's threshold would keep the
+    midpoint at 0.6 V over the corners (not built).
+15. **A 60 mV supply step moves the frequency by 569 MHz/V for microseconds** (second
+    review, case 2; `push` at tt, high band, the step run: 0.99980 GHz before the step,
+    1.03392 GHz 1 us after it). The coil's tap carries the step onto both tank nodes, the
+    varactor's coupling capacitors carry it onto the varactor's source/drain, and their
+    1 Mohm bias resistors take about 20 us to pull them back, while VTUNE stays referred to
+    ground. A bias resistor small enough to settle within 1 us (about 20 kohm) would cost
+    about 17 dB of phase noise from those resistors. Not fixed: the project's row
+    pushing_step stands in signoff/pending; the fix needs the varactor's reference, or the
+    tank's supply, changed (for example VTUNE and VBV referred to the tank's common mode,
+    or a regulated tap).
+16. **The phase-noise estimate counted VBV twice.** The first tuning-port K of VBV was a
+    total derivative (758 MHz/V at tt): a DC step of VBV moves the varactor's bias nodes
+    too, whose own K the sum already holds. K is now solved less the slow nodes' linear DC
+    coupling (tf at the operating point), which the .noise carries with its 8 kHz RC; what
+    a node does only while the tank runs (the tail gate moving the varactor nodes' mean
+    through the swing) stays in its own K. VBV's K fell to -25 MHz/V and the high band at tt
+    went from -119.4 to -120.4 dBc/Hz.

@@ -23,6 +23,6 @@ README's table.
 | case | handled by | shown by | state |
 |---|---|---|---|
 | 1 switching from low to high band while running overstresses the pair's gates | the low band's extra current is a second tail device (XMT2) cut at its drain by BAND, so no filtered gate moves | `stress` at ff, low band: BAND falls at 1.6 us while running; worst gate 1.469 V at ff, Vtune 0.1 V, in the high band after the switch (run before the last bias change; README's table has the current figures) | fixed |
-| 2 supply ripple above 30 kHz pushes the frequency through the varactor's coupling | not yet | the push bench still compares two settled supplies | still open, listed in signoff/pending (chunktank-review:case2) |
-| 3 frequency measured at 150 ns while the varactor's bias settles over about 10 us | not yet: no preset of the varactor nodes | `startup` at tt, low band: 0.8012 GHz at 0.15 us, 0.7983 GHz at 3.9 us and still moving (0.4%, against the case's estimate of 15 MHz) | still open, listed in signoff/pending (chunktank-review:case3) |
+| 2 supply ripple above 30 kHz pushes the frequency through the varactor's coupling | the push bench now also steps the supply by 60 mV while running and takes the frequency 1 us later; the project's row pushing_step holds it to 40 MHz/V | `push` at tt, high band: 569 MHz/V 1 us after the step (0.99980 to 1.03392 GHz), against 23 MHz/V between settled supplies; the case held. A bias resistor fast enough would cost about 17 dB of phase noise (design notes, item 15) | still open, listed in signoff/pending (chunktank:spec:pushing_step) |
+| 3 frequency measured at 150 ns while the varactor's bias settles over about 10 us | func, tune and push preset the varactor's bias nodes (and VBV) so that the bias resistors carry no current on average over the window; the post script takes no frequency from a run whose offset stays over 2 mV | `func` at tt: the mean offset was 11.4 mV without the preset and -1.3 to +1.3 mV with it; the high band's frequency moved from 1.0025 to 0.9901 GHz (1.2%), the case's size; the capacitance was re-centred after | fixed |
 | 4 disabling the oscillator overstresses gates | when EN falls the dummy's gate goes to VDD within a nanosecond and takes the tail current, so the tank stops while the pair's gates still sit at VB; VB falls afterwards | `stress`: EN falls at 2.4 us; before the fix 1.62 V at 2.437 us (ff, low band, Vtune 0.1), after it 1.467 V in that stretch | fixed |
