@@ -22,6 +22,7 @@ size:
 # frequency against Vtune 0.1 to 1.1 V (transient; the schematic until the core is drawn)
 tune:
 	signoff sim signoff/chunktank.toml tune --corner $(CORNER) --at band=$(BAND)
+	@cat build/signoff/chunktank.sim.tune/spec/tune/$(CORNER)_band_$(BAND).0/post.log
 
 # phase-noise estimate at 100 kHz, 1 MHz, 10 MHz (an estimate: see pn/README.md)
 pn:

@@ -88,10 +88,12 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     the frequency: the varactor's C-V midpoint sits at 0.50 V at ff and 0.70 V at ss, so
     at Vtune 0.6 V the varactor's average capacitance depends on the swing, with opposite
     signs at the two corners). The filter's R and C are the specification's. Fix: source
-    degeneration of the tail (84 and 91 ohm, 0.1 V, matched by 1 kohm under the IREF
-    diode and its mirror), which cuts the tail's gm 2.5 times: -115.1 dBc/Hz at ff, high
-    band. The margin is small; a VBV that follows the varactor's threshold would keep the
-    midpoint at 0.6 V over the corners (not built).
+    degeneration of the tail, matched by the same unit under the IREF diode and its
+    mirror: with 0.1 V (84 ohm) -115.1 dBc/Hz at ff, high band; with 0.15 V (125 ohm)
+    -115.8. The margin stays small. A VBV that follows the varactor's threshold would keep
+    the midpoint at 0.6 V over the corners and cut the swing's effect, but it would also
+    take away the shift that now lifts the low band's top at ss (slow devices with the
+    large capacitor corner), where the coverage has 4 MHz to spare: not done.
 15. **A 60 mV supply step moves the frequency by 569 MHz/V for microseconds** (second
     review, case 2; `push` at tt, high band, the step run: 0.99980 GHz before the step,
     1.03392 GHz 1 us after it). The coil's tap carries the step onto both tank nodes, the
