@@ -3,10 +3,11 @@ func: chunktank at Vtune 0.6 V, one band: frequency, swing at the divider input,
 * 50 ns measured. The post script takes the frequency only from a live, settled swing (R7).
 * The varactor's bias nodes settle over about 20 us (1 Mohm with 19 pF), far beyond the run,
 * and the swing moves their mean by about 11 mV (second review, case 3): each run is made
-* twice. The first, from the nodes' own operating point, measures their mean offset from VBV
-* over the window; the second starts them (.ic) that far the other way, VBV at its own
-* operating point, so that each bias resistor carries no current on average. The post
-* script takes no frequency from a run whose offset stays over 2 mV.
+* three times. The first, from the nodes' own operating point, measures their mean offset
+* from VBV over the window; the next starts them (.ic) that far the other way, VBV at its
+* own operating point, and measures again; the third starts them corrected once more, so
+* that each bias resistor carries no current on average. The post script takes no
+* frequency from a run whose offset stays over 2 mV.
 .include ../spice/chunktank.spice
 .include ../spice/core.spice
 .include ../spice/wireload.spice
@@ -34,17 +35,21 @@ set vbvop = "$&vbv_op"
 alterparam vsp0 = $vbvop
 alterparam vsn0 = $vbvop
 alterparam vbv0 = $vbvop
+set lastsp = "$vbvop"
+set lastsn = "$vbvop"
+repeat 2
 reset
 tran 5p 200n 150n 10p
 meas tran osp avg v(xdut.xcore.xvar.sp) from=150n to=200n
 meas tran osn avg v(xdut.xcore.xvar.sn) from=150n to=200n
 meas tran ovbv avg v(xdut.vbv) from=150n to=200n
-let nsp = $vbvop + ovbv - osp
-let nsn = $vbvop + ovbv - osn
+let nsp = $lastsp + ovbv - osp
+let nsn = $lastsn + ovbv - osn
 set lastsp = "$&nsp"
 set lastsn = "$&nsn"
 alterparam vsp0 = $lastsp
 alterparam vsn0 = $lastsn
+end
 reset
 tran 5p 200n 150n 10p
 meas tran osp2 avg v(xdut.xcore.xvar.sp) from=150n to=200n

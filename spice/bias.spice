@@ -16,13 +16,13 @@
 * (84 fingers) is 12 of it, 1.2 mA. Its cascode diode XMIC on top sets the IREF pin about
 * one VGS higher, the gate of the mirror's cascode.
 XMI VBT VBT SI VSS sg13_lv_nmos w=70u l=1.1u ng=7
-* Its degeneration, the unit of the tail's: 1.5 kohm (1 um x 5.5 um rppd), 0.15 V.
-XRSI SI VSS VSS rppd w=1u l=5.5u
+* Its degeneration, the unit of the tail's: 1 kohm (1 um x 3.6 um rppd), 0.1 V.
+XRSI SI VSS VSS rppd w=1u l=3.6u
 XMIC IREF IREF VBT VSS sg13_lv_nmos w=70u l=1.1u ng=7
 * Cascoded NMOS mirror: 100 uA into the PMOS diode of the always-on group; its VDS stays at
 * the diode's whatever VDD does.
 XMNA NA VBT SA VSS sg13_lv_nmos w=70u l=1.1u ng=7
-XRSA SA VSS VSS rppd w=1u l=5.5u
+XRSA SA VSS VSS rppd w=1u l=3.6u
 XMNC PA IREF NA VSS sg13_lv_nmos w=70u l=1.1u ng=7
 * PMOS diode W 120 um L 3 um (24 fingers of 5 um): long for output resistance, wide so that
 * each output's Vdsat is about 0.1 V at ss, 1.08 V. Outputs are fingers of the same size.

@@ -12,18 +12,18 @@
 * Main tail: W 840 um L 1.1 um (84 fingers of 10 um), 12 x the IREF diode (7 such fingers):
 * 1.2 mA, the high band's current; gm/ID about 15 at tt (sizing sheet).
 XMT TAIL G S1 VSS sg13_lv_nmos w=840u l=1.1u ng=84
-* Source degeneration 125 ohm (12 of the bias diode's 1.5 kohm unit in parallel), 0.15 V:
-* the tail's gm falls about 3 times, and with it what the filter resistor's noise and the
-* mirror's do to the tail current, and through the swing to the frequency (pn at ff, high
-* band: -110.7 dBc/Hz without it, -115.1 with 84 ohm, -115.8 with 125 ohm). TAIL keeps
-* about 0.19 V of Vds at ss, against a Vdsat near 0.11 V.
-XRS1 S1 VSS VSS rppd w=12u l=5.5u
+* Source degeneration 84 ohm (12 of the bias diode's 1 kohm unit in parallel), 0.1 V: the
+* tail's gm falls 2.5 times, and with it what the filter resistor's noise and the mirror's
+* do to the tail current, and through the swing to the frequency (pn at ff, high band:
+* -110.7 dBc/Hz without it, -115.1 with it). 0.15 V (125 ohm) gave -115.8 there but -108.0
+* at tt, low band (-113.2 with 84 ohm): see the design notes, item 17.
+XRS1 S1 VSS VSS rppd w=12u l=3.6u
 * Low band's extra 1.1 mA: 77 fingers, drain cut by XMSW when BAND = 0. 77 rather than 84:
 * the ceiling Vgd,max at ff, top of the low band, is 1.39 V (1.41 V with 84 fingers) while
 * the start-up gain at ss stays 2.02 x (sizing sheet).
 XMT2 T2 G S2 VSS sg13_lv_nmos w=770u l=1.1u ng=77
-* Its degeneration: 11 units, 136 ohm.
-XRS2 S2 VSS VSS rppd w=11u l=5.5u
+* Its degeneration: 11 units, 91 ohm.
+XRS2 S2 VSS VSS rppd w=11u l=3.6u
 * Its switch: W 60 um L 0.13 um, about 15 ohm: 17 mV at 1.1 mA.
 XMSW TAIL BAND T2 VSS sg13_lv_nmos w=60u l=0.13u ng=15
 * Gate filter: 12.4 kohm (1 um x 48 um rppd) with 46.5 pF of MIM and 10 to 11 pF of tail

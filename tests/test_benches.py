@@ -1,0 +1,98 @@
+"""The benches' readers (benches/lib/osc.py, benches/post.py) on waveforms with a known
+answer, and the stress bench's generated save list (benches/lib/gen_stress_save.py)."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import osc  # noqa: E402
+
+
+def sine(f, peak, t0=150e-9, t1=200e-9, grow=0.0, n=20000):
+    t = np.linspace(t0, t1, n)
+    return t, peak * (1 + grow * (t - t0) / (t1 - t0)) * np.sin(2 * np.pi * f * t + 0.3)
+
+
+def write(path, t, v):
+    np.savetxt(path, np.column_stack([t, v]))
+
+
+def test_frequency_and_peak():
+    t, v = sine(0.8123e9, 0.4)
+    assert osc.frequency(t, v) == pytest.approx(0.8123e9, rel=1e-5)
+    p, drift, ok = osc.live_settled(t, v)
+    assert p == pytest.approx(0.4, rel=1e-3) and drift < 1e-3 and ok
+
+
+def test_dead_oscillator_is_not_live():
+    t, v = sine(1e9, 1e-12)
+    assert not osc.live_settled(t, v)[2]
+
+
+def test_growing_swing_is_not_settled():
+    t, v = sine(1e9, 0.4, grow=0.1)
+    p, drift, ok = osc.live_settled(t, v)
+    assert drift > osc.SETTLED and not ok
+
+
+def test_odd_file_fails(tmp_path):
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1 2\n")
+    with pytest.raises(osc.BenchError):
+        osc.read_wrdata(str(bad))
+    with pytest.raises(osc.BenchError):
+        osc.read_wrdata(str(tmp_path / "missing.txt"))
+
+
+def post(bench, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), bench],
+                          capture_output=True, text=True, env=env)
+
+
+def test_func_post_prints_frequency_only_when_live(tmp_path):
+    write(tmp_path / "func_vd.txt", *sine(0.99e9, 0.55))
+    (tmp_path / "func_off").write_text("0.5 -0.4\n")
+    out = post("func", tmp_path)
+    assert out.returncode == 0 and "freq_ghz = 0.99" in out.stdout
+    write(tmp_path / "func_vd.txt", *sine(0.99e9, 0.1))
+    out = post("func", tmp_path)
+    assert out.returncode == 0 and "freq_ghz" not in out.stdout and "swing_mv = 99.9" in out.stdout
+
+
+def test_func_post_refuses_an_unpreset_varactor(tmp_path):
+    write(tmp_path / "func_vd.txt", *sine(0.99e9, 0.55))
+    (tmp_path / "func_off").write_text("11.4 11.2\n")
+    out = post("func", tmp_path)
+    assert out.returncode == 0 and "freq_ghz" not in out.stdout
+
+
+def test_startup_post_dead_pair_prints_no_t90(tmp_path):
+    t = np.linspace(0, 4e-6, 400000)
+    write(tmp_path / "startup_vd.txt", t, 1e-12 * np.sin(2 * np.pi * 0.8e9 * t))
+    out = post("startup", tmp_path)
+    assert "t90_us" not in out.stdout
+
+
+def test_startup_post_t90(tmp_path):
+    t = np.linspace(0, 4e-6, 400000)
+    env = np.clip((t - 10e-9) / 1e-6, 0, 1)       # reaches its final swing 1 us after EN
+    write(tmp_path / "startup_vd.txt", t, 0.5 * env * np.sin(2 * np.pi * 0.8e9 * t))
+    out = post("startup", tmp_path)
+    line = [ln for ln in out.stdout.splitlines() if ln.startswith("t90_us")]
+    assert line and float(line[0].split("=")[1]) == pytest.approx(0.9, abs=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    out = post("tune", tmp_path)
+    assert out.returncode != 0 and "tune_vt0.1" in out.stdout
+
+
+def test_stress_save_list_is_current():
+    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lib", "gen_stress_save.py"),
+                          "--check"], capture_output=True, text=True)
+    assert out.returncode == 0, out.stdout
