@@ -89,11 +89,11 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     at Vtune 0.6 V the varactor's average capacitance depends on the swing, with opposite
     signs at the two corners). The filter's R and C are the specification's. Fix: source
     degeneration of the tail, matched by the same unit under the IREF diode and its
-    mirror: with 0.1 V (84 ohm) -115.1 dBc/Hz at ff, high band; with 0.15 V (125 ohm)
-    -115.8. The margin stays small. A VBV that follows the varactor's threshold would keep
-    the midpoint at 0.6 V over the corners and cut the swing's effect, but it would also
-    take away the shift that now lifts the low band's top at ss (slow devices with the
-    large capacitor corner), where the coverage has 4 MHz to spare: not done.
+    mirror: with 0.1 V (84 ohm) -115.1 dBc/Hz at ff, high band. A VBV that follows the
+    varactor's threshold would keep the midpoint at 0.6 V over the corners and cut the
+    swing's effect, but it would also take away the shift that now lifts the low band's top
+    at ss (slow devices with the large capacitor corner), where the coverage has 4 MHz to
+    spare: not done.
 15. **A 60 mV supply step moves the frequency by 569 MHz/V for microseconds** (second
     review, case 2; `push` at tt, high band, the step run: 0.99980 GHz before the step,
     1.03392 GHz 1 us after it). The coil's tap carries the step onto both tank nodes, the
@@ -111,3 +111,18 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     a node does only while the tank runs (the tail gate moving the varactor nodes' mean
     through the swing) stays in its own K. VBV's K fell to -25 MHz/V and the high band at tt
     went from -119.4 to -120.4 dBc/Hz.
+17. **Degeneration raised the low band's phase noise at tt.** pn at tt, low band: -122.3
+    dBc/Hz before the tail was degenerated (with the 508 kohm varactor bias), -113.2 with
+    0.1 V of degeneration and -108.0 with 0.15 V, the ISF terms of every device up 10 to
+    15 dB (the bank's switch, the second tail and its switch, even the coil's resistors,
+    whose noise did not change), while the high band and the other corners moved little.
+    A rise of every device's ISF term at once points at the phase response to the injected
+    charge, not at the devices: likely a slow amplitude-to-phase memory in the low band's
+    tail (the second tail's drain node behind its switch) that the 30 ns windows read as
+    phase, or a limit of the estimate there. Not resolved in this landing: 0.1 V is kept
+    (the least bad of the three: worst -113.2 dBc/Hz at tt, low band, against -110.7 at ff,
+    high band without degeneration), and pn_1m stands in signoff/pending.
+18. **With the varactor preset, pushing at ss, high band, rose to 41 MHz/V** (push at ss,
+    0.15 V degeneration; 23 MHz/V without the preset). Without the preset the swing's shift
+    of the varactor nodes' mean partly cancelled the rest of the pushing, by chance; the
+    preset figure is the settled one.
