@@ -19,7 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid  # noqa: E402
-import netlist  # noqa: E402
+import devicelines  # noqa: E402
 import spicerun  # noqa: E402
 
 # ---- the plan's numbers (architecture.md), not sizes -----------------------------------
@@ -194,7 +194,7 @@ def main(argv=None):
         if not p.is_file():
             sh.fail(SEC0, fname, "MISSING file", "no sizes invented")
             continue
-        subs, errs = netlist.parse(p)
+        subs, errs = devicelines.parse(p)
         for e in errs:
             sh.fail(SEC0, fname, f"unparsed line: {e}", "")
         if sub not in subs:
