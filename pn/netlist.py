@@ -100,6 +100,10 @@ def cards(text, name):
             if not out:
                 raise NetlistError(f"{name}:{i}: continuation with no card before it")
             out[-1] = (out[-1][0], out[-1][1] + " " + line[1:].strip())
+        elif line.lower().startswith((".include", ".inc ")):
+            # a file name keeps its case (the folder of a clone may have capitals)
+            head, _, rest = line.partition(" ")
+            out.append((i, f"{head.lower()} {rest.strip()}"))
         else:
             out.append((i, line.lower()))
     return out
