@@ -7,7 +7,7 @@ BAND ?= 0
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size tune pn layout model datasheet test check-lock clean
+.PHONY: all tables size tune pn crossings layout model datasheet test clean
 
 all: tables size
 
@@ -19,14 +19,24 @@ tables:
 size:
 	$(PYTHON) sizing/size.py
 
-# frequency against Vtune 0.1 to 1.1 V (transient; the schematic until the core is drawn)
+# frequency against Vtune 0.1 to 1.1 V (transient; the schematic until the core is drawn).
+# Each target and its arguments get their own folder, so two make targets at once never
+# share one; the table is printed from the post log that the run left there.
+TUNE_OUT = build/tune/$(CORNER)_band$(BAND)
 tune:
-	signoff sim signoff/chunktank.toml tune --corner $(CORNER) --at band=$(BAND)
-	@cat build/signoff/chunktank.sim.tune/spec/tune/$(CORNER)_band_$(BAND).0/post.log
+	signoff sim signoff/chunktank.toml tune --corner $(CORNER) --at band=$(BAND) --out $(TUNE_OUT)
+	@set -- $(TUNE_OUT)/spec/tune/*/post.log; \
+	if [ $$# -ne 1 ] || [ ! -s "$$1" ]; then echo "make tune: no single post.log in $(TUNE_OUT)"; exit 1; fi; \
+	echo "== frequency against Vtune, $(CORNER), band $(BAND) ($$1)"; cat "$$1"
 
 # phase-noise estimate at 100 kHz, 1 MHz, 10 MHz (an estimate: see pn/README.md)
 pn:
-	signoff sim signoff/chunktank.toml pn --corner $(CORNER) --at band=$(BAND)
+	signoff sim signoff/chunktank.toml pn --corner $(CORNER) --at band=$(BAND) --out build/pn/$(CORNER)_band$(BAND)
+
+# func in both bands and stress in the high band at the corner crossings (outside CI;
+# about 20 ngspice runs, 3 at once); the table of what they gave is in the design notes
+crossings:
+	signoff sim benches/crossings/crossings.toml func stress -j 3 --out build/crossings
 
 # not built yet: each stands in signoff/pending
 layout model datasheet:

@@ -10,6 +10,7 @@ frequency taken where the varactor's bias nodes were not preset to within 2 mV o
 (second review, case 3).
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -127,9 +128,25 @@ def push():
     osc.emit("mhz_per_v_step", abs(fa - fb) / abs(v2 - v1) / 1e6)
 
 
+def deck_params(deck, names):
+    """Values of the named .param entries of a deck (plain numbers with SPICE suffixes)."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    found = {}
+    for line in open(deck):
+        if line.lower().startswith(".param"):
+            for key, val in re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+[a-zA-Z]*)", line):
+                num = re.match(r"([0-9.eE+-]+)([a-zA-Z]*)$", val)
+                found[key.lower()] = float(num.group(1)) * scale.get(num.group(2).lower(), 1.0)
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise osc.BenchError(f"{deck}: no .param value for {', '.join(missing)}")
+    return [found[n] for n in names]
+
+
 def stress():
     """Largest |Vg - Vs|, |Vg - Vd|, |Vg - Vb| and |Vd - Vs|, |Vd - Vb|, |Vs - Vb| over every
-    MOS device of the IP and the whole run (source and drain are interchangeable)."""
+    MOS device of the IP and the whole run (source and drain are interchangeable), and the
+    gate figure in each stretch of the run between the deck's edges."""
     sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "pn"))
     import netlist
     import rawfile
@@ -145,6 +162,7 @@ def stress():
                           {"rppd", "cap_cmim"})
     if not mos:
         raise osc.BenchError("no MOS device found under xdut")
+    tb1, tb2, ten_off = deck_params(deck, ["tb1", "tb2", "ten_off"])
     raw = path("stress.raw")
     plot = rawfile.read_raw(raw)[-1]
     names = [n.lower() for n in plot["names"]]
@@ -159,23 +177,26 @@ def stress():
         raise osc.BenchError(f"{raw}: node {node} was not saved")
 
     t = data[:, names.index("time")]
+    env_g, env_d = np.zeros(len(t)), np.zeros(len(t))
     worst_g, worst_d = (0.0, "", 0.0), (0.0, "", 0.0)
     for m in mos:
         d, g, s_, b = (volts(n) for n in m.nodes)
         vg = np.maximum.reduce([abs(g - s_), abs(g - d), abs(g - b)])
         vd = np.maximum.reduce([abs(d - s_), abs(d - b), abs(s_ - b)])
+        np.maximum(env_g, vg, out=env_g)
+        np.maximum(env_d, vd, out=env_d)
         worst_g = max(worst_g, (vg.max(), m.path, t[vg.argmax()]))
         worst_d = max(worst_d, (vd.max(), m.path, t[vd.argmax()]))
     print(f"{len(mos)} MOS devices; worst gate {worst_g[1]} at {worst_g[2] * 1e6:.3f} us, "
           f"worst drain {worst_d[1]} at {worst_d[2] * 1e6:.3f} us")
-    # the same maxima in each stretch of the run: enable, running, band switch, disable
-    for a, b in ((0, 0.2e-6), (0.2e-6, 1.6e-6), (1.6e-6, 2.4e-6), (2.4e-6, t[-1] + 1)):
+    edges = [("enable", 0.0, tb1), ("band change", tb1, tb2), ("band back", tb2, ten_off),
+             ("disable", ten_off, t[-1] + 1.0)]
+    for what, a, b in edges:
         sel = (t >= a) & (t < b)
-        if sel.any():
-            g_w = max(np.maximum.reduce([abs(volts(m.nodes[1]) - volts(n))
-                                         for n in (m.nodes[0], m.nodes[2], m.nodes[3])])[sel].max()
-                      for m in mos)
-            print(f"  {a * 1e6:.1f} to {min(b, t[-1]) * 1e6:.1f} us: gate {g_w:.3f} V")
+        if not sel.any():
+            raise osc.BenchError(f"{raw}: no points between {a * 1e6:.2f} and {b * 1e6:.2f} us")
+        print(f"  {what}, {a * 1e6:.2f} to {min(b, t[-1]) * 1e6:.2f} us: gate {env_g[sel].max():.3f} V, "
+              f"drain {env_d[sel].max():.3f} V")
     osc.emit("vg_max_v", worst_g[0])
     osc.emit("vd_max_v", worst_d[0])
     os.remove(raw)  # waveforms are not kept

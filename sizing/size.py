@@ -39,7 +39,7 @@ REQUIRED = {
     "pair.spice": ("pair", ["XM1", "XM2", "XCC1", "XCC2", "XRB1", "XRB2"]),
     "varactor.spice": ("varactor", ["XMV1", "XMV2", "XCV1", "XCV2", "XRV1", "XRV2"]),
     "bandbank.spice": ("bandbank", ["XCB1", "XCB2", "XMS", "XMP1", "XMP2", "XRM1", "XRM2"]),
-    "tail.spice": ("tail", ["XMT", "XMT2", "XMSW", "XRF", "XCF", "XCD"]),
+    "tail.spice": ("tail", ["XMT", "XMT2", "XMSE1", "XMSB2", "XMSE2", "XRF", "XCF", "XCD"]),
     "cmlbuf.spice": ("cmlbuf", []),
     "bias.spice": ("bias", []),
 }
@@ -527,8 +527,11 @@ def main(argv=None):
                 vds = max(o["vtail"], 0.04)
                 vgs = o["vg"]
                 cg = t.at_vgs(vgs, mt.w * mt.m, mt.l, vds)["cgg"]
-                vds2 = vds if band == "low" else 0.04      # XMT2's drain cut: triode
-                cg += t.at_vgs(vgs, mt2.w * mt2.m, mt2.l, vds2)["cgg"]
+                # XMT2 in the high band: its source switches are open and its source sits
+                # near the gate less a threshold, so its channel is gone: the table's Cgg
+                # at VGS 0.3 V stands for its overlap and depletion capacitance.
+                vgs2 = vgs if band == "low" else 0.3
+                cg += t.at_vgs(vgs2, mt2.w * mt2.m, mt2.l, vds)["cgg"]
                 C = cmim(cf, c) + cg
                 fc = 1 / (2 * math.pi * R * C)
                 res.append((band, cg, C, fc))

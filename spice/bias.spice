@@ -1,9 +1,10 @@
 * bias: every reference from the bench current IREF (100 uA, sunk here); none from a
-* VDD divider. EN switches the pair's and the buffer's legs; the IREF diode, the tail
-* filter and the standby references stay biased (architecture: Pins and blocks).
+* VDD divider. EN switches the pair's and the buffer's legs and, through ENT, the tail's
+* current; the IREF diode, the tail filter, VBV and VBMID stay biased in standby
+* (architecture: Second revision). Standby draws about 0.24 mA, IREF included.
 *   VBT   tail reference: the IREF diode (1/12 of each tail device, same fingers)
 *   VB    pair gate bias: replica of a pair device at its current density over 0.2 V
-*   VBD   standby dummy's gate: VDD in standby, 0 V when running
+*   ENT   the tail switches' gate: rises about 0.1 us after EN, falls within 1 ns of it
 *   VBV   varactor bias, about 0.2 V, low-passed near 20 kHz (R4)
 *   VBBUF buffer tail gate: a diode at 50 uA (the buffer's tail is 24 of it)
 *   VBMID the bank's off-state level, about 0.55 V
@@ -11,18 +12,22 @@
 * Supply rejection (pushing budget: dVBV/dVDD <= 0.02): the NMOS mirror is cascoded and the
 * PMOS mirror is 3 um long; with a plain 1 um mirror VBV moved 0.1 V/V and the pushing
 * reached 105 MHz/V (design notes).
-.subckt bias IREF EN BAND VB VBV VBT VBBUF VBMID VBD VDD VSS
+.subckt bias IREF EN BAND VB VBV VBT VBBUF VBMID ENT VDD VSS
 * IREF diode: W 70 um L 1.1 um (7 fingers of 10 um, the tail's finger): each tail device
 * (84 fingers) is 12 of it, 1.2 mA. Its cascode diode XMIC on top sets the IREF pin about
 * one VGS higher, the gate of the mirror's cascode.
 XMI VBT VBT SI VSS sg13_lv_nmos w=70u l=1.1u ng=7
-* Its degeneration, the unit of the tail's: 1 kohm (1 um x 3.6 um rppd), 0.1 V.
-XRSI SI VSS VSS rppd w=1u l=3.6u
+* Its degeneration, the unit of the tail's: 1 kohm (1 um x 3.6 um rppd), 0.1 V, over the unit
+* of the tail's standby switch (W 8 um, L 0.13 um, about 95 ohm), always on: the tail's
+* devices see the same source network at 12 and 11 units (spice/tail.spice).
+XRSI SI EI VSS rppd w=1u l=3.6u
+XMUI EI VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMIC IREF IREF VBT VSS sg13_lv_nmos w=70u l=1.1u ng=7
 * Cascoded NMOS mirror: 100 uA into the PMOS diode of the always-on group; its VDS stays at
 * the diode's whatever VDD does.
 XMNA NA VBT SA VSS sg13_lv_nmos w=70u l=1.1u ng=7
-XRSA SA VSS VSS rppd w=1u l=3.6u
+XRSA SA EA VSS rppd w=1u l=3.6u
+XMUA EA VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMNC PA IREF NA VSS sg13_lv_nmos w=70u l=1.1u ng=7
 * PMOS diode W 120 um L 3 um (24 fingers of 5 um): long for output resistance, wide so that
 * each output's Vdsat is about 0.1 V at ss, 1.08 V. Outputs are fingers of the same size.
@@ -43,13 +48,16 @@ XRHB HB VSS VSS rppd w=1u l=11.3u
 * about 200 ns, well after the tank has decayed (second review, case 4).
 XMDB VB ENB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 *
-* VBD, the standby dummy's gate: pulled to VDD by a PMOS on EN within a nanosecond when EN
-* falls, so the dummy takes the tail current before VB moves and the pair stops while its
-* gates still sit at VB (second review, case 4); pulled down by a weak, long NMOS (W 0.5 um,
-* L 4 um, about 10 uA on the dummy's 1.5 pF) over about 0.1 us when EN rises, so VB is up
-* before the dummy lets go and TAIL never falls into deep triode (R6).
-XMSD VBD EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-XMND VBD EN VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+* ENT, the tail switches' gate. When EN rises, a weak, long PMOS (W 0.5 um, L 16 um, under a
+* microamp on about 0.5 pF of switch gates) lifts it past the switches' threshold about
+* 0.15 us later, once VB is up: the pair already conducts, TAIL sits near its running
+* voltage, and the tail's current forms in saturation, so its channel only takes charge from
+* the filter (R6, R11). W 1 um, L 4 um did it within 50 ns, while VB was still 45 mV low: the
+* enable swing reached 1.51 V gate stress at ff (design notes). When EN falls a strong NMOS
+* pulls ENT down within a nanosecond: the tail current stops and the tank decays while the
+* pair's gates still sit at VB, which falls over about 0.2 us (second review, case 4).
+XMTU ENT ENB VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
+XMTD ENT ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * VBBUF: 50 uA through a PMOS switch on EN into a diode W 2 um L 1 um; pulled down in standby.
 XMPF VP3 PA VDD VDD sg13_lv_pmos w=60u l=3u ng=12
 XMSF VBBUF ENB VP3 VDD sg13_lv_pmos w=4u l=0.13u ng=1

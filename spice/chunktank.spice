@@ -4,7 +4,7 @@
 *   EN = 1 runs; EN = 0 is standby. IREF: 100 uA sunk by the IP.
 .subckt chunktank VDD VSS IREF EN BAND VTUNE OUTP OUTN
 xcoil LP LN VDD coil
-xcore LP LN VTUNE BAND OUTP OUTN VB VBV VBT VBBUF VBMID VBD VDD VSS core
-xbias IREF EN BAND VB VBV VBT VBBUF VBMID VBD VDD VSS bias
+xcore LP LN VTUNE BAND OUTP OUTN VB VBV VBT VBBUF VBMID ENT VDD VSS core
+xbias IREF EN BAND VB VBV VBT VBBUF VBMID ENT VDD VSS bias
 xwire LP LN OUTP OUTN VSS wireload
 .ends chunktank

@@ -126,3 +126,33 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     0.15 V degeneration; 23 MHz/V without the preset). Without the preset the swing's shift
     of the varactor nodes' mean partly cancelled the rest of the pushing, by chance; the
     preset figure is the settled one.
+
+## A true standby and the review's repairs (issue 6)
+
+19. **Standby drew 74% of the running current** (design review R10). The standby dummy kept
+    the tail current flowing from VDD: 2.63 mA at tt with EN = 0. Fix: an NMOS switch below
+    each tail device's degeneration (spice/tail.spice: 96 um under the main tail, two 176 um
+    in series, BAND over ENT, under the low band's device), copied at 1/12 scale under the
+    IREF diode's and the cascoded mirror's degeneration (8 um, always on), so the mirror
+    ratio holds; the dummy and its gate VBD went. `standby` at tt, high band: 0.243 mA
+    before EN rises and after it falls (the IREF diode, the PMOS mirror's diode, VBV and
+    VBMID: 0.24 mA by the plan).
+20. **Without the dummy the filter corner rose to 232 kHz in the high band** (`make size`,
+    tt). XMT2 no longer sits in triode with its drain cut: with its source switches open its
+    channel is gone, and the filter lost 1.6 pF of gate. Fix: XCF from 170 to 173 um a side:
+    226 and 220 kHz at tt (high, low band).
+21. **The first switch gate rose too soon: 1.51 V of gate stress at enable** (`stress` at
+    ff, high band, Vtune 0.1 V, 52 ns after EN; 1.39 V once settled). ENT rose within 50 ns
+    of EN through a W 1 um, L 4 um PMOS, while VB was still 45 mV under its final value, and
+    the swing grew on gates that sat too low. Fix: a W 0.5 um, L 16 um PMOS, about eight
+    times weaker: ENT passes the switches' threshold about 0.15 us after EN, when VB is
+    up, and the worst gate over the enable stretch fell to 1.395 V (a hand run of the same
+    deck, 1.2 us). In standby the tail's source floats up with TAIL when VB rises, which
+    lifts the filtered gate by 24 mV before the switch closes; the channel that forms then
+    takes 12 mV of it back, and the rest decays with the filter's 0.7 us (the swing peaks
+    0.5% over its final value).
+22. **The README's main command failed on a fresh checkout** (design review R9). `make tune`
+    printed build/.../tt_band_0/post.log while signoff names the run folder tt_band_0.0,
+    and two targets at once shared signoff's default folder. Fix: each target runs into its
+    own folder (build/tune/CORNER_bandBAND, build/pn/CORNER_bandBAND) and prints the one
+    post log it finds there; CI runs `make tune BAND=0 CORNER=tt` and fails with it.
