@@ -7,7 +7,8 @@ prints figures as 'name = number' in each row's unit. A frequency or a time is t
 only from a live, settled swing (design review R7); without one, the figure is not
 printed, so its row fails as not measured, and the swing that failed is printed. Nor is a
 frequency taken where the varactor's bias nodes were not preset to within 2 mV of VBV
-(second review, case 3).
+(second review, case 3), nor where the tail's filtered gate moved more than
+TAIL_DRIFT_MV across the window (design review R12).
 """
 import os
 import sys
@@ -27,34 +28,46 @@ def path(name):
 
 
 VAR_OFFSET_MV = 2.0
+# The tail gate's mean over the window's last 5 ns less its first 5 ns. Its filter's time
+# constant is 0.7 us, so a gate still recovering by 0.2 mV in 45 ns lies about 3 mV from its
+# final value: about 1.5% of the tail current (R12: 9 to 20% for a 20 to 40 mV dip).
+TAIL_DRIFT_MV = 0.2
 
 
 def preset_ok(name):
-    """The varactor bias nodes' mean offset from VBV in the measured run (second review,
-    case 3): within VAR_OFFSET_MV, or no frequency is taken."""
+    """The run's settled state from the deck's file: the varactor bias nodes' mean offset
+    from VBV (second review, case 3), within VAR_OFFSET_MV, and the tail gate's drift
+    across the window (R12), within TAIL_DRIFT_MV; or no frequency is taken."""
     words = open(path(name)).read().split()
-    if len(words) != 2:
-        raise osc.BenchError(f"{path(name)}: expected two offsets, got {words!r}")
-    off = [float(w) for w in words]
-    worst = max(abs(o) for o in off)
-    print(f"{name}: varactor bias offsets {off[0]:.3f}, {off[1]:.3f} mV")
-    return worst <= VAR_OFFSET_MV, worst
+    if len(words) != 3:
+        raise osc.BenchError(f"{path(name)}: expected two offsets and a drift, got {words!r}")
+    off_p, off_n, drift = (float(w) for w in words)
+    if not all(np.isfinite([off_p, off_n, drift])):
+        raise osc.BenchError(f"{path(name)}: not a number: {words!r}")
+    print(f"{name}: varactor bias offsets {off_p:.3f}, {off_n:.3f} mV; tail gate drift {drift:.4f} mV")
+    ok = True
+    if max(abs(off_p), abs(off_n)) > VAR_OFFSET_MV:
+        print(f"{name}: the varactor's bias is {max(abs(off_p), abs(off_n)):.2f} mV off VBV: no frequency")
+        ok = False
+    if abs(drift) > TAIL_DRIFT_MV:
+        print(f"{name}: the tail gate moved {drift:.3f} mV across the window: no frequency")
+        ok = False
+    return ok, drift
 
 
 def measured(name, offset_file):
     """(frequency or None, peak, drift) of one 150-200 ns window."""
     t, v = osc.read_wrdata(path(name))
     p, drift, ok = osc.live_settled(t, v)
-    preset, worst = preset_ok(offset_file)
-    if ok and not preset:
-        print(f"{name}: the varactor's bias is {worst:.2f} mV off VBV: no frequency")
-    return (osc.frequency(t, v) if ok and preset else None), p, drift
+    preset, tail = preset_ok(offset_file)
+    return (osc.frequency(t, v) if ok and preset else None), p, drift, tail
 
 
 def func():
-    f, p, drift = measured("func_vd.txt", "func_off")
+    f, p, drift, tail = measured("func_vd.txt", "func_off")
     osc.emit("swing_mv", p * 1e3)
     osc.emit("settle_drift", drift)
+    osc.emit("tail_drift_mv", abs(tail))
     if f is None:
         print("no live, settled swing: no frequency")
     else:
@@ -64,7 +77,7 @@ def func():
 def tune():
     freqs, peaks = [], []
     for vt in VTUNES:
-        f, p, drift = measured(f"tune_vt{vt}", f"tune_off{vt}")
+        f, p, drift, tail = measured(f"tune_vt{vt}", f"tune_off{vt}")
         print(f"vtune {vt} V: peak {p * 1e3:.1f} mV, drift {drift:.4f}, "
               + (f"f {f / 1e9:.5f} GHz" if f else "no live, settled swing"))
         freqs.append(f)
@@ -101,8 +114,8 @@ def startup():
 
 
 def push():
-    f1, p1, d1 = measured("push_v1_vd.txt", "push_off1")
-    f2, p2, d2 = measured("push_v2_vd.txt", "push_off2")
+    f1, p1, d1, t1 = measured("push_v1_vd.txt", "push_off1")
+    f2, p2, d2, t2 = measured("push_v2_vd.txt", "push_off2")
     v1 = float(open(path("push_v1.txt")).read())
     v2 = float(open(path("push_v2.txt")).read())
     print(f"run at {v1:.3f} V: peak {p1 * 1e3:.1f} mV; run at {v2:.3f} V: peak {p2 * 1e3:.1f} mV")
@@ -121,6 +134,14 @@ def push():
     if not (okb and oka):
         print(f"step run: peak {pb * 1e3:.1f} mV before, {pa * 1e3:.1f} mV after, not live "
               f"and settled: no step figure")
+        return
+    words = open(path("push_step_tail")).read().split()
+    if len(words) != 1:
+        raise osc.BenchError(f"{path('push_step_tail')}: expected one drift, got {words!r}")
+    step_tail = float(words[0])
+    print(f"step run: tail gate drift {step_tail:.4f} mV over 1.15 to 1.25 us")
+    if abs(step_tail) > TAIL_DRIFT_MV:
+        print(f"step run: the tail gate moved {step_tail:.3f} mV across the window: no step figure")
         return
     fb, fa = osc.frequency(tb, vb), osc.frequency(ta, va)
     print(f"step run: {fb / 1e9:.5f} GHz before the step, {fa / 1e9:.5f} GHz 1 us after it")

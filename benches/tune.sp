@@ -1,14 +1,4 @@
 tune: chunktank frequency against Vtune 0.1 to 1.1 V, one band
-* Five points (0.1, 0.35, 0.6, 0.85, 1.1 V), each from standby: EN rises at 10 ns, a fixed
-* kick at 20 ns, 150 ns settle, 50 ns measured. The post script takes each frequency
-* only from a live, settled swing (R7) and prints the band's reach and least swing.
-* The varactor's bias nodes settle over about 20 us (1 Mohm with 19 pF), far beyond the run,
-* and the swing moves their mean by about 11 mV (second review, case 3): each run is made
-* three times. The first, from the nodes' own operating point, measures their mean offset
-* from VBV over the window; the next starts them (.ic) that far the other way, VBV at its
-* own operating point, and measures again; the third starts them corrected once more, so
-* that each bias resistor carries no current on average. The post script takes no
-* frequency from a run whose offset stays over 2 mV.
 .include ../spice/chunktank.spice
 .include ../spice/core.spice
 .include ../spice/wireload.spice
@@ -18,49 +8,24 @@ tune: chunktank frequency against Vtune 0.1 to 1.1 V, one band
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 1
 vload vddl 0 {vdd}
-xdrv vdd iref en vtune drive
+* EN high from t = 0: the operating point is the running bias (R12)
+xdrv vdd iref en vtune drive en0={vrun}
 vband band_s 0 {band*vrun}
 rband band_s band 1k
-* kick: 20 uA for 1 ns into one tank node, 10 ns after EN (the same in every run)
-ikick 0 xdut.lp pwl(0 0 20n 0 20.1n 20u 21n 20u 21.1n 0)
+* kick: 20 uA for 1 ns into one tank node
+ikick 0 xdut.lp pwl(0 0 1n 0 1.1n 20u 2n 20u 2.1n 0)
 xdut vdd 0 iref en band vtune outp outn chunktank
 xload outp outn vddl 0 div2_load
 .ic v(xdut.xcore.xvar.sp)={vsp0} v(xdut.xcore.xvar.sn)={vsn0} v(xdut.vbv)={vbv0}
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.xcore.xvar.sp) v(xdut.xcore.xvar.sn) v(xdut.vbv)
+save v(outp) v(outn) v(xdut.xcore.xvar.sp) v(xdut.xcore.xvar.sn) v(xdut.vbv) v(xdut.xcore.xtail.g)
+* five points, each with the varactor bias preset; window 150 to 200 ns
 foreach vt 0.1 0.35 0.6 0.85 1.1
 alterparam vtune = $vt
 reset
-op
-let vbv_op = v(xdut.vbv)
-set vbvop = "$&vbv_op"
-alterparam vsp0 = $vbvop
-alterparam vsn0 = $vbvop
-alterparam vbv0 = $vbvop
-set lastsp = "$vbvop"
-set lastsn = "$vbvop"
-repeat 2
-reset
-tran 5p 200n 150n 10p
-meas tran osp avg v(xdut.xcore.xvar.sp) from=150n to=200n
-meas tran osn avg v(xdut.xcore.xvar.sn) from=150n to=200n
-meas tran ovbv avg v(xdut.vbv) from=150n to=200n
-let nsp = $lastsp + ovbv - osp
-let nsn = $lastsn + ovbv - osn
-set lastsp = "$&nsp"
-set lastsn = "$&nsn"
-alterparam vsp0 = $lastsp
-alterparam vsn0 = $lastsn
-end
-reset
-tran 5p 200n 150n 10p
-meas tran osp2 avg v(xdut.xcore.xvar.sp) from=150n to=200n
-meas tran osn2 avg v(xdut.xcore.xvar.sn) from=150n to=200n
-meas tran ovbv2 avg v(xdut.vbv) from=150n to=200n
-let sp_off = 1000 * (osp2 - ovbv2)
-let sn_off = 1000 * (osn2 - ovbv2)
-echo "$&sp_off $&sn_off" > tune_off$vt
+set settled = tune_off$vt
+.include lib/preset.spice
 let vd = v(outp) - v(outn)
 wrdata tune_vt$vt vd
 destroy all

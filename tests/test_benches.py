@@ -56,7 +56,7 @@ def post(bench, folder):
 
 def test_func_post_prints_frequency_only_when_live(tmp_path):
     write(tmp_path / "func_vd.txt", *sine(0.99e9, 0.55))
-    (tmp_path / "func_off").write_text("0.5 -0.4\n")
+    (tmp_path / "func_off").write_text("0.5 -0.4 0.03\n")
     out = post("func", tmp_path)
     assert out.returncode == 0 and "freq_ghz = 0.99" in out.stdout
     write(tmp_path / "func_vd.txt", *sine(0.99e9, 0.1))
@@ -66,9 +66,56 @@ def test_func_post_prints_frequency_only_when_live(tmp_path):
 
 def test_func_post_refuses_an_unpreset_varactor(tmp_path):
     write(tmp_path / "func_vd.txt", *sine(0.99e9, 0.55))
-    (tmp_path / "func_off").write_text("11.4 11.2\n")
+    (tmp_path / "func_off").write_text("11.4 11.2 0.03\n")
     out = post("func", tmp_path)
     assert out.returncode == 0 and "freq_ghz" not in out.stdout
+
+
+def test_func_post_refuses_a_recovering_tail_gate(tmp_path):
+    """R12: a live swing whose window halves agree, but the tail's filtered gate still
+    recovering (0.25 mV across the window, as func at tt, low band, started from standby)."""
+    write(tmp_path / "func_vd.txt", *sine(0.806e9, 0.53))
+    (tmp_path / "func_off").write_text("-0.02 0.03 0.2459\n")
+    out = post("func", tmp_path)
+    assert out.returncode == 0 and "freq_ghz" not in out.stdout and "tail_drift_mv = 0.2459" in out.stdout
+    (tmp_path / "func_off").write_text("-0.02 0.03 -0.0607\n")
+    out = post("func", tmp_path)
+    assert out.returncode == 0 and "freq_ghz = 0.806" in out.stdout
+
+
+def test_settled_file_without_drift_fails(tmp_path):
+    write(tmp_path / "func_vd.txt", *sine(0.99e9, 0.55))
+    (tmp_path / "func_off").write_text("0.5 -0.4\n")
+    out = post("func", tmp_path)
+    assert out.returncode != 0 and "drift" in out.stdout
+
+
+def push_files(folder, f1, f2, fstep, step_tail):
+    write(folder / "push_v1_vd.txt", *sine(f1, 0.5))
+    write(folder / "push_v2_vd.txt", *sine(f2, 0.5))
+    for name in ("push_off1", "push_off2"):
+        (folder / name).write_text("0.1 -0.1 0.02\n")
+    (folder / "push_v1.txt").write_text("1.2\n")
+    (folder / "push_v2.txt").write_text("1.26\n")
+    tb, vb = sine(f1, 0.5)
+    ta, va = sine(fstep, 0.5, 1.15e-6, 1.25e-6)
+    write(folder / "push_step_vd.txt", np.concatenate([tb, ta]), np.concatenate([vb, va]))
+    (folder / "push_step_tail").write_text(f"{step_tail}\n")
+
+
+def test_push_post_figures(tmp_path):
+    push_files(tmp_path, 1.0e9, 1.0012e9, 1.0006e9, 0.01)
+    out = post("push", tmp_path)
+    assert out.returncode == 0
+    figures = dict(ln.split(" = ") for ln in out.stdout.splitlines() if " = " in ln)
+    assert float(figures["mhz_per_v"]) == pytest.approx(20.0, rel=1e-3)
+    assert float(figures["mhz_per_v_step"]) == pytest.approx(10.0, rel=1e-3)
+
+
+def test_push_post_refuses_a_step_with_a_moving_tail_gate(tmp_path):
+    push_files(tmp_path, 1.0e9, 1.0012e9, 1.0006e9, 0.5)
+    out = post("push", tmp_path)
+    assert out.returncode == 0 and "mhz_per_v = " in out.stdout and "mhz_per_v_step" not in out.stdout
 
 
 def test_startup_post_dead_pair_prints_no_t90(tmp_path):
@@ -96,3 +143,31 @@ def test_stress_save_list_is_current():
     out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lib", "gen_stress_save.py"),
                           "--check"], capture_output=True, text=True)
     assert out.returncode == 0, out.stdout
+
+
+def deck(name):
+    return open(os.path.join(ROOT, "benches", name)).read()
+
+
+@pytest.mark.parametrize("name", ["func.sp", "tune.sp", "push.sp"])
+def test_settled_benches_start_running(name):
+    """R12: func, tune and push start from the running operating point (EN high from t = 0),
+    kick at 1 ns, and take the varactor preset from its one file."""
+    text = deck(name)
+    assert "drive en0={vrun}" in text
+    assert "ikick 0 xdut.lp pwl(0 0 1n 0 1.1n 20u 2n 20u 2.1n 0)" in text
+    assert ".include lib/preset.spice" in text and "repeat 2" not in text
+    assert "v(xdut.xcore.xtail.g)" in text
+
+
+@pytest.mark.parametrize("name", ["startup.sp", "stress.sp"])
+def test_standby_benches_start_from_standby(name):
+    text = deck(name)
+    assert "xdrv vdd iref en vtune drive\n" in text
+
+
+def test_settled_file_with_nan_fails(tmp_path):
+    write(tmp_path / "func_vd.txt", *sine(0.99e9, 0.55))
+    (tmp_path / "func_off").write_text("nan 0.1 0.02\n")
+    out = post("func", tmp_path)
+    assert out.returncode != 0 and "not a number" in out.stdout
