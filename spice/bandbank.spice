@@ -1,10 +1,10 @@
 * bandbank: one-bit cap_cmim bank. BAND = 1 closes the switch and adds 1.425 pF
 * differential (2.85 pF a side): the low band, about 0.8 GHz.
 .subckt bandbank LP LN BAND VBMID VSS
-* 3.0 pF a side (44.8 x 44.8 um): 2.85 pF by the plan, +0.16 pF found in the runs; with
-* 3.1 pF the low band's top at ss was 0.8234 GHz, short of 0.824 (tune, ss).
-XCB1 LP BP cap_cmim w=44.8u l=44.8u
-XCB2 LN BN cap_cmim w=44.8u l=44.8u
+* 2.88 pF a side (43.9 x 43.9 um): 2.85 pF by the plan; the low band's top at ss is 0.8438
+* GHz (tune, ss), where 3.0 pF left 0.8354, 1.4% over 0.824 against the 2% kept (item 23).
+XCB1 LP BP cap_cmim w=43.9u l=43.9u
+XCB2 LN BN cap_cmim w=43.9u l=43.9u
 * Switch W 300 um L 0.13 um (75 fingers of 4 um): Ron 2.5 ohm at ss, -20 C, Vgs 1.08 V,
 * so the bank's Q stays above 40 at 0.8 GHz (Ron/2 in series with each 2.85 pF).
 XMS BP BAND BN VSS sg13_lv_nmos w=300u l=0.13u ng=75

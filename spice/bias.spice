@@ -56,9 +56,11 @@ XMSF VBBUF ENB VP3 VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XMRF VBBUF VBBUF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMDF VBBUF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 *
-* VBV: 21 uA (5 fingers) into 14 kohm (0.29 V), then 400 kohm and 20 pF: 20 kHz (R4). 0.29 V
-* centres the varactor's C-V midpoint over the corners (R1: 0.45 to 0.75 V).
-XMPV VP4 PA VDD VDD sg13_lv_pmos w=25u l=3u ng=5
+* VBV: 21 uA into 14 kohm (0.29 V), then 400 kohm and 20 pF: 20 kHz (R4). 0.29 V centres the
+* varactor's C-V midpoint over the corners (R1: 0.45 to 0.75 V). XMPV is the diode's W/L at
+* L 9 um (15 fingers of 5 um): at L 3 um its own output resistance added 0.4 mV to VBV's rise
+* for 60 mV of supply at ss, and pushing there read 41.3 MHz/V against 38.8 (item 22).
+XMPV VP4 PA VDD VDD sg13_lv_pmos w=75u l=9u ng=15
 XRV0 VP4 VSS VSS rppd w=1u l=53u
 XRVF VP4 VBV VSS rppd w=0.5u l=770u
 XCVF VBV VSS cap_cmim w=115u l=115u

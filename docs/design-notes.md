@@ -126,3 +126,134 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     0.15 V degeneration; 23 MHz/V without the preset). Without the preset the swing's shift
     of the varactor nodes' mean partly cancelled the rest of the pushing, by chance; the
     preset figure is the settled one.
+
+## Settled benches, supply-step pushing and two margins (design review R12)
+
+19. **Benches that start at EN measured a recovering oscillator** (design review R12). func,
+    tune and push now start from the running operating point: EN is high from t = 0
+    (benches/lib/drive.spice, en0 = {vrun}; startup and stress keep en0 = 0 and start from
+    standby), and a fixed 20 uA, 1 ns kick at 1 ns leaves the balanced state. The post script
+    takes no frequency unless the tail's filtered gate moves less than 0.2 mV across the
+    window (mean of its last 5 ns less its first 5 ns): with the filter's 0.7 us, such a gate
+    lies within about 3 mV of its final value, about 1.5% of the tail current. Both starts,
+    func at tt, Vtune 0.6 V, schematic, this branch (the tail keeps its current through the
+    standby dummy XMD in standby):
+
+    | band | start | frequency (GHz) | swing (mV) | power (mW) | tail gate drift (mV) |
+    |---|---|---|---|---|---|
+    | high | standby, EN at 10 ns, kick at 20 ns | 0.999137 | 547.99 | 3.0060 | +0.119 |
+    | high | running, kick at 1 ns | 0.998967 | 551.36 | 3.0321 | -0.037 |
+    | low | standby, EN at 10 ns, kick at 20 ns | 0.806107 | 526.57 | 4.2755 | +0.246 |
+    | low | running, kick at 1 ns | 0.806261 | 531.90 | 4.3532 | -0.061 |
+
+    From standby, the low band's tail gate sat 3.5 mV under its running value at 150 to
+    200 ns (0.4068 against 0.4103 V) and still rose; the post script refuses that run's
+    frequency. The running start moves the frequency by -0.17 and +0.15 MHz, the swing by
+    +0.6% and +1.0%, the power by +0.9% and +1.8% (high, low band). With the tail switched
+    off in standby (the second revision), the standby start's error grows (R12: 20 to 40 mV
+    of dip); the running start does not depend on it.
+    The varactor preset (item 13) is now in one file of control lines,
+    benches/lib/preset.spice, included by func, tune and push (twice by push). Two changes
+    made it exact enough for a pushing margin, where 0.1 mV of common offset on the
+    varactor's source/drain is about 1 MHz/V at ss: each mean is taken over the whole cycles
+    between 150 and 200 ns (a mean over 50 ns that ends mid-cycle carried up to about 0.4 mV
+    of the 0.3 V swing on those nodes), and the third run starts the nodes' common mode on
+    the secant through the first two runs (their difference one fixed-point step on). The
+    residual fell from up to 0.43 mV (push at ss, high band, fixed point, 150 to 200 ns) to
+    0.003 mV (the same bench after both changes); one circuit (item 22's) read 37.70 and
+    36.77 MHz/V with the two earlier forms of the preset and 38.81 with this one.
+
+20. **Supply-step pushing, attempt 2: the varactor's bias resistors at the noise budget's
+    bound** (second review, case 2; row pushing_step, 40 MHz/V). Changed: XRV1/XRV2 from
+    1.02 Mohm (0.5 x 2000 um) to 200 kohm (0.5 x 392 um), so the bias nodes (about 19 pF)
+    return with 3.8 us instead of 19 us. Noise by hand, per resistor at 1 MHz,
+    K^2 S_v / (2 df^2) with S_v = 4kTR / (1 + (w R C)^2), K = 264 MHz/V (one resistor moves
+    one of the two varactors: half the high band's 528 MHz/V at tt, Vtune 0.6 V): -134.0
+    dBc/Hz at 1.02 Mohm, -126.9 at 200 kohm, at the -127 budget of a tuning-path term (the
+    estimate read 508 kohm 5 dB higher than this hand figure, so by its reading 200 kohm
+    is over the budget). `push` at tt, schematic, running start (this branch before the
+    bank and bias changes of items 22 and 23):
+
+    | band | bias R | mhz_per_v | mhz_per_v_step | f (GHz) |
+    |---|---|---|---|---|
+    | high | 1.02 Mohm | 21.52 | 605.11 | 0.99897 |
+    | high | 200 kohm | 23.97 | 511.48 | 1.00420 |
+    | low | 1.02 Mohm | 12.63 | 330.18 | 0.80626 |
+    | low | 200 kohm | 12.68 | 283.59 | 0.80903 |
+
+    0.77 of the shift is left after 1 us (e^(-1/3.8)), as the figures show. Meeting 40 MHz/V
+    this way needs a time constant under 0.36 us (19 kohm), -117.5 dBc/Hz a resistor, 10 dB
+    over the term's budget and over -115 for the two resistors alone. Reverted.
+21. **Supply-step pushing, attempt 3: the varactors' gates follow the tank's common mode.**
+    Changed: the varactors' gates on a node G fed from VTUNE through 3.7 Mohm (rppd 0.5 x
+    7300 um) and coupled to LP and LN by 1.46 pF each, which replace the bank's fixed
+    differential 0.73 pF (G is a virtual ground for the tank's differential mode, so the
+    tank's load is unchanged); the benches' preset also started G at its window mean. A step
+    then lifts G (0.83 of it, a hand run at tt, high band) as the coupling capacitors lift
+    the source/drain (0.92), and both return with similar time constants, so the varactors'
+    VGS moves 5.5 mV for the 60 mV step, where with G held it moves about 0.75 of the step
+    (by the capacitances: 12 pF of coupling against about 4 pF of varactor). `push` at tt, schematic, running start:
+
+    | band | mhz_per_v | mhz_per_v_step | f (GHz) | swing (mV) |
+    |---|---|---|---|---|
+    | high | 25.23 | 82.61 | 0.99533 | 485.8 |
+    | low | 12.18 | 27.87 | 0.78657 | 501.3 |
+
+    What is left after 1 us comes with VGS held: both terminals sit about 50 mV higher
+    against the bulk (VSS), and body effect and the source/drain junctions lower the
+    capacitance; the tap at VDD and a bulk at VSS leave no node to refer it to. Costs: a pole
+    at about 4.5 kHz between the VTUNE pin and the frequency (3.7 Mohm with about 9.5 pF on
+    G), which a charge-pump loop around the oscillator would have to live with; the swing at
+    the divider input fell 12% in the high band (551 to 486 mV; cause not isolated); G's
+    resistor by hand, K^2 S_v / (2 df^2) with
+    K = 0.76 x 528 MHz/V (the part of G's noise that reaches VGS) and
+    S_v = 4kT / (R (w C)^2), R = 3.7 Mohm, C = 9.5 pF: -129.9 dBc/Hz, inside the -127 budget.
+    It meets 40 MHz/V in the low band only, misses it by 2x in the high band, moved the
+    low band's centre down 2.4% (0.8063 to 0.7866 GHz) and costs the swing and the pole:
+    reverted. The frequency after
+    the step for the design and both attempts is docs/img/push_step.png (generator
+    docs/img/push_step.py, from the three push runs at tt, high band).
+22. **Supply pushing at ss, high band: 41.80 MHz/V with the running start** (push at ss,
+    band 0, schematic; 39.98 with the standby start, which the row passed by 0.05%). A hand
+    run at 1.08 and 1.14 V (running start, preset) printed the bias nodes: VBV rose 3.02 mV
+    (0.050 V/V, the budget's 0.02), VB 9.0 mV, VBMID 1.8 mV, VBT 0.1 mV, TAIL 12.6 mV, the
+    tank's swing 2%. A third run at 1.14 V with Vtune raised by VBV's rise (0.603 V), so that
+    the varactor's gate-to-bias voltage was that of 1.08 V, left 15.8 of the 41.8 MHz/V: the
+    VBV term was 26 MHz/V against the budget's 7, and K there 518 MHz/V. Cause: at ss, 1.08 V
+    the bias block's cascoded NMOS mirror has no headroom: its cascode XMNC has 29 mV
+    across it (PA 0.442 V, NA 0.413 V, operating point), so the PMOS mirror's reference
+    current rises 0.84% for 60 mV of supply, and every PMOS-mirrored reference with it
+    (VBV is that current times 14 kohm); the VBV leg's own PMOS XMPV (L 3 um) added about
+    0.4 mV. The root is outside the VBV leg (the mirror's cascode bias: lower the cascode
+    gate or the PMOS diode's VSG so that XMNC keeps about 0.1 V at ss, 1.08 V). Fix inside
+    the leg: XMPV at L 9 um (W 75 um, 15 fingers of 5 um, the same W/L): VBV then rises
+    2.80 mV, and push at ss, high band, reads 38.81 MHz/V (41.30 with L 3 um, the same
+    bench and bank), 3.0% under the limit; the 2% that the project keeps asks 39.2 or less. VBV itself moved +0.7 mV at tt and +1.5 mV at ss.
+    Push at every corner and band after the change (schematic, this branch, running start):
+
+    | corner | band | mhz_per_v | mhz_per_v_step | f (GHz) | swing (mV) |
+    |---|---|---|---|---|---|
+    | tt | high | 18.73 | 604.46 | 0.99960 | 551.6 |
+    | tt | low | 10.94 | 330.02 | 0.81322 | 537.2 |
+    | ss | high | 38.81 | 457.99 | 1.04586 | 600.9 |
+    | ss | low | 10.06 | 163.55 | 0.82139 | 577.2 |
+    | ff | high | 23.36 | 466.01 | 0.94115 | 439.6 |
+    | ff | low | 17.11 | 300.19 | 0.79473 | 459.3 |
+23. **The low band's top at ss: 0.8354 GHz against 0.824, 1.4% of margin** (tune at ss,
+    band 1, standby start, README's last whole run). The bank's capacitors from 3.0 to
+    2.88 pF a side (44.8 to 43.9 um square): tune at ss, band 1, running start, 0.84381 GHz at
+    Vtune 1.1 V (2.4% over 0.824). Coverage at every corner and band after the change and
+    item 22's (tune, schematic, this branch, running start; limits: high band down to 0.97
+    and up to 1.03, low band down to 0.776 and up to 0.824 GHz):
+
+    | corner | band | lowest (GHz) | highest (GHz) | least swing (mV) | steepest KVCO (MHz/V) |
+    |---|---|---|---|---|---|
+    | tt | high | 0.85144 | 1.16430 | 443.6 | 529.0 |
+    | tt | low | 0.72017 | 0.87714 | 482.2 | 328.1 |
+    | ss | high | 0.83774 | 1.13750 | 500.7 | 701.9 |
+    | ss | low | 0.70056 | 0.84381 | 525.4 | 393.1 |
+    | ff | high | 0.86897 | 1.18120 | 376.3 | 667.0 |
+    | ff | low | 0.74324 | 0.91236 | 421.8 | 360.7 |
+
+    The low band's bottom at ff moved from 0.73836 to 0.74324 GHz (4.2% under 0.776); func
+    at tt, low band, reads 0.81322 GHz (0.80626 with 3.0 pF), inside 0.776 to 0.824.
