@@ -6,9 +6,10 @@ two attempts of docs/design-notes.md (items 20 and 21).
 
 Each RUNFOLDER is a signoff sim run folder of the push bench (holding push_step_vd.txt).
 The committed PNG came from three runs of `signoff sim signoff/chunktank.toml push
---corner tt --at band=0` on the branch r12-bench at commit 43bebbb (benches) before the
-bank and VBV-leg changes: the design as it was, and copies with attempt 2 and attempt 3
-applied (design notes, items 20 and 21).
+--corner tt --at band=0` on the branch r12-bench before commit 43bebbb (running start;
+the preset then took fixed-point steps over 150 to 200 ns) and before the bank and VBV-leg
+changes: the design as it was, and copies with attempt 2 and attempt 3 applied (design
+notes, items 20 and 21).
 """
 import os
 import sys

@@ -172,7 +172,8 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     dBc/Hz at 1.02 Mohm, -126.9 at 200 kohm, at the -127 budget of a tuning-path term (the
     estimate read 508 kohm 5 dB higher than this hand figure, so by its reading 200 kohm
     is over the budget). `push` at tt, schematic, running start (this branch before the
-    bank and bias changes of items 22 and 23):
+    bank and bias changes of items 22 and 23, and before the preset's last form in item 19:
+    fixed-point steps over 150 to 200 ns, about 1 MHz/V of noise on mhz_per_v):
 
     | band | bias R | mhz_per_v | mhz_per_v_step | f (GHz) |
     |---|---|---|---|---|
