@@ -230,6 +230,18 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     the leg: XMPV at L 9 um (W 75 um, 15 fingers of 5 um, the same W/L): VBV then rises
     2.80 mV, and push at ss, high band, reads 38.81 MHz/V (41.30 with L 3 um, the same
     bench and bank), 3.0% under the limit; the 2% that the project keeps asks 39.2 or less. VBV itself moved +0.7 mV at tt and +1.5 mV at ss.
+    The longer XMPV has a cost at enable: when EN rises, the PMOS mirror's gate PA dips
+    38 mV within 0.5 ns, and the channel charge of the 675 um^2 gate leaves through its
+    drain VP4, a node of 14 kohm and little capacitance: VP4 falls to -0.48 V for about
+    1 ns (stress at ff, high band, Vtune 0.1 V: worst drain XMPV, 1.800 V from drain to
+    bulk at 10.56 ns, against 2.0; 1.21 V with L 3 um, where the README's last whole run read
+    1.751 V as the worst drain there). The same PMOS alone, its gate stepped by 38 mV in 0.8 ns
+    into 14 kohm, swings its drain to -1.08 V (L 3 um: +0.09 V). The channel's transit time
+    at L 9 um is tens of ns, so the quasi-static model's charge partition overstates the
+    pulse; a capacitor of about 1 pF on VP4 would hold it either way, but the VBV leg's
+    listed devices (XMPV, XRV0, XRVF, XCVF) were this change's scope, so it is left as
+    found. VBV does not see it (400 kohm and 20 pF). startup at ss, low band, 2 mismatch
+    samples, after both changes: t90 0.0627 us, peak over final 1.0006, final 563 to 569 mV.
     Push at every corner and band after the change (schematic, this branch, running start):
 
     | corner | band | mhz_per_v | mhz_per_v_step | f (GHz) | swing (mV) |
