@@ -193,7 +193,8 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     then lifts G (0.83 of it, a hand run at tt, high band) as the coupling capacitors lift
     the source/drain (0.92), and both return with similar time constants, so the varactors'
     VGS moves 5.5 mV for the 60 mV step, where with G held it moves about 0.75 of the step
-    (by the capacitances: 12 pF of coupling against about 4 pF of varactor). `push` at tt, schematic, running start:
+    (by the capacitances: 12 pF of coupling against about 4 pF of varactor). `push` at tt,
+    schematic, running start:
 
     | band | mhz_per_v | mhz_per_v_step | f (GHz) | swing (mV) |
     |---|---|---|---|---|
@@ -206,14 +207,14 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     at about 4.5 kHz between the VTUNE pin and the frequency (3.7 Mohm with about 9.5 pF on
     G), which a charge-pump loop around the oscillator would have to live with; the swing at
     the divider input fell 12% in the high band (551 to 486 mV; cause not isolated); G's
-    resistor by hand, K^2 S_v / (2 df^2) with
-    K = 0.76 x 528 MHz/V (the part of G's noise that reaches VGS) and
-    S_v = 4kT / (R (w C)^2), R = 3.7 Mohm, C = 9.5 pF: -129.9 dBc/Hz, inside the -127 budget.
+    resistor by hand, K^2 S_v / (2 df^2) with K = 0.76 x 528 MHz/V (the part of G's noise
+    that reaches VGS) and S_v = 4kT / (R (w C)^2), R = 3.7 Mohm, C = 9.5 pF: -129.9 dBc/Hz,
+    inside the -127 budget.
     It meets 40 MHz/V in the low band only, misses it by 2x in the high band, moved the
     low band's centre down 2.4% (0.8063 to 0.7866 GHz) and costs the swing and the pole:
-    reverted. The frequency after
-    the step for the design and both attempts is docs/img/push_step.png (generator
-    docs/img/push_step.py, from the three push runs at tt, high band).
+    reverted. The frequency after the step for the design and both attempts is
+    docs/img/push_step.png (generator docs/img/push_step.py, from the three push runs at tt,
+    high band).
 22. **Supply pushing at ss, high band: 41.80 MHz/V with the running start** (push at ss,
     band 0, schematic; 39.98 with the standby start, which the row passed by 0.05%). A hand
     run at 1.08 and 1.14 V (running start, preset) printed the bias nodes: VBV rose 3.02 mV
@@ -229,14 +230,16 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     gate or the PMOS diode's VSG so that XMNC keeps about 0.1 V at ss, 1.08 V). Fix inside
     the leg: XMPV at L 9 um (W 75 um, 15 fingers of 5 um, the same W/L): VBV then rises
     2.80 mV, and push at ss, high band, reads 38.81 MHz/V (41.30 with L 3 um, the same
-    bench and bank), 3.0% under the limit; the 2% that the project keeps asks 39.2 or less. VBV itself moved +0.7 mV at tt and +1.5 mV at ss.
+    bench and bank), 3.0% under the limit; the 2% that the project keeps asks 39.2 or less.
+    VBV itself moved +0.7 mV at tt and +1.5 mV at ss. (The hand runs above took the preset
+    by fixed-point steps, about 1 MHz/V of noise; the bench figures here, its last form.)
     The longer XMPV has a cost at enable: when EN rises, the PMOS mirror's gate PA dips
     38 mV within 0.5 ns, and the channel charge of the 675 um^2 gate leaves through its
     drain VP4, a node of 14 kohm and little capacitance: VP4 falls to -0.48 V for about
     1 ns (stress at ff, high band, Vtune 0.1 V: worst drain XMPV, 1.800 V from drain to
-    bulk at 10.56 ns, against 2.0; 1.21 V with L 3 um, where the README's last whole run read
-    1.751 V as the worst drain there). The same PMOS alone, its gate stepped by 38 mV in 0.8 ns
-    into 14 kohm, swings its drain to -1.08 V (L 3 um: +0.09 V). The channel's transit time
+    bulk at 10.56 ns, against 2.0; 1.21 V with L 3 um, where the README's last whole run
+    read 1.751 V as the worst drain there). The same PMOS alone, its gate stepped by 38 mV
+    in 0.8 ns into 14 kohm, swings its drain to -1.08 V (L 3 um: +0.09 V). The channel's transit time
     at L 9 um is tens of ns, so the quasi-static model's charge partition overstates the
     pulse; a capacitor of about 1 pF on VP4 would hold it either way, but the VBV leg's
     listed devices (XMPV, XRV0, XRVF, XCVF) were this change's scope, so it is left as
@@ -254,8 +257,8 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     | ff | low | 17.11 | 300.19 | 0.79473 | 459.3 |
 23. **The low band's top at ss: 0.8354 GHz against 0.824, 1.4% of margin** (tune at ss,
     band 1, standby start, README's last whole run). The bank's capacitors from 3.0 to
-    2.88 pF a side (44.8 to 43.9 um square): tune at ss, band 1, running start, 0.84381 GHz at
-    Vtune 1.1 V (2.4% over 0.824). Coverage at every corner and band after the change and
+    2.88 pF a side (44.8 to 43.9 um square): tune at ss, band 1, running start, 0.84381 GHz
+    at Vtune 1.1 V (2.4% over 0.824). Coverage at every corner and band after the change and
     item 22's (tune, schematic, this branch, running start; limits: high band down to 0.97
     and up to 1.03, low band down to 0.776 and up to 0.824 GHz):
 
