@@ -14,17 +14,22 @@
 * reached 105 MHz/V (design notes).
 .subckt bias IREF EN BAND VB VBV VBT VBBUF VBMID ENT VDD VSS
 * IREF diode: W 70 um L 1.1 um (7 fingers of 10 um, the tail's finger): each tail device
-* (84 fingers) is 12 of it, 1.2 mA. Its cascode diode XMIC on top sets the IREF pin about
-* one VGS higher, the gate of the mirror's cascode.
+* (84 fingers) is 12 of it, 1.2 mA. The IREF current reaches it through XRIC, whose 0.24 V
+* sets the IREF pin, the gate of the mirror's cascode, that far above VBT.
 XMI VBT VBT SI VSS sg13_lv_nmos w=70u l=1.1u ng=7
 * Its degeneration, the unit of the tail's: 1 kohm (1 um x 3.6 um rppd), 0.1 V, over the unit
 * of the tail's standby switch (W 8 um, L 0.13 um, about 95 ohm), always on: the tail's
 * devices see the same source network at 12 and 11 units (spice/tail.spice).
 XRSI SI EI VSS rppd w=1u l=3.6u
 XMUI EI VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XMIC IREF IREF VBT VSS sg13_lv_nmos w=70u l=1.1u ng=7
-* Cascoded NMOS mirror: 100 uA into the PMOS diode of the always-on group; its VDS stays at
-* the diode's whatever VDD does.
+* The cascode's gate 2.4 kohm (1 um x 9 um rppd) above VBT: its source NA then sits about
+* 0.24 V above the mirror's source, 0.30 to 0.34 V over the corners, and the cascode keeps
+* 0.1 V at ss, 1.08 V. A diode here (one VGS) left it 29 mV at ss, 1.08 V: every PMOS-mirrored
+* reference rose 0.84% for 60 mV of supply, VBV 3 mV, and the pushing at ss, high band,
+* read 41.8 MHz/V (design notes: "The mirror's cascode had no headroom at ss").
+XRIC IREF VBT VSS rppd w=1u l=9u
+* Cascoded NMOS mirror: 100 uA into the PMOS diode of the always-on group; the cascode holds
+* its VDS whatever VDD does.
 XMNA NA VBT SA VSS sg13_lv_nmos w=70u l=1.1u ng=7
 XRSA SA EA VSS rppd w=1u l=3.6u
 XMUA EA VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
@@ -64,12 +69,9 @@ XMSF VBBUF ENB VP3 VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XMRF VBBUF VBBUF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMDF VBBUF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 *
-* VBV: 21 uA into 14 kohm (0.29 V), then 400 kohm and 20 pF: 20 kHz (R4). 0.29 V centres the
-* varactor's C-V midpoint over the corners (R1: 0.45 to 0.75 V). XMPV is the diode's W/L at
-* L 9 um (15 fingers of 5 um): at L 3 um its own output resistance added 0.4 mV to VBV's rise
-* for 60 mV of supply at ss, and pushing there read 41.3 MHz/V against 38.8 (design notes:
-* "Supply pushing at ss, high band").
-XMPV VP4 PA VDD VDD sg13_lv_pmos w=75u l=9u ng=15
+* VBV: 21 uA (5 fingers) into 14 kohm (0.29 V), then 400 kohm and 20 pF: 20 kHz (R4). 0.29 V
+* centres the varactor's C-V midpoint over the corners (R1: 0.45 to 0.75 V).
+XMPV VP4 PA VDD VDD sg13_lv_pmos w=25u l=3u ng=5
 XRV0 VP4 VSS VSS rppd w=1u l=53u
 XRVF VP4 VBV VSS rppd w=0.5u l=770u
 XCVF VBV VSS cap_cmim w=115u l=115u

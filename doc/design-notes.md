@@ -303,3 +303,15 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
 
     The low band's bottom at ff moved from 0.73836 to 0.74324 GHz (4.2% under 0.776); func
     at tt, low band, reads 0.81322 GHz (0.80626 with 3.0 pF), inside 0.776 to 0.824.
+28. **The mirror's cascode had no headroom at ss** (the cause found in item 26). At ss,
+    1.08 V, -20 C the cascode XMNC of the bias block's NMOS mirror kept 27 mV across it
+    (operating point of spice/bias.spice: PA 0.444 V, NA 0.417 V), because its gate was one
+    diode's VGS above VBT and VGS is largest there. Fix: the gate is set by a 2.4 kohm rppd
+    (XRIC, 0.24 V at 100 uA) above VBT in place of the stacked diode, so NA follows the
+    mirror's own source: 0.30, 0.32 and 0.34 V at ff, tt and ss (operating points), and the
+    cascode keeps 0.10 V at ss, 1.08 V. VBV now rises 0.63 mV for 60 mV of supply at ss (3.0
+    mV before; 0.44 mV at tt), so XMPV went back to L 3 um (W 25 um), which also ends the
+    -0.48 V pulse on VP4 at enable that the L 9 um device gave. The IREF pin sits 0.15 V lower
+    (0.75 V at ss, 1.08 V), more room for the current source that feeds it. VBV moved -2 to
+    -8 mV and VB -3 to -14 mV over the corners; the varactor's C-V midpoint is 0.60, 0.70
+    and 0.49 V at tt, ss and ff (`make size`).
