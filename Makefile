@@ -7,7 +7,7 @@ BAND ?= 0
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size tune pn layout model datasheet test check-lock clean
+.PHONY: all tables size tune pn pn-sides layout model datasheet test check-lock clean
 
 all: tables size
 
@@ -27,6 +27,12 @@ tune:
 # phase-noise estimate at 100 kHz, 1 MHz, 10 MHz (an estimate: see pn/README.md)
 pn:
 	signoff sim signoff/chunktank.toml pn --corner $(CORNER) --at band=$(BAND)
+
+# the estimate with real injections on both sides (no mirror), outside CI: each mirrored
+# pair of devices with its two shares and their difference in dB (pn/README.md)
+pn-sides:
+	$(PYTHON) pn/estimate.py pn/chunktank.toml --sides --corner $(CORNER) --band $(BAND) \
+	  --work build/pn-sides/$(CORNER)_band_$(BAND)
 
 # not built yet: each stands in signoff/pending
 layout model datasheet:

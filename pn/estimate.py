@@ -116,6 +116,8 @@ class Setup:
         self.procs = []        # the ngspice runs this estimate started (ended on a failure)
         self.stopping = False
         self.plot = getattr(args, "plot", None)
+        self.sides = bool(getattr(args, "sides", False))
+        self.sides_worst = 0.0
         self.bench = self.cfg["bench"]
         self.ip = self.cfg["ip"].lower()
 
@@ -277,14 +279,16 @@ def step_dc(setup):
     for K; the rest is the linear coupling among the slow nodes that .noise also sees."""
     nodes = slow_nodes(setup)
     body = "\n".join(f"ipq{j} 0 {n} dc 0" for j, n in enumerate(nodes))
-    ctl = ["op", "set filetype=binary"]
+    ctl = ["op", "set filetype=binary", f"write dc_op.raw {' '.join(vname(n) for n in nodes)}"]
     outs = {}
     for j in range(len(nodes)):
         for m, nm in enumerate(nodes):
             ctl += [f"tf {vname(nm)} ipq{j}", f"write dc_tf{m}_{j}.raw"]
             outs[(m, j)] = f"dc_tf{m}_{j}.raw"
     run_ngspice(setup, "dc", setup.deck("pn DC transfer resistances of the slow nodes", body,
-                                       "\n".join(ctl)), list(outs.values()))
+                                       "\n".join(ctl)), ["dc_op.raw"] + list(outs.values()))
+    pop = load(os.path.join(setup.work, "dc_op.raw"))[0]
+    vop = {n: float(column(pop, vname(n))[0].real) for n in nodes}
     rtf = {}
     for (m, j), name in outs.items():
         p = load(os.path.join(setup.work, name))[0]
@@ -293,7 +297,7 @@ def step_dc(setup):
     for n in nodes:
         if not rdc[n] > 0:
             raise Fail(f"{outs[(nodes.index(n),) * 2]}: no DC resistance at {n}")
-    return rdc, rtf
+    return rdc, rtf, vop
 
 
 # --------------------------------------------------------------------------- settled runs
@@ -307,15 +311,66 @@ def tran_line(setup, tstop, tstart):
     return f"tran {tmax:.4g} {tstop:.6g} {tstart:.6g} {tmax:.4g}"
 
 
-def run_settled(setup, name, extra, save, more=0.0):
-    """One transient to settle + window (+ more); returns the plot."""
+def ic_line(ic):
+    """An .ic card holding the given nodes at the start of a transient (the preset)."""
+    if not ic:
+        return ""
+    return ".ic " + " ".join(f"{vname(n)}={v:.9e}" for n, v in sorted(ic.items()))
+
+
+def run_settled(setup, name, extra, save, more=0.0, ic=None):
+    """One transient to settle + window (+ more), started from the preset ic; returns
+    the plot."""
     win = float(setup.cfg.get("window_ns", 60)) * 1e-9
     tstop = settle(setup) + max(win, more)
     ctl = [f"save {' '.join(vname(n) for n in save)}", tran_line(setup, tstop, settle(setup)),
            "set filetype=binary", f"write {name}.raw {' '.join(vname(n) for n in save)}"]
-    run_ngspice(setup, name, setup.deck(f"pn settled run {name}", extra, "\n".join(ctl)),
-                [f"{name}.raw"])
+    run_ngspice(setup, name, setup.deck(f"pn settled run {name}", extra + "\n" + ic_line(ic),
+                                        "\n".join(ctl)), [f"{name}.raw"])
     return load(os.path.join(setup.work, f"{name}.raw"))[0]
+
+
+def preset_cfg(setup):
+    """The preset's nodes and the node they are held to (lowercase), or ([], None)."""
+    c = setup.cfg.get("preset", {})
+    nodes = [n.lower() for n in c.get("nodes", [])]
+    ref = c.get("ref", "").lower() or None
+    if nodes and not ref:
+        raise Fail(f"{setup.desc}: [preset] needs ref, the node its nodes are held to")
+    slow = slow_nodes(setup)
+    for n in nodes + ([ref] if ref else []):
+        if n not in slow:
+            raise Fail(f"{setup.desc}: preset node {n} is not a slow node")
+    return nodes, ref
+
+
+def preset_offsets(setup, plot, nodes, ref):
+    """Mean of each preset node less the mean of ref over the window (V)."""
+    ta = settle(setup) + 5e-9
+    tb = settle(setup) + float(setup.cfg.get("window_ns", 60)) * 1e-9
+    vr = mean_over(plot, ref, ta, tb)
+    return {n: mean_over(plot, n, ta, tb) - vr for n in nodes}
+
+
+def step_preset(setup, vop, save):
+    """The benches' preset (benches/func.sp) of nodes that settle over microseconds (the
+    varactor's bias nodes, 1 Mohm with 19 pF): the first run starts them and ref at ref's
+    own operating point (.ic), each next run starts them corrected by the mean offset
+    that the last one measured over the window, so that each bias resistor carries no
+    current on average. Two runs here; the third is run0, whose offset is checked.
+    Returns the .ic values and the second run's plot."""
+    nodes, ref = preset_cfg(setup)
+    ic = {n: vop[ref] for n in nodes}
+    ic[ref] = vop[ref]
+    plot = None
+    setup.preset_log = []
+    for i in (1, 2):
+        plot = run_settled(setup, f"pre{i}", "", save, ic=ic)
+        off = preset_offsets(setup, plot, nodes, ref)
+        setup.preset_log.append(off)
+        for n in nodes:
+            ic[n] -= off[n]
+    return ic, plot
 
 
 def k_of(setup, plot0, plotk, node, nodes, what):
@@ -350,32 +405,28 @@ def partial_k(nodes, runs, rtf, di):
 
 # --------------------------------------------------------------------------- ISF runs
 
-def isf_span(setup):
-    """Length of the injection train after the settle time (an upper bound)."""
-    c = setup.cfg["isf"]
-    return (int(c.get("phases", 32)) + 2) * float(c.get("spacing_ns", 30)) * 1e-9 * 1.1
-
-
-def isf_plan(setup, plot0):
-    """Injection times from run0's own cycles (run0 runs as long as the ISF runs): the
-    k-th charge falls k/N of a cycle after a rising crossing near t0 + k spacing, so the
-    phases stay spread over the cycle while the frequency drifts with the slow nodes."""
+def isf_plan(setup, plot):
+    """Injection times, extrapolated from the rising crossings in run0's window (run0
+    starts as the ISF runs do, preset included): the k-th charge falls k/N of a cycle after the
+    rising crossing nearest t0 + k spacing, so the phases cover the cycle. The phases
+    actually met are read from the reference run afterwards (phases_at, weights)."""
     c = setup.cfg["isf"]
     nph = int(c.get("phases", 32))
     spacing = float(c.get("spacing_ns", 30)) * 1e-9
-    t, v = diff_out(plot0, setup.cfg["output"]["pair"])
+    t, v = diff_out(plot, setup.cfg["output"]["pair"])
     up, _ = crossings(t, v, rising=True)
+    up = up[up >= settle(setup) + 5e-9]
+    if len(up) < 8:
+        raise Fail("too few cycles in the settled window to plan the injections")
+    n = np.arange(len(up))
+    T, a0 = np.polyfit(n, up, 1)
     t0 = settle(setup) + 0.5 * spacing
     times = []
     for k in range(nph):
-        j = int(np.argmin(np.abs(up - (t0 + k * spacing))))
-        if j + 1 >= len(up):
-            raise Fail("run0 ends before the injection train does")
-        times.append(up[j] + (k / nph) * (up[j + 1] - up[j]))
-    times = np.array(times)
-    T = float(np.median(np.diff(up)))
+        j = round((t0 + k * spacing - a0) / T)
+        times.append(a0 + (j + k / nph) * T)
     w = T * float(c.get("pulse_share", 1 / 50))
-    return times, spacing, w
+    return np.array(times), spacing, w
 
 
 def dq_of(setup, node):
@@ -395,27 +446,28 @@ def pwl(times, w, amp):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def run_isf(setup, name, times, w, inject, fast, save):
-    # every fast node gets a source; only 'inject' carries charge
-    """A transient with a zero-amplitude (or, at node 'inject', dq) pulse train on every
-    fast node: every run has the same breakpoints."""
+def run_isf(setup, name, times, w, charges, sources, save, ic=None):
+    """A transient with a pulse train on every injection node (sources): zero, or at the
+    nodes in charges (node -> C, signed) that charge at each time, so that every run
+    has the same breakpoints."""
     lines = []
-    for j, n in enumerate(fast):
-        amp = dq_of(setup, n) / w if n == inject else 0.0
-        lines.append(f"iinj{j} 0 {n} {pwl(times, w, amp)}")
+    for j, n in enumerate(sources):
+        lines.append(f"iinj{j} 0 {n} {pwl(times, w, charges.get(n, 0.0) / w)}")
     step = float(setup.cfg["isf"].get("spacing_ns", 30)) * 1e-9
     tstop = times[-1] + step + 1e-9
     tstart = times[0] - step
     ctl = [f"save {' '.join(vname(n) for n in save)}", tran_line(setup, tstop, tstart),
            "set filetype=binary", f"write {name}.raw {' '.join(vname(n) for n in save)}"]
-    run_ngspice(setup, name, setup.deck(f"pn ISF run {name}", "\n".join(lines), "\n".join(ctl)),
+    body = "\n".join(lines) + "\n" + ic_line(ic)
+    run_ngspice(setup, name, setup.deck(f"pn ISF run {name}", body, "\n".join(ctl)),
                 [f"{name}.raw"])
     return load(os.path.join(setup.work, f"{name}.raw"))[0]
 
 
-def phase_offsets(setup, ref, run, times):
-    """theta_k: mean phase of run against ref (rad, advance positive) in the window before
-    injection k, k = 0..N (N: after the last)."""
+def phase_lines(setup, ref, run, times):
+    """The phase of run against ref (rad, advance positive) in the window before each
+    injection k = 0..N (N: after the last), as a straight line fitted to the crossings
+    there: (level at the window's start, slope, window's start)."""
     pair = setup.cfg["output"]["pair"]
     tr, vr = diff_out(ref, pair)
     ti, vi = diff_out(run, pair)
@@ -427,7 +479,7 @@ def phase_offsets(setup, ref, run, times):
     n0 = np.sum(cr < times[0] - 0.08 * step)
     if np.sum(ci < times[0] - 0.08 * step) != n0 or n0 == 0 or np.max(
             np.abs(ci[:n0] - cr[:n0])) > 1e-3 * T or np.any(di[:n0] != dr[:n0]):
-        raise Fail(f"{run['title']}: differs from the reference before the first charge "
+        raise Fail(f"{run['title']}: differs from {ref['title']} before the first charge "
                    f"(did the circuit files change while it ran?)")
     out = []
     for te in ends:
@@ -443,8 +495,10 @@ def phase_offsets(setup, ref, run, times):
             if di[best] != dr[i] or abs(ci[best] - cr[i]) > T / 4:
                 raise Fail("the injected run lost track of the reference (dq too large?)")
             shifts.append(ci[best] - cr[i])
-        out.append(-2 * np.pi * np.mean(shifts) / T)
-    return np.array(out), T
+        th = -2 * np.pi * np.array(shifts) / T
+        slope, level = np.polyfit(cr[sel] - a, th, 1)
+        out.append((level, slope, a))
+    return out, T
 
 
 def phases_at(setup, ref, times):
@@ -654,6 +708,23 @@ def estimate(setup):
     mirror = {k.lower(): v.lower() for k, v in cfg["isf"].get("mirror", {}).items()
               if v.lower() in fast}
     allfast = fast + list(mirror)
+    # node pairs read by their own charge pair (+dq at one, -dq at the other): a device
+    # between two fast nodes whose ISFs nearly cancel (the bank's switch)
+    pairs = []
+    for a, b in cfg["isf"].get("pairs", []):
+        a, b = a.lower(), b.lower()
+        if a in allfast and b in allfast:
+            pairs.append((a, b))
+    mpairs = {}   # a mirrored pair -> its source pair (h half a cycle later)
+    for a, b in pairs:
+        ma, mb = mirror_of(cfg, a), mirror_of(cfg, b)
+        if (ma, mb) not in pairs and (mb, ma) not in pairs and (ma, mb) != (a, b) \
+                and (mb, ma) != (a, b):
+            mpairs[(ma, mb)] = (a, b)
+    if setup.sides:   # no mirror: every mirrored node and pair is injected itself
+        fast = fast + list(mirror)
+        pairs = pairs + list(mpairs)
+        mirror, mpairs = {}, {}
     slow = slow_nodes(setup)
     quiet = {q.lower() for q in cfg.get("slow", {}).get("quiet", [])}
     pair = [p.lower() for p in cfg["output"]["pair"]]
@@ -668,40 +739,100 @@ def estimate(setup):
         if d.nodes[a - 1] in allfast or d.nodes[b - 1] in allfast:
             isfdev.append(d)
     print(f"pn {TAG}: {setup.desc}, corner {setup.corner}, band {setup.band:g}, "
-          f"vtune {setup.vtune:g} V, {setup.temp:g} C, {setup.vdd:g} V")
+          f"vtune {setup.vtune:g} V, {setup.temp:g} C, {setup.vdd:g} V"
+          + (", both sides injected (no mirror)" if setup.sides else ""))
     print(f"  {len(ipdev)} noise devices in the IP, {len(isfdev)} on fast nodes; "
           f"work folder {setup.work}")
 
     pool = cf.ThreadPoolExecutor(max_workers=setup.jobs)
     try:
-        return _estimate(setup, pool, fast, mirror, allfast, slow, quiet, pair, lpair,
-                         devices_all, ipdev, kinds, isfdev, t_start)
+        return _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pair,
+                         lpair, devices_all, ipdev, kinds, isfdev, t_start)
     finally:
         setup.stopping = True
         pool.shutdown(wait=False, cancel_futures=True)
 
 
-def _estimate(setup, pool, fast, mirror, allfast, slow, quiet, pair, lpair, devices_all,
-              ipdev, kinds, isfdev, t_start):
+def mirror_of(cfg, node):
+    """The twin of a node under the description's mirror map (either way), or itself."""
+    m = {k.lower(): v.lower() for k, v in cfg["isf"].get("mirror", {}).items()}
+    m.update({v: k for k, v in list(m.items())})
+    return m.get(node, node)
+
+
+def read_h(setup, plus, minus, dq, what):
+    """h (rad/C) at each charge, from a +dq run read against a -dq run (halved): what the
+    two share (the even-order part of the response, and the integration's error that
+    the pulses' time steps bring, alike in both) cancels. Each charge's phase step is
+    read where its fast response has settled (the next window's start), less the drift
+    that the charges before it left (the last window's slope carried over the gap): a
+    node that settles slowly (the tail, the second tail's drain, the bank's inner
+    nodes) keeps moving the phase for hundreds of ns after a charge, and read from
+    levels alone that drift lands on every later charge. Returns h, the read floor (the
+    phase before the first charge / dq) and the drift rate left at the train's end
+    (rad/s per C injected in all)."""
+    lines, _T = phase_lines(setup, minus, plus, setup.times_isf)
+    steps = []
+    for (lv0, sl0, a0), (lv1, sl1, a1) in zip(lines[:-1], lines[1:]):
+        steps.append(lv1 - (lv0 + sl0 * (a1 - a0)))
+    h = np.array(steps) / (2 * dq)
+    floor = abs(lines[0][0]) / (2 * dq)
+    drift = lines[-1][1] / (2 * dq * len(steps))
+    return h, floor, drift
+
+
+def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pair, lpair,
+              devices_all, ipdev, kinds, isfdev, t_start):
     cfg = setup.cfg
     basic = sorted(set(pair + lpair + slow) - NL.GROUND)
-    # step A and the settled runs (run0, one per slow node)
-    rdc, rtf = step_dc(setup) if slow else ({}, {})
+    # step A: DC transfer resistances and operating point of the slow nodes
+    rdc, rtf, vop = step_dc(setup) if slow else ({}, {}, {})
+    pnodes, pref = preset_cfg(setup)
+    ic0 = {}
+    if pnodes:   # the preset's first two runs, in turn, before anything else
+        ic0, _ = step_preset(setup, vop, basic)
     dv = float(cfg.get("slow", {}).get("dv_mv", 10)) * 1e-3
-    futs = {"run0": pool.submit(run_settled, setup, "run0", "", basic, isf_span(setup))}
+    futs = {"run0": pool.submit(run_settled, setup, "run0", "", basic, 0.0, ic0)}
+    # tuning ports: one perturbed run a slow node, from the preset shifted by the
+    # perturbation's DC effect on the preset nodes (beside run0)
     di = {}
     for j, n in enumerate(slow):
         di[n] = dv / rdc[n]
-        futs[n] = pool.submit(run_settled, setup, f"k{j}", f"ipk 0 {n} dc {di[n]:.6e}", basic)
+        ick = {m: v + rtf[(m, n)] * di[n] for m, v in ic0.items()}
+        futs[n] = pool.submit(run_settled, setup, f"k{j}", f"ipk 0 {n} dc {di[n]:.6e}", basic,
+                              0.0, ick)
+    # ISF runs, planned on run0 (the same start as theirs); every injection node carries
+    # a pulse train, only the charged ones move
+    times, step, w = isf_plan(setup, futs["run0"].result())
+    setup.times_isf = times
+    sources = list(dict.fromkeys(fast + [n for pr in pairs for n in pr]))
+    save_ref = sorted(set(basic + allfast + [n for d in isfdev for n in d.nodes]) - NL.GROUND)
+    save_out = sorted(set(pair) - NL.GROUND)
+    fut_ref = pool.submit(run_isf, setup, "isf_ref", times, w, {}, sources, save_ref, ic0)
+    fut_inj = {}
+    for j, n in enumerate(fast):
+        dq = dq_of(setup, n)
+        for sgn, tag in ((1, "p"), (-1, "m")):
+            fut_inj[(n, tag)] = pool.submit(run_isf, setup, f"isf{j}{tag}", times, w,
+                                            {n: sgn * dq}, sources, save_out, ic0)
+    for j, (a, b) in enumerate(pairs):
+        dq = dq_of(setup, f"{a}~{b}")
+        for sgn, tag in ((1, "p"), (-1, "m")):
+            fut_inj[((a, b), tag)] = pool.submit(run_isf, setup, f"isfpair{j}{tag}", times, w,
+                                                 {a: sgn * dq, b: -sgn * dq}, sources,
+                                                 save_out, ic0)
     plot0 = futs["run0"].result()
     f0, amp0, _, _ = live_window(setup, plot0, settle(setup) + 5e-9,
                                  settle(setup) + float(cfg.get("window_ns", 60)) * 1e-9, "run0")
-    # ISF runs
-    times, step, w = isf_plan(setup, plot0)
-    save_ref = sorted(set(basic + fast + [n for d in isfdev for n in d.nodes]) - NL.GROUND)
-    fut_ref = pool.submit(run_isf, setup, "isf_ref", times, w, None, fast, save_ref)
-    fut_inj = {n: pool.submit(run_isf, setup, f"isf{j}", times, w, n, fast,
-                              sorted(set(pair) - NL.GROUND)) for j, n in enumerate(fast)}
+    preset_off = {}
+    if pnodes:
+        preset_off = preset_offsets(setup, plot0, pnodes, pref)
+        tol = float(cfg["preset"].get("tol_mv", 2)) * 1e-3
+        bad = {n: v for n, v in preset_off.items() if abs(v) > tol}
+        if bad:
+            raise Fail(f"run0: the preset leaves " + ", ".join(
+                f"{n} {v*1e3:+.2f} mV" for n, v in bad.items()) +
+                f" from {pref} on average (over {tol*1e3:g} mV)")
     runs = {n: k_of(setup, plot0, futs[n].result(), n, slow, f"k{j} ({n})")
             for j, n in enumerate(slow)}
     K, _cond = partial_k(slow, runs, rtf, di) if slow else ({}, 0.0)
@@ -710,14 +841,28 @@ def _estimate(setup, pool, fast, mirror, allfast, slow, quiet, pair, lpair, devi
     ref = fut_ref.result()
     ph = phases_at(setup, ref, times)
     wts = weights(ph)
-    h = {}
+    h, hp, drift = {}, {}, {}
     floor = []
     for n in fast:
-        th, _T = phase_offsets(setup, ref, fut_inj[n].result(), times)
-        h[n] = np.diff(th) / dq_of(setup, n)
-        floor.append(abs(th[0]) / dq_of(setup, n))
+        h[n], fl, drift[n] = read_h(setup, fut_inj[(n, "p")].result(),
+                                    fut_inj[(n, "m")].result(), dq_of(setup, n), n)
+        floor.append(fl)
+    for pr in pairs:
+        hp[pr], fl, drift[pr] = read_h(setup, fut_inj[(pr, "p")].result(),
+                                       fut_inj[(pr, "m")].result(),
+                                       dq_of(setup, f"{pr[0]}~{pr[1]}"), pr)
+        floor.append(fl)
     for m, src in mirror.items():
         h[m] = interp_circ(ph, h[src], ph + np.pi)
+    for m, src in mpairs.items():
+        hp[m] = interp_circ(ph, hp[src], ph + np.pi)
+
+    def h_dev(a, b):
+        if (a, b) in hp:
+            return hp[(a, b)]
+        if (b, a) in hp:
+            return -hp[(b, a)]
+        return h.get(a, 0) - h.get(b, 0)
     # device voltages at each phase
     tref = column(ref, "time")
     volts = []
@@ -750,8 +895,7 @@ def _estimate(setup, pool, fast, mirror, allfast, slow, quiet, pair, lpair, devi
     rows = {}
     for d, dev in enumerate(isfdev):
         a, b = kinds[dev.kind]
-        hd = h.get(dev.nodes[a - 1], 0) - h.get(dev.nodes[b - 1], 0)
-        hd = hd * np.ones(len(times))
+        hd = h_dev(dev.nodes[a - 1], dev.nodes[b - 1]) * np.ones(len(times))
         white = np.sum(wts * hd ** 2 * sw[:, d]) / (2 * om2)
         flick = np.sum(wts[:, None] * hd[:, None] * np.sqrt(sf[:, d, :]), axis=0) ** 2 / (2 * om2)
         rows[dev.path] = [white, flick, np.zeros_like(fgrid), np.zeros_like(fgrid)]
@@ -811,8 +955,22 @@ def _estimate(setup, pool, fast, mirror, allfast, slow, quiet, pair, lpair, devi
     print(f"  ISF read floor (phase before the first charge / dq): "
           f"{max(floor):.3e} rad/C; h rms by node:")
     for n in list(fast) + list(mirror):
-        src = " (mirrored)" if n in mirror else ""
+        src = " (mirrored)" if n in mirror else (
+            f"; slow drift left at the train's end {drift[n]/2/np.pi*1e-15:+.3g} Hz per fC "
+            f"injected (not in h)")
         print(f"    {n:34s} {np.sqrt(np.sum(wts*h[n]**2)):.4e} rad/C{src}")
+    for pr in list(hp):
+        src = " (mirrored)" if pr in mpairs else ""
+        diff = h.get(pr[0], 0) - h.get(pr[1], 0)
+        beside = (f"; the difference of the two nodes' h would give "
+                  f"{np.sqrt(np.sum(wts*diff**2)):.4e}") if pr[0] in h and pr[1] in h else ""
+        print(f"    {pr[0] + ' - ' + pr[1]:34s} {np.sqrt(np.sum(wts*hp[pr]**2)):.4e} rad/C, "
+              f"read by its own charge pair{src}{beside}")
+    if pnodes:
+        print(f"  preset of {', '.join(pnodes)} against {pref}: mean offset over the window "
+              + "; ".join(f"run {i+1} " + ", ".join(f"{v*1e3:+.2f}" for v in o.values())
+                          for i, o in enumerate(setup.preset_log))
+              + "; run0 " + ", ".join(f"{v*1e3:+.2f}" for v in preset_off.values()) + " mV")
     print(f"\nPhase noise {TAG}, IP only, VTUNE driven quietly:")
     for x in at:
         print(f"  L({x/1e6:g} MHz) = {db(L[x]):7.2f} dBc/Hz {TAG}   Leeson (F={F:g}, Rp "
@@ -848,11 +1006,15 @@ def _estimate(setup, pool, fast, mirror, allfast, slow, quiet, pair, lpair, devi
                 print(f"  bench source {q} (not in the figure): {db(s):.2f} dBc/Hz at 1 MHz {TAG}")
             else:
                 print(f"  bench source {q} (not in the figure): no noise reaches the ports")
+    if setup.sides:
+        sides_table(setup, cfg, isfdev, ip_rows, fgrid, tot1)
     if setup.times:
         longest = max(setup.times, key=setup.times.get)
-        print(f"\nrun cost {elapsed:.2f} min wall (at most {setup.jobs} ngspice runs at once); "
-              f"{len(setup.times)} ngspice runs, {sum(setup.times.values())/60:.2f} min "
-              f"in all, longest {longest} {setup.times[longest]/60:.2f} min")
+        budget = float(cfg.get("budget_min", 12))
+        print(f"\nrun cost {TAG}: {elapsed:.2f} min wall with at most {setup.jobs} ngspice runs "
+              f"at once ({'within' if elapsed <= budget else 'OVER'} the {budget:g} min budget); "
+              f"{len(setup.times)} ngspice runs, {sum(setup.times.values())/60:.2f} "
+              f"ngspice-minutes, longest {longest} {setup.times[longest]/60:.2f} min")
     print(f"l100k_dbc = {db(L[1e5]):.2f}")
     print(f"l1m_dbc = {db(L[1e6]):.2f}")
     print(f"l10m_dbc = {db(L[1e7]):.2f}")
@@ -861,8 +1023,47 @@ def _estimate(setup, pool, fast, mirror, allfast, slow, quiet, pair, lpair, devi
     if setup.plot:
         draw(setup, fgrid, ip_rows, ltot, leeson, corner)
     return {"f0": f0, "amp": amp0, "amp_leeson": amp_l, "L": L, "corner": corner,
-            "leeson_1m": leeson(1e6), "K": K, "h": h, "phases": ph, "weights": wts,
+            "leeson_1m": leeson(1e6), "K": K, "h": h, "hp": hp, "phases": ph, "weights": wts,
             "fgrid": fgrid, "ltot": ltot, "rows": rows, "minutes": elapsed}
+
+
+def sides_table(setup, cfg, isfdev, rows, fgrid, tot):
+    """Each mirrored pair of devices (same kind, nodes mapped by the mirror map, the
+    tuning ports' twins included) with its two shares at 1 MHz and their difference."""
+    twin = {k.lower(): v.lower() for k, v in cfg["isf"].get("mirror", {}).items()}
+    twin.update({k.lower(): v.lower() for k, v in cfg.get("twins", {}).items()})
+    twin.update({v: k for k, v in list(twin.items())})
+    devs = setup.netlist()
+    bynodes = {(d.kind, tuple(d.nodes)): d for d in devs}
+    seen, out = set(), []
+    for d in devs:
+        if d.path in seen:
+            continue
+        m = bynodes.get((d.kind, tuple(twin.get(n, n) for n in d.nodes)))
+        if m is None or m.path == d.path:
+            continue
+        seen.update({d.path, m.path})
+        s1 = sum(logi(fgrid, p, 1e6) for p in rows.get(d.path, [np.zeros_like(fgrid)]))
+        s2 = sum(logi(fgrid, p, 1e6) for p in rows.get(m.path, [np.zeros_like(fgrid)]))
+        if max(s1, s2) < 1e-4 * tot:
+            continue
+        out.append((max(s1, s2), d.path, m.path, s1, s2))
+    lim = float(cfg.get("sides_db", 1.0))
+    minshare = float(cfg.get("sides_min_share", 0.01))
+    print(f"\nMirrored devices, both sides injected {TAG}: shares at 1 MHz and their "
+          f"difference (held to {lim:g} dB where either share is {100*minshare:g}% or more)")
+    print(f"  {'device':34s} {'twin':34s} {'share':>7s} {'share':>7s} {'dB':>6s}")
+    worst = 0.0
+    for _, a, b, s1, s2 in sorted(out, reverse=True):
+        d = db(s1) - db(s2)
+        held = max(s1, s2) >= minshare * tot
+        flag = ("" if abs(d) <= lim else "  OVER") if held else "  (small, not held)"
+        if held:
+            worst = max(worst, abs(d))
+        print(f"  {a:34s} {b:34s} {100*s1/tot:6.2f}% {100*s2/tot:6.2f}% {d:+6.2f}{flag}")
+    print(f"  largest difference among the held pairs: {worst:.2f} dB "
+          f"({'within' if worst <= lim else 'OVER'} {lim:g} dB)")
+    setup.sides_worst = worst
 
 
 def draw(setup, f, rows, ltot, leeson, corner):
@@ -912,6 +1113,9 @@ def main(argv=None):
     ap.add_argument("--vtune", default=None, help="tuning voltage (default: the description's)")
     ap.add_argument("--work", default=None, help="work folder (outside signoff)")
     ap.add_argument("--plot", default=None, help="draw L(df) into this PNG")
+    ap.add_argument("--sides", action="store_true",
+                    help="inject every mirrored node itself (no mirror) and compare the "
+                         "mirrored devices' shares")
     ap.add_argument("--jobs", default=os.environ.get("PN_JOBS", "3"),
                     help="ngspice runs at once (at most 3)")
     args = ap.parse_args(argv)
@@ -925,6 +1129,9 @@ def main(argv=None):
             estimate(setup)
         finally:
             stop_runs(setup)
+        if setup.sides and setup.sides_worst > float(setup.cfg.get("sides_db", 1.0)):
+            raise Fail(f"mirrored devices differ by {setup.sides_worst:.2f} dB, over "
+                       f"{float(setup.cfg.get('sides_db', 1.0)):g} dB")
     except (Fail, NL.NetlistError, RawError, KeyError, OSError) as exc:
         print(f"pn {TAG}: FAILED: {exc}", file=sys.stderr)
         print(f"pn {TAG}: FAILED: {exc}")

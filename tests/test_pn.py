@@ -2,7 +2,7 @@
 
 Test circuits (tests/cases/pn_*.spice) use ideal elements; they are not product IP.
 Each case must land within 1 dB of its closed form at 100 kHz, 1 MHz and 10 MHz, so a
-factor of 2 (3 dB) fails. The whole file takes well under a minute on 2 cores.
+factor of 2 (3 dB) fails. The whole file takes about a minute on 2 cores.
 """
 import math
 import os
@@ -74,6 +74,86 @@ def test_tuned_through_noisy_rc(tmp_path, capsys, monkeypatch):
                   / (1 + (2 * math.pi * df * R * C)**2) / (2 * df**2))
     m = re.search(r"^\s+vc\s+(-?[0-9.]+)", out, re.M)
     assert m and abs(float(m.group(1)) + 200) < 6, "K of vc not within 3% of -200 MHz/V"
+
+
+def branch_closed_form(rb, g1, g3=4 / 3 * 1e-3, ct=1e-12, cb=2e-12, ldiff=2 * 6.3326e-9):
+    """L(df) of tests/cases/pn_branch.spice: a differential tank (C_t across it, L) with a
+    series branch Cb - R - Cb across it, R the only noise.
+
+    The branch's two Cb in series are C_s = Cb / 2. Its admittance across the tank is
+        Y_b = 1 / (R + 1 / (j w C_s)) = j w C_s / (1 + j x),   x = w R C_s
+            = w^2 R C_s^2 / (1 + x^2)  +  j w C_s / (1 + x^2),
+    so at w0 it is a conductance G_eq = w0^2 R C_s^2 / (1 + x^2), that is
+        Rp_eq = (1 + x^2) / (w0^2 R C_s^2),
+    in parallel with C_s / (1 + x^2). R's thermal noise, 4kTR in series with the branch,
+    drives the tank with |i|^2 = 4kTR |Y_b|^2 = 4kT R w^2 C_s^2 / (1 + x^2) = 4kT G_eq:
+    at w0 the branch is a noisy conductance G_eq at the temperature T.
+
+    Frequency: the susceptance B(w) = w C_t - 1 / (w L) + w C_s / (1 + x^2) is zero at w0,
+    so w0^2 L (C_t + C_s / (1 + x(w0)^2)) = 1 (solved here by iteration).
+
+    Capacitance for the phase noise: a noise current i across a tank of admittance Y(w)
+    moves the phase as i / (A dB/dw) (Kurokawa; a plain LC has dB/dw = 2 C). The branch's
+    part of the susceptance falls with w (x grows), so its slope is not its value:
+        d/dw [w C_s / (1 + x^2)] = C_s (1 - x^2) / (1 + x^2)^2,
+        dB/dw = C_t + 1 / (w0^2 L) + C_s (1 - x^2) / (1 + x^2)^2
+              = 2 C_t + 2 C_s / (1 + x^2)^2 = 2 C_eff,
+    C_eff = C_t + C_s / (1 + x^2)^2: the branch's effective part is C_s / (1 + x^2)^2 for
+    the phase noise but C_s / (1 + x^2) for the frequency (at x = 0.68 the two differ by
+    1.2 dB in C^2; at x = 0.03, the switch's case, by 0.002 dB).
+
+    Amplitude: the cubic negative conductance -g1 v + g3 v^3 (describing function
+    g1 - 3/4 g3 A^2) against G_eq gives A = sqrt(4 (g1 - G_eq) / (3 g3)).
+
+    With a sinusoidal ISF (Gamma_rms^2 = 1/2) and q_max = C_eff A,
+        L(df) = (4kT / Rp_eq) (1/2) / (2 C_eff^2 A^2 (2 pi df)^2)
+              = kT / (Rp_eq C_eff^2 A^2 (2 pi df)^2).
+    Left out: the AM-to-PM conversion through dG/dw (G_eq grows with w), about 0.2 dB at
+    x = 0.68 by (dG/dw / dB/dw)^2 on the amplitude half of the noise, and nothing at 0.03.
+    The switch's case (R 5 ohm) tests the reading of a device between two nodes whose
+    ISFs nearly cancel; R 100 ohm tests the 1 + x^2 terms (2.4 dB together in
+    Rp_eq C_eff^2). Returns (L(df) function, f0, A, Rp_eq, C_eff)."""
+    cs = cb / 2
+    w = 1 / math.sqrt(ldiff * (ct + cs))
+    for _ in range(100):
+        x = w * rb * cs
+        w = 1 / math.sqrt(ldiff * (ct + cs / (1 + x * x)))
+    x = w * rb * cs
+    rp = (1 + x * x) / (w * w * rb * cs * cs)
+    ceff = ct + cs / (1 + x * x)**2
+    amp = math.sqrt(4 * (g1 - 1 / rp) / (3 * g3))
+    return (lambda df: KT / (rp * ceff**2 * amp**2 * (2 * math.pi * df)**2),
+            w / 2 / math.pi, amp, rp, ceff)
+
+
+@pytest.mark.parametrize("case,rb,g1", [("pn_branch.toml", 5, 1.2e-3),
+                                        ("pn_branch_lossy.toml", 100, 4.2e-3)])
+def test_branch_across_tank(tmp_path, capsys, monkeypatch, case, rb, g1):
+    """A series R-C branch across the tank (the band bank's switch), R read by its own
+    charge pair: within 1 dB of branch_closed_form at 100 kHz, 1 MHz and 10 MHz."""
+    code, out, err = run(case, tmp_path, capsys, monkeypatch)
+    assert code == 0, err
+    expected, f0, amp, rp, ceff = branch_closed_form(rb, g1)
+    m = re.search(r"f0 ([0-9.]+) GHz, differential peak ([0-9.]+) mV", out)
+    assert m, "f0 and peak not printed"
+    assert abs(float(m.group(1)) * 1e9 / f0 - 1) < 0.01, (m.group(1), f0)
+    assert abs(float(m.group(2)) * 1e-3 / amp - 1) < 0.05, (m.group(2), amp)
+    assert "read by its own charge pair" in out
+    check_offsets(figures(out), expected)
+
+
+def test_both_sides(tmp_path, capsys, monkeypatch):
+    """--sides injects every mirrored node itself: the branch case's figure stands and
+    its mirrored nodes' h agree (the table of mirrored devices is printed)."""
+    code, out, err = run("pn_branch_lossy.toml", tmp_path, capsys, monkeypatch, "--sides")
+    assert code == 0, err
+    assert "both sides injected" in out and "Mirrored devices" in out
+    assert "(mirrored)" not in out
+    h = {m.group(1): float(m.group(2)) for m in
+         re.finditer(r"^\s+(a|b|xdut\.p|xdut\.n)\s+([0-9.e+]+) rad/C", out, re.M)}
+    assert len(h) == 4, out
+    assert abs(h["a"] / h["b"] - 1) < 0.02 and abs(h["xdut.p"] / h["xdut.n"] - 1) < 0.02, h
+    check_offsets(figures(out), branch_closed_form(100, 4.2e-3)[0])
 
 
 def _hook(monkeypatch, victim, action):

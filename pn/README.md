@@ -10,21 +10,36 @@ architecture's ("The estimate (R5)").
 
 ## Method
 
-1. **Settled runs.** `run0` runs the bench (EN high from t = 0, a kick at 1 ns) past
-   `settle_ns` and on for the length of the injection train. It must be live and
-   settled: at least 8 cycles and a swing that moves less than 2% across the window,
-   or the run fails. For each slow node m, one more run adds a DC current into m
-   (sized from the node's DC resistance, a `tf` at the operating point, for about
-   10 mV) and gives K_m = df / dV_m, both measured over the same window.
-2. **ISF of the fast nodes.** A reference transient and one transient per fast node.
-   Every run carries the same pulse train on every fast node (same breakpoints);
-   in run n only node n's pulses carry charge dq. The 32 charges fall about 30 ns
-   apart, the k-th at k/32 of a cycle after a rising crossing of `run0`, so they cover
-   the cycle. The phase offset between run n and the reference is read from the
-   zero crossings of the differential output in the window before each charge:
-   h_n(phi_k) = (theta_k+1 - theta_k) / dq (rad/C). Runs must agree exactly before the
-   first charge. Mirrored nodes (LN, GN, the coil's n2, the bank's BN) take
-   h(phi + pi) of their twin.
+1. **Preset and settled runs.** The nodes listed under `[preset]` (the varactor's bias
+   nodes, 1 Mohm with 19 pF, about 20 us) are preset as the benches do
+   (benches/func.sp): `pre1` starts them and VBV at VBV's operating point (`.ic`),
+   `pre2` starts them corrected by the mean offset from VBV that `pre1` measured over
+   the window, and `run0` starts corrected once more; `run0` fails the estimate when an
+   offset stays over `tol_mv` (2 mV). Every later run starts from the same `.ic`.
+   `run0` runs the bench (EN high from t = 0, a kick at 1 ns) past `settle_ns` and
+   over the window. It must be live and settled: at least 8 cycles and a swing that
+   moves less than 2% across the window, or the run fails. For each slow node m, one
+   more run adds a DC current into m (sized from the node's DC resistance, a `tf` at
+   the operating point, for about 10 mV; its preset shifted by that current's DC effect)
+   and gives K_m = df / dV_m, both measured over the same window.
+2. **ISF of the fast nodes (second review, R8).** A reference transient, two
+   transients per fast node (+dq and -dq at every charge) and two per listed node
+   pair (+dq at one node and -dq at the other at the same instant, and the reverse).
+   Every run carries the same pulse train on every injection node (same breakpoints).
+   The charges fall `spacing_ns` apart, the k-th k/N of a cycle after a rising
+   crossing extrapolated from `run0`'s window; the phases met are read from the
+   reference run and weighted by the share of the cycle each stands for. In the window
+   before each charge (0.55 to 0.92 of the spacing after the last one) the phase of the
+   +dq run against the -dq run is fitted by a line to the differential output's zero
+   crossings, and
+       h(phi_k) = [ theta_k+1(s) - theta_k(s) ] / (2 dq),
+   each line taken at the start s of the window after charge k: the phase step of
+   charge k, less the drift the charges before it left, carried over the gap at the
+   slope the last window showed. Runs must agree exactly before the first charge.
+   Mirrored nodes (LN, GN, the coil's n2, the bank's BN) take h(phi + pi) of their
+   twin, a mirrored pair likewise; `--sides` injects them all instead.
+   A device whose noise pins are a listed pair (the bank's switch, BP-BN) takes that
+   pair's h; any other takes h_a - h_b across its pins (0 at a node that is not fast).
 3. **Device noise at each phase.** The noise devices whose noise pins touch a fast
    node are copied, once per phase, into one deck: each copy's terminals on DC sources
    at the reference run's voltages at that phase, a 0 V ammeter in series with its
