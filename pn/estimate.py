@@ -405,28 +405,35 @@ def partial_k(nodes, runs, rtf, di):
 
 # --------------------------------------------------------------------------- ISF runs
 
-def isf_plan(setup, plot):
-    """Injection times, extrapolated from the rising crossings in run0's window (run0
-    starts as the ISF runs do, preset included): the k-th charge falls k/N of a cycle after the
-    rising crossing nearest t0 + k spacing, so the phases cover the cycle. The phases
-    actually met are read from the reference run afterwards (phases_at, weights)."""
+def isf_span(setup):
+    """Length of the injection train after the settle time (an upper bound)."""
+    c = setup.cfg["isf"]
+    return (int(c.get("phases", 32)) + 2) * float(c.get("spacing_ns", 30)) * 1e-9 * 1.1
+
+
+def isf_plan(setup, plot0):
+    """Injection times from run0's own cycles (run0 starts as the ISF runs do, preset
+    included, and runs as long as they do): the k-th charge falls k/N of a cycle after
+    the rising crossing nearest t0 + k spacing, so the phases stay spread over the cycle
+    while the frequency drifts with the slow nodes (in the high band at tt the period
+    moves by 4e-4 over the train; extrapolated from the window alone, the phases left a
+    gap of 0.13 cycle)."""
     c = setup.cfg["isf"]
     nph = int(c.get("phases", 32))
     spacing = float(c.get("spacing_ns", 30)) * 1e-9
-    t, v = diff_out(plot, setup.cfg["output"]["pair"])
+    t, v = diff_out(plot0, setup.cfg["output"]["pair"])
     up, _ = crossings(t, v, rising=True)
-    up = up[up >= settle(setup) + 5e-9]
-    if len(up) < 8:
-        raise Fail("too few cycles in the settled window to plan the injections")
-    n = np.arange(len(up))
-    T, a0 = np.polyfit(n, up, 1)
     t0 = settle(setup) + 0.5 * spacing
     times = []
     for k in range(nph):
-        j = round((t0 + k * spacing - a0) / T)
-        times.append(a0 + (j + k / nph) * T)
+        j = int(np.argmin(np.abs(up - (t0 + k * spacing))))
+        if j + 1 >= len(up):
+            raise Fail("run0 ends before the injection train does")
+        times.append(up[j] + (k / nph) * (up[j + 1] - up[j]))
+    times = np.array(times)
+    T = float(np.median(np.diff(up)))
     w = T * float(c.get("pulse_share", 1 / 50))
-    return np.array(times), spacing, w
+    return times, spacing, w
 
 
 def dq_of(setup, node):
@@ -792,7 +799,11 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
     if pnodes:   # the preset's first two runs, in turn, before anything else
         ic0, _ = step_preset(setup, vop, basic)
     dv = float(cfg.get("slow", {}).get("dv_mv", 10)) * 1e-3
-    futs = {"run0": pool.submit(run_settled, setup, "run0", "", basic, 0.0, ic0)}
+    # run0 runs as long as the ISF runs and is their reference: the phases met and the
+    # node voltages at each charge are read from it (it carries no pulse sources, so its
+    # time steps differ a little from theirs; the h are read between +dq and -dq runs)
+    save_ref = sorted(set(basic + allfast + [n for d in isfdev for n in d.nodes]) - NL.GROUND)
+    futs = {"run0": pool.submit(run_settled, setup, "run0", "", save_ref, isf_span(setup), ic0)}
     # tuning ports: one perturbed run a slow node, from the preset shifted by the
     # perturbation's DC effect on the preset nodes (beside run0)
     di = {}
@@ -801,14 +812,12 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
         ick = {m: v + rtf[(m, n)] * di[n] for m, v in ic0.items()}
         futs[n] = pool.submit(run_settled, setup, f"k{j}", f"ipk 0 {n} dc {di[n]:.6e}", basic,
                               0.0, ick)
-    # ISF runs, planned on run0 (the same start as theirs); every injection node carries
-    # a pulse train, only the charged ones move
+    # ISF runs, planned on run0's cycles; every injection node carries a pulse train,
+    # only the charged ones move
     times, step, w = isf_plan(setup, futs["run0"].result())
     setup.times_isf = times
     sources = list(dict.fromkeys(fast + [n for pr in pairs for n in pr]))
-    save_ref = sorted(set(basic + allfast + [n for d in isfdev for n in d.nodes]) - NL.GROUND)
     save_out = sorted(set(pair) - NL.GROUND)
-    fut_ref = pool.submit(run_isf, setup, "isf_ref", times, w, {}, sources, save_ref, ic0)
     fut_inj = {}
     for j, n in enumerate(fast):
         dq = dq_of(setup, n)
@@ -838,7 +847,7 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
     K, _cond = partial_k(slow, runs, rtf, di) if slow else ({}, 0.0)
     Ktot = {n: runs[n][0] / runs[n][1][j] for j, n in enumerate(slow)}
     fut_tune = pool.submit(step_tune, setup, devices_all, K) if slow else None
-    ref = fut_ref.result()
+    ref = plot0
     ph = phases_at(setup, ref, times)
     wts = weights(ph)
     h, hp, drift = {}, {}, {}

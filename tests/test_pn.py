@@ -38,10 +38,14 @@ def db(x):
 
 
 def check_offsets(fig, expected):
+    errs = []
     for name, df in OFFSETS.items():
         assert name in fig, f"{name} not printed"
-        want = db(expected(df))
-        assert abs(fig[name] - want) < 1.0, f"{name}: {fig[name]:.2f} against {want:.2f} dBc/Hz"
+        errs.append(fig[name] - db(expected(df)))
+    # the errors are printed (pytest -s shows them) before they are held to 1 dB
+    print("errors (dB, 100 kHz / 1 MHz / 10 MHz): " + " ".join(f"{e:+.2f}" for e in errs))
+    for (name, df), e in zip(OFFSETS.items(), errs):
+        assert abs(e) < 1.0, f"{name}: {fig[name]:.2f} against {db(expected(df)):.2f} dBc/Hz"
 
 
 def test_parallel_rlc(tmp_path, capsys, monkeypatch):
