@@ -8,17 +8,23 @@ ports from K = df/dV and .noise at the node.
 Under signoff (SIGNOFF_DIR set) the corner, band, header and netlist come from
 the SIGNOFF_* variables and every file is written in $SIGNOFF_DIR.
 
-Cost, measured with 3 ngspice runs at once: one run of the product (chunktank at tt,
-Vtune 0.6 V) takes 5.5 minutes wall, about 14 ngspice-minutes, in either band (band 0:
-15 ngspice runs; band 1: 17, two more fast nodes). The test tanks take 2 to 5 s each.
+Cost, measured with 3 ngspice runs at once on the shared machine: one run of the
+product (chunktank at tt, Vtune 0.6 V) takes 7.1 minutes wall in the high band (22
+ngspice runs, 16.8 ngspice-minutes) and 9.8 in the low band (30 runs, 25.6); the
+budget is 12 (printed with each run). The test tanks take 2 to 5 s a run.
 
 Method (architecture.md, "The estimate (R5)"):
-  fast nodes n:  h_n(phi) = dphi/dq from a charge dq at 32 phases, 30 ns apart, in one
-                 transient per node against a reference transient
+  fast nodes n:  h_n(phi) = dphi/dq from charges at N phases (24 for the product),
+                 read from a +dq train against a -dq train at the node, each step less
+                 the drift the window before it showed (second review, R8); a listed
+                 node pair (the bank's switch) by +dq at one node and -dq at the other
   devices i:     S_i(phi, f) = S_i,white(phi) + S_i,flicker(phi, f), short-circuit noise
                  current of a copy of the device held at the phase's node voltages
   L_isf(df)  = sum_i [ <h_i^2 S_i,white> + <h_i sqrt(S_i,flicker(df))>^2 ] / (2 (2 pi df)^2),
-                 h_i = h_a - h_b across the device's noise pins (0 off the fast nodes)
+                 h_i = h_a - h_b across the device's noise pins (0 off the fast nodes),
+                 or the pair's own h where the pins are a listed pair
+  preset:        the varactor's bias nodes start (.ic) where their bias resistors carry
+                 no current on average, found as the benches do (two runs, then run0)
   slow nodes m:  K_m from one perturbed settled run a node against run0, solved less the
                  slow nodes' linear DC coupling (tf at the operating point), which the
                  .noise below carries with its frequency dependence; the frequency noise
@@ -28,8 +34,11 @@ Method (architecture.md, "The estimate (R5)"):
   L(df)      = L_isf(df) + L_tune(df), less the bench elements listed as quiet
                  (the bench's VTUNE source), whose share is printed beside.
 
+    python3 pn/estimate.py pn/chunktank.toml --sides ...   # make pn-sides: no mirror
+
 Exit status: 0 with the figures printed; 1 when a simulation fails, an output file is
-missing, empty or unread, or the oscillator is not alive and settled.
+missing, empty or unread, the oscillator is not alive and settled, the preset leaves an
+offset over its tolerance, or (--sides) mirrored devices differ by more than 1 dB.
 """
 import argparse
 import concurrent.futures as cf
@@ -1058,9 +1067,10 @@ def sides_table(setup, cfg, isfdev, rows, fgrid, tot):
             continue
         out.append((max(s1, s2), d.path, m.path, s1, s2))
     lim = float(cfg.get("sides_db", 1.0))
-    minshare = float(cfg.get("sides_min_share", 0.01))
+    minshare = float(cfg.get("sides_min_share", 0.0))
     print(f"\nMirrored devices, both sides injected {TAG}: shares at 1 MHz and their "
-          f"difference (held to {lim:g} dB where either share is {100*minshare:g}% or more)")
+          f"difference (each pair over 0.01% held to {lim:g} dB"
+          + (f" where either share is {100*minshare:g}% or more)" if minshare > 0 else ")"))
     print(f"  {'device':34s} {'twin':34s} {'share':>7s} {'share':>7s} {'dB':>6s}")
     worst = 0.0
     for _, a, b, s1, s2 in sorted(out, reverse=True):

@@ -7,6 +7,7 @@ architecture's ("The estimate (R5)").
 
     python3 pn/estimate.py pn/chunktank.toml --corner tt --band 0     # by hand
     make pn BAND=1 CORNER=ff                                          # through signoff
+    make pn-sides BAND=1 CORNER=tt                # both sides injected, outside CI
 
 ## Method
 
@@ -56,7 +57,8 @@ architecture's ("The estimate (R5)").
 5. **Sum.**
 
        L_isf(df)  = sum_i [ <h_i^2 S_i,white> + <h_i sqrt(S_i,flicker(df))>^2 ] / (2 (2 pi df)^2)
-       h_i        = h_a - h_b across device i's noise pins (0 at a node that is not fast)
+       h_i        = h_a - h_b across device i's noise pins (0 at a node that is not fast),
+                    or the pair's own h where the pins are a listed pair
        L_tune(df) = S_f(df) / (2 df^2)
        L(df)      = L_isf(df) + L_tune(df)
 
@@ -149,13 +151,16 @@ supply as in the limits file) in `build/pn/...` or `--work`.
 | an unread subcircuit | exit non-zero naming it | |
 | rppd and sg13_lv_nmos held by sources | 4kT/R within 2%; 4kT gamma gm, gamma 0.5 to 1.5; flicker as 1/f | the kit's noise does reach `.noise` this way |
 | signoff mode at ss, -20 C | kT at -20 C | $SIGNOFF_* decks, nothing written outside $SIGNOFF_DIR |
-| pn_branch: differential tank with a series Cb - R - Cb branch across it, R 5 ohm (x = w0 R Cb/2 = 0.03), R the only noise | kT / (Rp_eq C_eff^2 A^2 (2 pi df)^2), Rp_eq = (1 + x^2) / (w0^2 R C_s^2), C_eff = C_t + C_s / (1 + x^2)^2 (derived in the test's docstring) | the bank's switch: a device between two nodes whose h nearly cancel, read by its own charge pair |
+| pn_branch: differential tank with a series Cb - R - Cb branch across it, R 5 ohm (x = w0 R Cb/2 = 0.03), R the only noise; the inner nodes' common mode tunes the tank and settles over 100 ns (noiseless) | kT / (Rp_eq C_eff^2 A^2 (2 pi df)^2), Rp_eq = (1 + x^2) / (w0^2 R C_s^2), C_eff = C_t + C_s / (1 + x^2)^2 (derived in the test's docstring) | the bank's switch: a device between two slow nodes whose h nearly cancel, read by its own charge pair. The reading before R8 (pn/estimate.py of commit 747413d, run by hand on this case) gave +11.0 dB at every offset, as it gave the product's switch 37% |
 | pn_branch_lossy: the same with R 100 ohm (x = 0.68) | the same | the 1 + x^2 terms (2.4 dB together); C_eff, not the frequency's C_t + C_s / (1 + x^2), sets the noise |
 | --sides on pn_branch_lossy | the same; mirrored nodes' h within 2% | every mirrored node injected itself |
 
 Each case lands within 1 dB at 100 kHz, 1 MHz and 10 MHz. Errors of the last run of the
-file (commit of this table; figure minus closed form, dB, at 100 kHz / 1 MHz / 10 MHz):
-ERRTABLE
+file (`pytest -rP tests/test_pn.py` prints them; figure minus closed form, dB, each the
+same at 100 kHz, 1 MHz and 10 MHz):
+pn_rlc +0.02, pn_rlcs +0.18, pn_tuned -0.11, pn_branch +0.13, pn_branch_lossy +0.00,
+--sides on pn_branch_lossy +0.00 (the same at each offset: the cases' noise is white).
+The whole file: 45 s on 2 cores (12 tests).
 
 ## Cost
 
@@ -170,16 +175,92 @@ corner, band or device. With 32 phases 30 ns apart, tt, low band took about 11.5
 minutes wall (ISF transients of 1.4 us, 100 s each, on the shared machine). The test
 file takes about a minute on 2 cores.
 
-## First product runs (tt, Vtune 0.6 V, the circuit as of commit 21b08ca plus work in
-progress; transistors, no layout)
+## Product runs after R8 (tt, Vtune 0.6 V, schematic)
 
-| band | f0 | L(100k) | L(1M) | L(10M) | 1/f^3 corner | Leeson F=3 at 1M | largest share at 1 MHz |
+`python3 pn/estimate.py pn/chunktank.toml --corner tt --band B` at commit d09aabd (the
+circuit of commit 747413d, main before the standby switch), on the schematic with the
+estimated wire loads: transistors, no layout, no mismatch. All figures in dBc/Hz
+(estimate). Before R8 the same circuit gave -121.5 (band 0, last signoff run) and
+-113.2 (band 1).
+
+| band | f0 | L(100k) | L(1M) | L(10M) | 1/f^3 corner | Leeson F=3 at 1M | run cost |
 |---|---|---|---|---|---|---|---|
-| 0 | 1.043 GHz | -79.6 | -117.8 | -144.1 | 18.7 kHz | -127.3 | VBV filter rppd (xbias.xrvf), 46%, as a tuning port (K of VBV 785 MHz/V) |
-| 1 | 0.826 GHz | -84.4 | -121.1 | -146.6 | 19.4 kHz | -128.9 | tail filter rppd (xtail.xrf), 33%, through the tail gate (K 294 MHz/V) |
+| 0 | 0.9955 GHz | -85.2 | -122.1 | -146.3 | 4.7 kHz | -126.0 | 7.1 min wall, 22 ngspice runs, 16.8 ngspice-minutes, longest 1.2 min (an ISF run) |
+| 1 | 0.8046 GHz | -90.8 | -124.5 | -146.9 | 5.0 kHz | -128.1 | 9.8 min wall, 30 ngspice runs, 25.6 ngspice-minutes, longest 1.2 min (run0) |
 
-All in dBc/Hz (estimate). The bench's VTUNE source (1 kohm) would add -116.7 (band 0)
-and -121.9 (band 1) at 1 MHz; it is not in the figure.
+The bench's VTUNE source (1 kohm, not in the figure) would add -115.4 (band 0) and
+-119.5 (band 1) at 1 MHz.
+
+### Low band: the largest shares at 1 MHz, with hand estimates
+
+f0 0.8046 GHz, differential peak A 0.566 V, L 10 nH, so C = 1 / (w0^2 L) = 3.91 pF
+differential (7.83 pF a side) and the coil's Rp = (w0 L)^2 / Rs + Rs = 413 ohm.
+
+| source | share | estimate | hand | how the hand figure is made |
+|---|---|---|---|---|
+| tail filter rppd xtail.xrf (tuning port, tail gate) | 16.0% | -132.5 | -131.8 | K^2 S_v / (2 df^2): K of the tail gate 115 MHz/V (partial), S_v of 12.4 kohm through its 57 pF low-pass at 1 MHz (w R C = 4.4): 3.15 nV/rtHz |
+| coil resistor r1 (and r2, the same) | 12.7% | -133.5 | -135.9 (LC form), -133.4 (with the measured h) | kT / (Rp C^2 A^2 (2 pi df)^2) with one resistor's Rp (826 ohm); the LC form takes h_LP = 1 / (sqrt 2 C_se A) = 1.60e11 rad/C rms, the run read 2.12e11: the tank node's h is no sinusoid (a lobe of +3.7e11 and a flat part near -0.7e11 while the pair's device on that side conducts, and an in-phase part of 1.1e11 from the swing moving the varactor's capacitance), +2.5 dB. The coil's inner node: h_n1 = h_LP Rs / (w0 L_half) = 2.63e10 from h_LP, 2.57e10 read |
+| varactor bias rppd xvar.xrv2 (xrv1 9.8%) (tuning port) | 10.6% | -134.3 | -132.2 to -135.5 | K^2 S_v / (2 df^2): K of SN 223 MHz/V, 1.02 Mohm on a node of 13 to 19 pF (12 pF coupling plus the varactor's 1.2 to 7 pF): 1.56 to 1.07 nV/rtHz at 1 MHz |
+| pair xm2, xm1 | 10.0%, 9.9% | -134.5, -134.6 | both together 1.0 to 1.4 x the coil's share (the estimate 0.78 x) | a switching pair adds gamma (0.7 to 1) x the noise of the tank's whole loss (Andreani and Wang, JSSC 2005), of which the coil is 63 to 78% (Rp of the whole tank 260 to 320 ohm from A = c (2/pi) I Rp, I 2.3 mA, class-C factor c 1.2 to 1.5); the class-C pulse falls where h_LP is flat and small, so below it |
+| bank's switch xbank.xms | 1.1% | -144.0 | 4.8% of the coil pair's (estimate 4.3%) | (Ron / Rs)(C_s / C)^2 = (2.06 / 6.28)(1.5 / 3.91)^2, Ron 2.06 ohm from the switch's own white noise (4kT / S) at tt, C_s = 3.0 pF / 2; x = w0 Ron C_s = 0.016. Before R8: 37.2%, 2.5 x the coil's |
+| tail devices xmt, xmt2 and their degeneration xrs1, xrs2 | 1.5, 1.5, 1.9, 1.6% | | | before S1 and S2 were fast nodes: xmt 7.2%, xmt2 6.4%, xrs1 and xrs2 0.0%; the device's noise current is divided by 1 + gm Rs (gm about 18 mS, Rs 84 ohm: 2.5, 8 dB) |
+
+The pair's two devices agree (10.0 and 9.9%; before R8 12.8 and 3.3%), and the tail
+node's h (8.2e10 rad/C rms, mostly its mean: -7.9e10, the swing's amplitude turned into
+phase by the varactor) sits well under the tank node's (2.1e11).
+
+### High band: the largest shares at 1 MHz, with hand estimates
+
+f0 0.9955 GHz, A 0.552 V: C = 2.56 pF differential, the coil's Rp 629 ohm.
+
+| source | share | estimate | hand | how the hand figure is made |
+|---|---|---|---|---|
+| varactor bias rppd xvar.xrv2, xrv1 (tuning port) | 25.3%, 25.2% | -128.0, -128.1 | -126.6 to -129.9 | K^2 S_v / (2 df^2): K of SP and SN 426 MHz/V, 1.02 Mohm on 13 to 19 pF: 1.56 to 1.07 nV/rtHz at 1 MHz |
+| coil resistor r1 (and r2) | 9.1% | -132.5 | -133.8 (LC form), -132.9 (with the measured h) | as in the low band: one resistor's Rp 1258 ohm; h_LP read 2.78e11 against 2.51e11 in the LC form (+0.9 dB) |
+| tail devices: degeneration xrs1, device xmt | 4.4%, 2.9% | -135.6, -137.4 | | before S1 was a fast node: xmt 16.0% (-129.6), xrs1 0.0% (the same code but S1, a run on the way to commit d09aabd) |
+
+The high band's figure moved little (-121.7 before S1 was a fast node, -122.1 after;
+-121.5 before R8): there the varactor's bias resistors lead, as tuning ports, which R8
+did not touch but for the preset.
+
+## Both sides injected (make pn-sides)
+
+`make pn-sides BAND= CORNER=` runs the estimate with `--sides`: no mirror, every
+mirrored node (LN, GN, the coil's n2, BN) and mirrored pair injected itself, and prints
+each mirrored pair of devices (same kind, nodes mapped by the mirror map and `twins`)
+with its two shares at 1 MHz and their difference; it exits non-zero when a pair
+differs by more than 1 dB. Outside CI (a low-band run takes about 11 minutes wall).
+One run a corner and band is to be tabled here; so far tt, on the circuit of commit
+747413d, at commit d09aabd (later commits change no reading):
+
+| corner | band | L(1M) mirrored / both sides | pair | shares at 1 MHz | dB |
+|---|---|---|---|---|---|
+| tt | 1 | -124.51 / -124.49 | coil r1 / r2 | 12.60 / 13.17% | -0.19 |
+| | | | varactor bias xrv1 / xrv2 (tuning ports) | 9.73 / 10.52% | -0.34 |
+| | | | pair xm1 / xm2 | 9.85 / 9.98% | -0.06 |
+| | | | bank pull-downs xmp1 / xmp2 | 1.16 / 1.15% | +0.05 |
+| | | | varactor coupling xcv1 / xcv2 | 0.55 / 0.55% | +0.01 |
+| | | | gate bias rppd xrb1 / xrb2 | 0.31 / 0.25% | +0.87 |
+| | | | varactors xmv1 / xmv2 | 0.05 / 0.05% | -0.31 |
+| | | | bank capacitors xcb1 / xcb2 | 0.03 / 0.03% | +0.03 |
+| tt | 0 | -122.06 / -122.04 | varactor bias xrv1 / xrv2 (tuning ports) | 25.07 / 25.18% | -0.02 |
+| | | | coil r1 / r2 | 9.10 / 9.46% | -0.17 |
+| | | | pair xm1 / xm2 | 3.44 / 3.52% | -0.10 |
+| | | | varactor coupling xcv1 / xcv2 | 0.84 / 0.82% | +0.08 |
+| | | | gate bias rppd xrb1 / xrb2 | 0.19 / 0.19% | +0.14 |
+| | | | varactors xmv1 / xmv2 | 0.10 / 0.10% | -0.02 |
+| | | | bank capacitors xcb1 / xcb2 | 0.05 / 0.05% | +0.08 |
+
+Every mirrored pair agrees within 1 dB in both bands (largest 0.87 dB, the gates' bias
+rppd in the low band at 0.3%; among pairs over 1%, 0.34 dB). These two runs marked
+pairs under 1% "not held"; the script now holds every pair it prints. The high band's
+run took 9.1 minutes wall (28 ngspice runs, 23.6 ngspice-minutes).
+
+In the low band the run took 11.3 minutes wall (38 ngspice runs, 30.0 ngspice-minutes,
+longest 1.2 min). The h read on each side: LP 2.119e11 / LN 2.116e11, GP 2.18e11 / GN
+2.01e11, n1 2.57e10 / n2 2.62e10, BP 7.96e10 / BN 7.92e10 rad/C rms. The gates differ by
+8%: their slow response (about -130 Hz a fC of drift left, see Limits) is read less
+evenly than the others'; their devices are 0.3% each.
 
 ## Limits
 
