@@ -91,12 +91,11 @@ What was wrong, from runs on the first circuit at tt, low band, Vtune 0.6 V (com
 - **A slow response to the charge.** At the tail, the +dq and -dq trains drifted by
   -147 and +141 mrad (odd in dq: a real, linear response) that grew for hundreds of ns
   after each charge; read in 30 ns windows, each charge carried the drift of all
-  before it. (With the varactor's bias preset it is about 10x smaller: 9 Hz a fC at
-  the tail, see the runs below.)
+  before it. (With the varactor's bias preset it is about 5 times smaller: 12 Hz a fC
+  at the tail, see the runs below.)
 - **A difference of two large numbers.** The bank's switch joins BP and BN, whose h
   are each 13 times the switch's own: h_BP - h_BN (BN mirrored) gave 4.6e10 rad/C
   where the switch's own charge pair gives 5.6e9.
-
 - **A device whose source is held.** Each device's noise is the short-circuit current
   of a copy with every terminal on a source, weighted by h at its noise pins. The tail's
   source degeneration (84 ohm, 0.1 V, added after the fast nodes were listed) sits at
@@ -111,8 +110,8 @@ of one more run a node (`run0`, run as long as the train, replaces the uncharged
 reference run for the phases and node voltages); (2) each
 charge's step is read at the start of the window after it, less the drift that the
 window before it showed, carried over the gap at that slope; (3) a device between two
-fast nodes whose h nearly cancel (the bank's switch) is read by its own charge pair.
-For (2) the brief's alternative, one single-charge run a slow node whose remainder is
+fast nodes whose h nearly cancel (the bank's switch) is read by its own charge pair;
+(4) the tail's source nodes are fast nodes. For (2) the brief's alternative, one single-charge run a slow node whose remainder is
 subtracted from the train, was not taken: it costs a run a node and assumes that the
 remainder is the same at every phase, where the drift each window shows is read in
 the same run for every charge. The drift left at the train's end is printed for each
@@ -131,10 +130,11 @@ for the table of mirrored devices.
 
 The product's description depends on these node names of the current circuit:
 xdut.lp, xdut.ln, xdut.vb, xdut.vbv, vtune (ports), xdut.xcoil.n1/n2 (spice/coil.spice),
-xdut.xcore.xpair.gp/gn, xdut.xcore.tail, xdut.xcore.xtail.t2 and xdut.xcore.xtail.g
+xdut.xcore.xpair.gp/gn, xdut.xcore.tail, xdut.xcore.xtail.t2, .s1, .s2 and .g
 (spice/tail.spice), xdut.xcore.xbank.bp/bn (spice/bandbank.spice) and
 xdut.xcore.xvar.sp/sn (spice/varactor.spice). A renamed or removed node fails the run
 (ngspice finds no such vector).
+
 Under signoff (`SIGNOFF_DIR` set) each deck includes `$SIGNOFF_HEADER` and
 `$SIGNOFF_NETLIST` and everything goes in `$SIGNOFF_DIR`; outside it the script
 writes its own header for `--corner` tt, ss or ff (mos/res/cap corner, temperature,
@@ -168,11 +168,12 @@ The estimate prints its cost: wall minutes, ngspice runs, ngspice-minutes and th
 longest run, against a budget of 12 minutes wall on the schematic with three runs at
 once (`budget_min`; a run over it says OVER, it does not fail). The R8 reading doubles
 the ISF runs (a +dq and a -dq run a node, two for the switch's pair) and adds the
-preset's two runs and run0 in turn before the rest; the cost is kept by the train: 24 phases
-22 ns apart (0.53 us) instead of 32 phases 30 ns apart (1.0 us), and `run0`, run as
-long as the train, replacing the separate uncharged reference, never by dropping a
-corner, band or device. With 32 phases 30 ns apart, tt, low band took about 11.5
-minutes wall (ISF transients of 1.4 us, 100 s each, on the shared machine). The test
+preset's two runs and run0 in turn before the rest. The cost is kept by the train, 24
+phases 22 ns apart (0.53 us) instead of 32 phases 30 ns apart (1.0 us), and by `run0`,
+run as long as the train, replacing the separate uncharged reference; no corner, band
+or device is dropped. With 32 phases 30 ns apart and two fast nodes fewer, tt, low band
+took about 11.5 minutes wall (ISF transients of 1.4 us, 100 s each, on the shared
+machine); now 9.8 (tt, low band) and 7.1 (tt, high band), see the runs below. The test
 file takes about a minute on 2 cores.
 
 ## Product runs after R8 (tt, Vtune 0.6 V, schematic)
@@ -282,12 +283,17 @@ evenly than the others'; their devices are 0.3% each.
   it showed; a response slower than that (the pair's gates, 10 kohm with about 2.2 pF,
   22 ns) is split between the step and the drift, and the drift left at the train's
   end is printed, not counted. At the gates it is large (about -130 Hz a fC at tt, low
-  band): the gates' h comes out 2.3e11 rad/C read this way against 3.4e11 from levels
+  band): the gates' h comes out 2.2e11 rad/C read this way against 3.5e11 from levels
   alone. No device's noise reaches the tank only through the gates' h except the
   coupling capacitors and the gates' bias rppd, a few tenths of a percent together.
+- The slow remainder of a charge (the drift printed for each node) is left out of h and
+  of L. At the tail (tt, low band: +12 Hz a fC against a step of -7.9e10 rad/C) it is
+  (2 pi 12e15 / (7.9e10 w))^2 = 2.5% of the tail devices' part at 1 MHz, but at 100 kHz,
+  if it lasts longer than about 1.6 us, it would rival the step: L(100 kHz) may be
+  optimistic there. It has not been measured past the train (0.53 us).
 - The preset holds the varactor's bias nodes to 2 mV of VBV on average over the
   window; VBV itself starts at its operating point, which the swing moves by a few
   tenths of a mV over the run.
 - It runs without mismatch (no samples); mirrored nodes assume a symmetric circuit.
-- The circuit files must not change during a run; a run that differs from the
-  reference before its first charge fails and says so.
+- The circuit files must not change during a run; a +dq run that differs from its
+  -dq run before the first charge fails and says so.
