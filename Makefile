@@ -7,7 +7,7 @@ BAND ?= 0
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size tune pn crossings layout model datasheet test clean
+.PHONY: all tables size tune pn pn-sides crossings layout model datasheet test clean
 
 all: tables size
 
@@ -37,6 +37,12 @@ pn:
 # about 20 ngspice runs, 3 at once); the table of what they gave is in the design notes
 crossings:
 	signoff sim benches/crossings/crossings.toml func stress -j 3 --out build/crossings
+
+# the estimate with real injections on both sides (no mirror), outside CI: each mirrored
+# pair of devices with its two shares and their difference in dB (pn/README.md)
+pn-sides:
+	$(PYTHON) pn/estimate.py pn/chunktank.toml --sides --corner $(CORNER) --band $(BAND) \
+	  --work build/pn-sides/$(CORNER)_band_$(BAND)
 
 # not built yet: each stands in signoff/pending
 layout model datasheet:

@@ -7,27 +7,44 @@ architecture's ("The estimate (R5)").
 
     python3 pn/estimate.py pn/chunktank.toml --corner tt --band 0     # by hand
     make pn BAND=1 CORNER=ff                                          # through signoff
+    make pn-sides BAND=1 CORNER=tt                # both sides injected, outside CI
 
 ## Method
 
-1. **Settled runs.** `run0` runs the bench (EN high from t = 0, a kick at 1 ns) past
-   `settle_ns` and on for the length of the injection train. It must be live and
-   settled: at least 8 cycles and a swing that moves less than 2% across the window,
-   or the run fails. For each slow node m, one more run adds a DC current into m
-   (sized from the node's DC resistance, a `tf` at the operating point, for about
-   10 mV) and gives K_m = df / dV_m, both measured over the same window.
-2. **ISF of the fast nodes.** A reference transient and one transient per fast node.
-   Every run carries the same pulse train on every fast node (same breakpoints);
-   in run n only node n's pulses carry charge dq. The 32 charges fall about 30 ns
-   apart, the k-th at k/32 of a cycle after a rising crossing of `run0`, so they cover
-   the cycle. The phase offset between run n and the reference is read from the
-   zero crossings of the differential output in the window before each charge:
-   h_n(phi_k) = (theta_k+1 - theta_k) / dq (rad/C). Runs must agree exactly before the
-   first charge. Mirrored nodes (LN, GN, the coil's n2, the bank's BN) take
-   h(phi + pi) of their twin.
+1. **Preset and settled runs.** The nodes listed under `[preset]` (the varactor's bias
+   nodes, 1 Mohm with 19 pF, about 20 us) are preset as the benches do
+   (benches/func.sp): `pre1` starts them and VBV at VBV's operating point (`.ic`),
+   `pre2` starts them corrected by the mean offset from VBV that `pre1` measured over
+   the window, and `run0` starts corrected once more; `run0` fails the estimate when an
+   offset stays over `tol_mv` (2 mV). Every later run starts from the same `.ic`.
+   `run0` runs the bench (EN high from t = 0, a kick at 1 ns) past `settle_ns` and
+   on for the length of the injection train. It must be live and settled: at least 8 cycles and a swing that
+   moves less than 2% across the window, or the run fails. For each slow node m, one
+   more run adds a DC current into m (sized from the node's DC resistance, a `tf` at
+   the operating point, for about 10 mV; its preset shifted by that current's DC effect)
+   and gives K_m = df / dV_m, both measured over the same window.
+2. **ISF of the fast nodes (second review, R8).** Two transients per fast node (+dq
+   and -dq at every charge) and two per listed node pair (+dq at one node and -dq at
+   the other at the same instant, and the reverse). Every run carries the same pulse
+   train on every injection node (same breakpoints). The charges fall `spacing_ns`
+   apart, the k-th k/N of a cycle after a rising crossing of `run0`, which starts as
+   they do and runs as long, so the phases follow the frequency's drift over the
+   train; `run0` is the reference for the phases met (weighted by the share of the
+   cycle each stands for) and for the node voltages at each charge. In the window
+   before each charge (0.55 to 0.92 of the spacing after the last one) the phase of the
+   +dq run against the -dq run is fitted by a line to the differential output's zero
+   crossings, and
+       h(phi_k) = [ theta_k+1(s) - theta_k(s) ] / (2 dq),
+   each line taken at the start s of the window after charge k: the phase step of
+   charge k, less the drift the charges before it left, carried over the gap at the
+   slope the last window showed. Runs must agree exactly before the first charge.
+   Mirrored nodes (LN, GN, the coil's n2, the bank's BN) take h(phi + pi) of their
+   twin, a mirrored pair likewise; `--sides` injects them all instead.
+   A device whose noise pins are a listed pair (the bank's switch, BP-BN) takes that
+   pair's h; any other takes h_a - h_b across its pins (0 at a node that is not fast).
 3. **Device noise at each phase.** The noise devices whose noise pins touch a fast
    node are copied, once per phase, into one deck: each copy's terminals on DC sources
-   at the reference run's voltages at that phase, a 0 V ammeter in series with its
+   at `run0`'s voltages at that phase, a 0 V ammeter in series with its
    first noise pin, and a CCVS (noiseless) chaining that current into one output.
    One `.noise` over the offset grid (1 kHz to 100 MHz) and one at f0, both with a
    per-generator summary, give every copy's short-circuit noise current split by
@@ -40,7 +57,8 @@ architecture's ("The estimate (R5)").
 5. **Sum.**
 
        L_isf(df)  = sum_i [ <h_i^2 S_i,white> + <h_i sqrt(S_i,flicker(df))>^2 ] / (2 (2 pi df)^2)
-       h_i        = h_a - h_b across device i's noise pins (0 at a node that is not fast)
+       h_i        = h_a - h_b across device i's noise pins (0 at a node that is not fast),
+                    or the pair's own h where the pins are a listed pair
        L_tune(df) = S_f(df) / (2 df^2)
        L(df)      = L_isf(df) + L_tune(df)
 
@@ -57,13 +75,66 @@ The figures for signoff are `l100k_dbc`, `l1m_dbc`, `l10m_dbc`, `corner_khz` and
 empty output, unread netlist line or dead oscillator exits non-zero with a message
 that names the file.
 
+## The reading (design review R8)
+
+What was wrong, from runs on the first circuit at tt, low band, Vtune 0.6 V (commit
+747413d, schematic; `make pn` gave -113.2 dBc/Hz with the bank's switch at 37%):
+
+- **A drift that is no response to the charge.** A +dq and a -dq train of 100 fC at the
+  coil's inner node n1, each read against the uncharged reference, both drifted by
+  -160 mrad over the 1 us train (even in dq), and the drift shrank to about +17 mrad
+  with a 5 ps time step instead of 20 ps: it is the integration's phase error, which
+  the pulses change by the time steps they impose. Read in windows, it landed on every
+  charge and raised every node's h alike (n1: 7.4e10 rad/C against 2.6e10 from the tank
+  node's h and R / (w L)), which is design note 17's "every device's ISF term up 10 to
+  15 dB".
+- **A slow response to the charge.** At the tail, the +dq and -dq trains drifted by
+  -147 and +141 mrad (odd in dq: a real, linear response) that grew for hundreds of ns
+  after each charge; read in 30 ns windows, each charge carried the drift of all
+  before it. (With the varactor's bias preset it is about 5 times smaller: 12 Hz a fC
+  at the tail, see the runs below.)
+- **A difference of two large numbers.** The bank's switch joins BP and BN, whose h
+  are each 13 times the switch's own: h_BP - h_BN (BN mirrored) gave 4.6e10 rad/C
+  where the switch's own charge pair gives 5.6e9.
+- **A device whose source is held.** Each device's noise is the short-circuit current
+  of a copy with every terminal on a source, weighted by h at its noise pins. The tail's
+  source degeneration (84 ohm, 0.1 V, added after the fast nodes were listed) sits at
+  S1, which was no fast node: the tail device was read as if its source were held,
+  without the (1 + gm Rs) that its own degeneration divides its noise current by
+  (about 8 dB at tt, high band), and the degeneration resistor's own noise (4kT / 84
+  ohm, as large) not at all. S1 and the second tail's S2 are now fast nodes.
+
+The choice made: (1) every node is read from a +dq run against a -dq run, which cancels
+whatever the two share (the integration's drift, the even-order response) at the cost
+of one more run a node (`run0`, run as long as the train, replaces the uncharged
+reference run for the phases and node voltages); (2) each
+charge's step is read at the start of the window after it, less the drift that the
+window before it showed, carried over the gap at that slope; (3) a device between two
+fast nodes whose h nearly cancel (the bank's switch) is read by its own charge pair;
+(4) the tail's source nodes are fast nodes. For (2) the brief's alternative, one single-charge run a slow node whose remainder is
+subtracted from the train, was not taken: it costs a run a node and assumes that the
+remainder is the same at every phase, where the drift each window shows is read in
+the same run for every charge. The drift left at the train's end is printed for each
+node (Hz per fC injected); it is a slow node's effect and is not in h.
+
 ## Inputs
 
 A description TOML (`pn/chunktank.toml` for the product, `tests/cases/pn_*.toml` for
 tests): the bench's SPICE lines (with `{vdd}`, `{band}`, `{vtune}`), the IP instance,
 the files to include (`upper` always, `leaves` and `header_extra` only outside
-signoff), the fast nodes and their mirrors, the slow nodes, the output pair, settle
+signoff), the fast nodes and their mirrors, the node pairs read by their own charge
+pair (`[isf] pairs`), the slow nodes, the preset (`[preset]`), the output pair, settle
 time, the noise kinds with their noise pins, and the values for Leeson's figure.
+`twins` names the mirror of nodes that are no fast node (the varactor's bias nodes),
+for the table of mirrored devices.
+
+The product's description depends on these node names of the current circuit:
+xdut.lp, xdut.ln, xdut.vb, xdut.vbv, vtune (ports), xdut.xcoil.n1/n2 (spice/coil.spice),
+xdut.xcore.xpair.gp/gn, xdut.xcore.tail, xdut.xcore.xtail.s1, .s2 and .g
+(spice/tail.spice), xdut.xcore.xbank.bp/bn (spice/bandbank.spice) and
+xdut.xcore.xvar.sp/sn (spice/varactor.spice). A renamed or removed node fails the run
+(ngspice finds no such vector).
+
 Under signoff (`SIGNOFF_DIR` set) each deck includes `$SIGNOFF_HEADER` and
 `$SIGNOFF_NETLIST` and everything goes in `$SIGNOFF_DIR`; outside it the script
 writes its own header for `--corner` tt, ss or ff (mos/res/cap corner, temperature,
@@ -80,32 +151,121 @@ supply as in the limits file) in `build/pn/...` or `--work`.
 | an unread subcircuit | exit non-zero naming it | |
 | rppd and sg13_lv_nmos held by sources | 4kT/R within 2%; 4kT gamma gm, gamma 0.5 to 1.5; flicker as 1/f | the kit's noise does reach `.noise` this way |
 | signoff mode at ss, -20 C | kT at -20 C | $SIGNOFF_* decks, nothing written outside $SIGNOFF_DIR |
+| pn_branch: differential tank with a series Cb - R - Cb branch across it, R 5 ohm (x = w0 R Cb/2 = 0.03), R the only noise; the inner nodes' common mode tunes the tank and settles over 100 ns (noiseless) | kT / (Rp_eq C_eff^2 A^2 (2 pi df)^2), Rp_eq = (1 + x^2) / (w0^2 R C_s^2), C_eff = C_t + C_s / (1 + x^2)^2 (derived in the test's docstring) | the bank's switch: a device between two slow nodes whose h nearly cancel, read by its own charge pair. The reading before R8 (pn/estimate.py of commit 747413d, run by hand on this case) gave +11.0 dB at every offset, as it gave the product's switch 37% |
+| pn_branch_lossy: the same with R 100 ohm (x = 0.68) | the same | the 1 + x^2 terms (2.4 dB together); C_eff, not the frequency's C_t + C_s / (1 + x^2), sets the noise |
+| --sides on pn_branch_lossy | the same; mirrored nodes' h within 2% | every mirrored node injected itself |
 
-Each case lands within 1 dB at 100 kHz, 1 MHz and 10 MHz (the results are in the
-test output; the three tanks came within 0.2 dB when written).
+Each case lands within 1 dB at 100 kHz, 1 MHz and 10 MHz. Errors of the last run of the
+file (`pytest -rP tests/test_pn.py` prints them; figure minus closed form, dB, each the
+same at 100 kHz, 1 MHz and 10 MHz):
+pn_rlc +0.02, pn_rlcs +0.18, pn_tuned -0.11, pn_branch +0.13, pn_branch_lossy +0.00,
+--sides on pn_branch_lossy +0.00 (the same at each offset: the cases' noise is white).
+The whole file: 45 s on 2 cores (12 tests).
 
 ## Cost
 
-The test file: about 20 s on 2 cores. One run of the product at tt, Vtune 0.6 V, three
-ngspice runs at once: 5.5 minutes wall in either band (band 0: 15 ngspice runs, 14.3
-ngspice-minutes; band 1: 17 runs, 13.4). The longest single run is an ISF transient
-(1.4 us of circuit, 1.5 to 2 minutes). Signoff runs it once per corner and band: six
-runs, about 33 minutes in all at three runs at once.
+The estimate prints its cost: wall minutes, ngspice runs, ngspice-minutes and the
+longest run, against a budget of 12 minutes wall on the schematic with three runs at
+once (`budget_min`; a run over it says OVER, it does not fail). The R8 reading doubles
+the ISF runs (a +dq and a -dq run a node, two for the switch's pair) and adds the
+preset's two runs and run0 in turn before the rest. The cost is kept by the train, 24
+phases 22 ns apart (0.53 us) instead of 32 phases 30 ns apart (1.0 us), and by `run0`,
+run as long as the train, replacing the separate uncharged reference; no corner, band
+or device is dropped. With 32 phases 30 ns apart and two fast nodes fewer, tt, low band
+took about 11.5 minutes wall (ISF transients of 1.4 us, 100 s each, on the shared
+machine); now 9.8 (tt, low band) and 7.1 (tt, high band), see the runs below. The test
+file takes about a minute on 2 cores.
 
-## First product runs (tt, Vtune 0.6 V, the circuit as of commit 21b08ca plus work in
-progress; transistors, no layout)
+## Product runs after R8 (tt, Vtune 0.6 V, schematic)
 
-| band | f0 | L(100k) | L(1M) | L(10M) | 1/f^3 corner | Leeson F=3 at 1M | largest share at 1 MHz |
+`python3 pn/estimate.py pn/chunktank.toml --corner tt --band B` at commit d09aabd (the
+circuit of commit 747413d, main before the standby switch), on the schematic with the
+estimated wire loads: transistors, no layout, no mismatch. All figures in dBc/Hz
+(estimate). Before R8 the same circuit gave -121.5 (band 0, last signoff run) and
+-113.2 (band 1).
+
+| band | f0 | L(100k) | L(1M) | L(10M) | 1/f^3 corner | Leeson F=3 at 1M | run cost |
 |---|---|---|---|---|---|---|---|
-| 0 | 1.043 GHz | -79.6 | -117.8 | -144.1 | 18.7 kHz | -127.3 | VBV filter rppd (xbias.xrvf), 46%, as a tuning port (K of VBV 785 MHz/V) |
-| 1 | 0.826 GHz | -84.4 | -121.1 | -146.6 | 19.4 kHz | -128.9 | tail filter rppd (xtail.xrf), 33%, through the tail gate (K 294 MHz/V) |
+| 0 | 0.9955 GHz | -85.2 | -122.1 | -146.3 | 4.7 kHz | -126.0 | 7.1 min wall, 22 ngspice runs, 16.8 ngspice-minutes, longest 1.2 min (an ISF run) |
+| 1 | 0.8046 GHz | -90.8 | -124.5 | -146.9 | 5.0 kHz | -128.1 | 9.8 min wall, 30 ngspice runs, 25.6 ngspice-minutes, longest 1.2 min (run0) |
 
-All in dBc/Hz (estimate). The bench's VTUNE source (1 kohm) would add -116.7 (band 0)
-and -121.9 (band 1) at 1 MHz; it is not in the figure.
+The bench's VTUNE source (1 kohm, not in the figure) would add -115.4 (band 0) and
+-119.5 (band 1) at 1 MHz.
+
+### Low band: the largest shares at 1 MHz, with hand estimates
+
+f0 0.8046 GHz, differential peak A 0.566 V, L 10 nH, so C = 1 / (w0^2 L) = 3.91 pF
+differential (7.83 pF a side) and the coil's Rp = (w0 L)^2 / Rs + Rs = 413 ohm.
+
+| source | share | estimate | hand | how the hand figure is made |
+|---|---|---|---|---|
+| tail filter rppd xtail.xrf (tuning port, tail gate) | 16.0% | -132.5 | -131.8 | K^2 S_v / (2 df^2): K of the tail gate 115 MHz/V (partial), S_v of 12.4 kohm through its 57 pF low-pass at 1 MHz (w R C = 4.4): 3.15 nV/rtHz |
+| coil resistor r1 (and r2, the same) | 12.7% | -133.5 | -135.9 (LC form), -133.4 (with the measured h) | kT / (Rp C^2 A^2 (2 pi df)^2) with one resistor's Rp (826 ohm); the LC form takes h_LP = 1 / (sqrt 2 C_se A) = 1.60e11 rad/C rms, the run read 2.12e11: the tank node's h is no sinusoid (a lobe of +3.7e11 and a flat part near -0.7e11 while the pair's device on that side conducts, and an in-phase part of 1.1e11 from the swing moving the varactor's capacitance), +2.5 dB. The coil's inner node: h_n1 = h_LP Rs / (w0 L_half) = 2.63e10 from h_LP, 2.57e10 read |
+| varactor bias rppd xvar.xrv2 (xrv1 9.8%) (tuning port) | 10.6% | -134.3 | -132.2 to -135.5 | K^2 S_v / (2 df^2): K of SN 223 MHz/V, 1.02 Mohm on a node of 13 to 19 pF (12 pF coupling plus the varactor's 1.2 to 7 pF): 1.56 to 1.07 nV/rtHz at 1 MHz |
+| pair xm2, xm1 | 10.0%, 9.9% | -134.5, -134.6 | both together 1.0 to 1.4 x the coil's share (the estimate 0.78 x) | a switching pair adds gamma (0.7 to 1) x the noise of the tank's whole loss (Andreani and Wang, JSSC 2005), of which the coil is 63 to 78% (Rp of the whole tank 260 to 320 ohm from A = c (2/pi) I Rp, I 2.3 mA, class-C factor c 1.2 to 1.5); the class-C pulse falls where h_LP is flat and small, so below it |
+| bank's switch xbank.xms | 1.1% | -144.0 | 4.8% of the coil pair's (estimate 4.3%) | (Ron / Rs)(C_s / C)^2 = (2.06 / 6.28)(1.5 / 3.91)^2, Ron 2.06 ohm from the switch's own white noise (4kT / S) at tt, C_s = 3.0 pF / 2; x = w0 Ron C_s = 0.016. Before R8: 37.2%, 2.5 x the coil's |
+| tail devices xmt, xmt2 and their degeneration xrs1, xrs2 | 1.5, 1.5, 1.9, 1.6% | | | before S1 and S2 were fast nodes: xmt 7.2%, xmt2 6.4%, xrs1 and xrs2 0.0%; the device's noise current is divided by 1 + gm Rs (gm about 18 mS, Rs 84 ohm: 2.5, 8 dB) |
+
+The pair's two devices agree (10.0 and 9.9%; before R8 12.8 and 3.3%), and the tail
+node's h (8.2e10 rad/C rms, mostly its mean: -7.9e10, the swing's amplitude turned into
+phase by the varactor) sits well under the tank node's (2.1e11).
+
+### High band: the largest shares at 1 MHz, with hand estimates
+
+f0 0.9955 GHz, A 0.552 V: C = 2.56 pF differential, the coil's Rp 629 ohm.
+
+| source | share | estimate | hand | how the hand figure is made |
+|---|---|---|---|---|
+| varactor bias rppd xvar.xrv2, xrv1 (tuning port) | 25.3%, 25.2% | -128.0, -128.1 | -126.6 to -129.9 | K^2 S_v / (2 df^2): K of SP and SN 426 MHz/V, 1.02 Mohm on 13 to 19 pF: 1.56 to 1.07 nV/rtHz at 1 MHz |
+| coil resistor r1 (and r2) | 9.1% | -132.5 | -133.8 (LC form), -132.9 (with the measured h) | as in the low band: one resistor's Rp 1258 ohm; h_LP read 2.78e11 against 2.51e11 in the LC form (+0.9 dB) |
+| tail devices: degeneration xrs1, device xmt | 4.4%, 2.9% | -135.6, -137.4 | | before S1 was a fast node: xmt 16.0% (-129.6), xrs1 0.0% (the same code but S1, a run on the way to commit d09aabd) |
+
+The high band's figure moved little (-121.7 before S1 was a fast node, -122.1 after;
+-121.5 before R8): there the varactor's bias resistors lead, as tuning ports, which R8
+did not touch but for the preset.
+
+## Both sides injected (make pn-sides)
+
+`make pn-sides BAND= CORNER=` runs the estimate with `--sides`: no mirror, every
+mirrored node (LN, GN, the coil's n2, BN) and mirrored pair injected itself, and prints
+each mirrored pair of devices (same kind, nodes mapped by the mirror map and `twins`)
+with its two shares at 1 MHz and their difference; it exits non-zero when a pair
+differs by more than 1 dB. Outside CI (a low-band run takes about 11 minutes wall).
+One run a corner and band is to be tabled here; so far tt, on the circuit of commit
+747413d, at commit d09aabd (later commits change no reading):
+
+| corner | band | L(1M) mirrored / both sides | pair | shares at 1 MHz | dB |
+|---|---|---|---|---|---|
+| tt | 1 | -124.51 / -124.49 | coil r1 / r2 | 12.60 / 13.17% | -0.19 |
+| | | | varactor bias xrv1 / xrv2 (tuning ports) | 9.73 / 10.52% | -0.34 |
+| | | | pair xm1 / xm2 | 9.85 / 9.98% | -0.06 |
+| | | | bank pull-downs xmp1 / xmp2 | 1.16 / 1.15% | +0.05 |
+| | | | varactor coupling xcv1 / xcv2 | 0.55 / 0.55% | +0.01 |
+| | | | gate bias rppd xrb1 / xrb2 | 0.31 / 0.25% | +0.87 |
+| | | | varactors xmv1 / xmv2 | 0.05 / 0.05% | -0.31 |
+| | | | bank capacitors xcb1 / xcb2 | 0.03 / 0.03% | +0.03 |
+| tt | 0 | -122.06 / -122.04 | varactor bias xrv1 / xrv2 (tuning ports) | 25.07 / 25.18% | -0.02 |
+| | | | coil r1 / r2 | 9.10 / 9.46% | -0.17 |
+| | | | pair xm1 / xm2 | 3.44 / 3.52% | -0.10 |
+| | | | varactor coupling xcv1 / xcv2 | 0.84 / 0.82% | +0.08 |
+| | | | gate bias rppd xrb1 / xrb2 | 0.19 / 0.19% | +0.14 |
+| | | | varactors xmv1 / xmv2 | 0.10 / 0.10% | -0.02 |
+| | | | bank capacitors xcb1 / xcb2 | 0.05 / 0.05% | +0.08 |
+
+Every mirrored pair agrees within 1 dB in both bands (largest 0.87 dB, the gates' bias
+rppd in the low band at 0.3%; among pairs over 1%, 0.34 dB). These two runs marked
+pairs under 1% "not held"; the script now holds every pair it prints. The high band's
+run took 9.1 minutes wall (28 ngspice runs, 23.6 ngspice-minutes).
+
+In the low band the run took 11.3 minutes wall (38 ngspice runs, 30.0 ngspice-minutes,
+longest 1.2 min). The h read on each side: LP 2.119e11 / LN 2.116e11, GP 2.18e11 / GN
+2.01e11, n1 2.57e10 / n2 2.62e10, BP 7.96e10 / BN 7.92e10 rad/C rms. The gates differ by
+8%: their slow response (about -130 Hz a fC of drift left, see Limits) is read less
+evenly than the others'; their devices are 0.3% each.
 
 ## Limits
 
-- It is an estimate. The ISF is read 10 to 25 ns after each charge: slower
+- It is an estimate. The ISF is read 12 to 20 ns after each charge: slower
   amplitude-to-phase conversion, and the slow nodes a fast charge disturbs, are left
   to the tuning-port term, which takes them at the DC operating point, not the
   oscillating one.
@@ -115,17 +275,25 @@ and -121.9 (band 1) at 1 MHz; it is not in the figure.
   A MOS varactor with drain and source joined shows no channel noise this way: its
   loss makes no noise in this estimate.
 - White noise is taken at f0 for every harmonic; noise folded from 2 f0 and above is
-  weighted by the same ISF samples (32 a cycle resolve up to about the 8th harmonic).
+  weighted by the same ISF samples (24 a cycle resolve up to about the 6th harmonic).
 - Kinds that are noise sources are listed in the description; anything else is taken
   as noiseless. The kit's cap_cmim carries a 55 mohm series resistor that makes
   thermal noise, so the product lists it as a kind.
-- The response to a charge must be over within the reading window (10 to 25 ns after
-  it). At the pair's gates it is not: their 20 kohm bias rppd (RC about 18 ns) keeps
-  the phase moving by about 25% between 6 and 28 ns after the charge, so the gates'
-  h is read short. Their devices' share is a few percent.
-- The settle time (400 ns) is far shorter than the varactor bias and VBV time
-  constants (several us): those nodes are not at their oscillating steady state when
-  K is taken, and K of SP and SN comes out unequal (627 and 539 MHz/V at tt, band 0).
+- Each charge's step is read 12 to 20 ns after it, less the drift the window before
+  it showed; a response slower than that (the pair's gates, 10 kohm with about 2.2 pF,
+  22 ns) is split between the step and the drift, and the drift left at the train's
+  end is printed, not counted. At the gates it is large (about -130 Hz a fC at tt, low
+  band): the gates' h comes out 2.2e11 rad/C read this way against 3.5e11 from levels
+  alone. No device's noise reaches the tank only through the gates' h except the
+  coupling capacitors and the gates' bias rppd, a few tenths of a percent together.
+- The slow remainder of a charge (the drift printed for each node) is left out of h and
+  of L. At the tail (tt, low band: +12 Hz a fC against a step of -7.9e10 rad/C) it is
+  (2 pi 12e15 / (7.9e10 w))^2 = 2.5% of the tail devices' part at 1 MHz, but at 100 kHz,
+  if it lasts longer than about 1.6 us, it would rival the step: L(100 kHz) may be
+  optimistic there. It has not been measured past the train (0.53 us).
+- The preset holds the varactor's bias nodes to 2 mV of VBV on average over the
+  window; VBV itself starts at its operating point, which the swing moves by a few
+  tenths of a mV over the run.
 - It runs without mismatch (no samples); mirrored nodes assume a symmetric circuit.
-- The circuit files must not change during a run; a run that differs from the
-  reference before its first charge fails and says so.
+- The circuit files must not change during a run; a +dq run that differs from its
+  -dq run before the first charge fails and says so.
