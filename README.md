@@ -16,9 +16,10 @@ that shunts the pair's noise near twice the oscillation frequency.
        VTUNE ─────┤  (gates at   │  2 MIM + │    gates at VB via rppd)
                   │  VTUNE, S/D  │  NMOS sw │        │ TAIL ── Cd (2f0 shunt)
                   │  via MIM)    │  BAND    │   tail NMOS ── gate: rppd + cap_cmim, 220 kHz ── VBT
-                  │              │          │   (+ low-band tail cut by BAND; standby dummy)
+                  │              │          │   (+ low-band tail; each with a standby switch
+                  │              │          │    below its degeneration, gated by ENT, BAND)
                   └──── cmlbuf (AC-coupled) ── OUTP/OUTN ── divide-by-two input (bench load)
-  IREF ─ bias (cascoded mirror; VB VBV VBT VBBUF VBMID VBD; EN switches the legs)
+  IREF ─ bias (cascoded mirror; VB VBV VBT VBBUF VBMID ENT; EN switches the legs)
 ```
 
 Pins: `chunktank VDD VSS IREF EN BAND VTUNE OUTP OUTN` (spice/chunktank.spice). IREF is
@@ -74,16 +75,20 @@ The main job, frequency against Vtune from 0.1 to 1.1 V (here at typical, high b
 
     make tune BAND=0 CORNER=tt
 
-The tests (CI runs this, after `make tables size`):
+The tests (CI runs this, after `make tables size` and the main command above):
 
     make test
 
-`make test` runs pytest (the phase-noise estimator's closed-form cases, the sizing sheet)
-and then `signoff run` on each configuration in signoff/. Other targets: `make tables`
-(gm/ID tables from ngspice), `make size` (the sizing sheet; fails where a hand-written
-size falls short), `make pn BAND=1 CORNER=ff` (the phase-noise estimate, about 5 minutes
-wall and 12 to 14 ngspice-minutes a run). `make layout`, `make model` and
-`make datasheet` are not built yet and say so.
+`make test` runs pytest (the phase-noise estimator's closed-form cases, the benches'
+readers, the sizing sheet) and then `signoff run` on each configuration in signoff/. Other
+targets: `make tables` (gm/ID tables from ngspice), `make size` (the sizing sheet; fails
+where a hand-written size falls short), `make pn BAND=1 CORNER=ff` (the phase-noise
+estimate, 7 to 10 minutes wall a run with three ngspice runs at once), `make pn-sides
+BAND=1 CORNER=tt` (the same with real injections on both sides of the tank, no mirror;
+fails where mirrored devices differ by more than 1 dB; outside CI), `make crossings` (func
+in both bands and stress in the high band at four corner crossings; outside CI, about 20
+ngspice runs). Each target runs into its own folder under build/. `make layout`,
+`make model` and `make datasheet` are not built yet and say so.
 
 ## Sign-off
 
@@ -104,18 +109,21 @@ environment).
 | folder | what |
 |---|---|
 | spice/ | one block a file: pair, varactor, bandbank, tail, cmlbuf, bias; core and chunktank above them; coil; wireload (estimated wire loads while the core is undrawn) |
-| benches/ | func, tune, startup, push, stress (plain ngspice decks), post.py (their figures), lib/ (bench sources, the divide-by-two load, shared readers), blocks/ (the buffer's block bench) |
+| benches/ | func, tune, startup, push, standby, stress (plain ngspice decks), post.py (their figures), lib/ (bench sources, the divide-by-two load, the varactor preset, shared readers), blocks/ (the buffer's block bench), crossings/ (the corner crossings' configuration, outside CI) |
 | pn/ | the phase-noise estimate (pn/README.md) |
 | sizing/ | gm/ID tables and the sizing sheet |
 | signoff/ | the configuration, the locked limits, pending |
 | tests/ | pytest files; cases/ (inputs written here), faults/ (planted faults), fixtures/ |
-| docs/ | design-notes.md (each design failure, its cause and fix), review.md (the review table) |
+| doc/ | design-notes.md (each design failure, its cause and fix), design_review.rst (the review table), img/ (plots with their generators) |
 
 ## Standby
 
-EN = 0 turns the pair and the buffer off and keeps every node at a defined voltage. The
-tail keeps its current, carried from VDD by a dummy device, so that it never falls into
-deep triode and dumps no channel charge on its filtered gate at enable (design review R6),
-and so that at disable the tank stops before the pair's gate bias falls (second review,
-case 4). Standby therefore draws about the running tail current (1.2 or 2.3 mA): a
-datasheet figure, not a row of the specification.
+EN = 0 is standby: the tail's current stops at an NMOS switch below each tail device's
+degeneration (gate ENT), the pair's and the buffer's bias legs are switched off, and every
+node keeps a defined voltage. The IREF diode (with the same switch at 1/12 scale, always on,
+so the mirror ratio holds), the tail filter, VBV and VBMID stay up, so the IP draws about
+0.24 mA in standby, IREF included (the project's row standby_current, at most 0.3 mA at
+every corner). At enable ENT rises about 0.15 us after EN, once VB is up, so the tail's
+current forms in saturation and its channel takes charge from the filtered gate, never gives
+it (design review R6, R11); at disable ENT falls within a nanosecond, the tank decays, and
+VB falls about 0.2 us later (second review, case 4).

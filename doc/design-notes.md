@@ -121,7 +121,8 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     tail (the second tail's drain node behind its switch) that the 30 ns windows read as
     phase, or a limit of the estimate there. Not resolved in this landing: 0.1 V is kept
     (the least bad of the three: worst -113.2 dBc/Hz at tt, low band, against -110.7 at ff,
-    high band without degeneration), and pn_1m stands in signoff/pending.
+    high band without degeneration), and pn_1m stands in signoff/pending. Later found to be
+    the estimate's reading, not the circuit (item 29).
 18. **With the varactor preset, pushing at ss, high band, rose to 41 MHz/V** (push at ss,
     0.15 V degeneration; 23 MHz/V without the preset). Without the preset the swing's shift
     of the varactor nodes' mean partly cancelled the rest of the pushing, by chance; the
@@ -315,3 +316,20 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     (0.75 V at ss, 1.08 V), more room for the current source that feeds it. VBV moved -2 to
     -8 mV and VB -3 to -14 mV over the corners; the varactor's C-V midpoint is 0.60, 0.70
     and 0.49 V at tt, ss and ff (`make size`).
+29. **The estimate misread the ISF** (design review R8; pn/README.md, "The reading").
+    Probe runs at tt, low band, on the first circuit (-113.2 dBc/Hz, the bank's switch 37%)
+    found four faults in the reading, none in the circuit: a phase drift of the
+    integration itself (-160 mrad over the 1 us train for +dq and -dq alike at the coil's
+    inner node, +17 mrad with a 5 ps step), read as a response to every charge; a real slow
+    response at the tail carried from one 30 ns window into the next; the bank's switch read
+    as the difference of BP's and BN's h, each 13 times its own; and the tail's source S1
+    behind the degeneration taken as held, so the tail device lost its 1 + gm Rs and the
+    degeneration resistor its noise. Fix in pn/estimate.py: each node read from a +dq run
+    against a -dq run, each charge's step less the drift of the window before it, the
+    switch by its own charge pair, S1 and S2 fast nodes, the varactor's bias preset as in
+    the benches. A known-answer case with a series R-C branch across the tank
+    (tests/cases/pn_branch*) lands within 0.13 dB; the old reading gave +11 dB there. On the
+    first circuit at tt the low band reads -124.5 dBc/Hz (switch 1.1%, hand estimate 4.8%
+    of the coil's share, estimate 4.3%; the pair's devices 10.0% and 9.9%) and the high band
+    -122.1; with real injections on both sides the mirrored devices agree within 0.9 dB
+    (`make pn-sides`). Item 17's rise with degeneration was this reading.
