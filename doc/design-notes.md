@@ -333,3 +333,23 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     of the coil's share, estimate 4.3%; the pair's devices 10.0% and 9.9%) and the high band
     -122.1; with real injections on both sides the mirrored devices agree within 0.9 dB
     (`make pn-sides`). Item 17's rise with degeneration was this reading.
+
+## The corner crossings (issue 6, item 7)
+
+`make crossings` once, at commit fc021a4 (schematic, estimated wire loads): func in both
+bands (Vtune 0.6 V, running start) and stress in the high band (standby start, EN and
+BAND both ways, Vtune 0.1, 0.6, 1.1 V) at four crossings of the locked corners. Every
+swing and stress figure met its limit (swing >= 250 mV, gate <= 1.5 V, drain <= 2.0 V);
+no block stopped working, so no row was added. func's frequency is printed, not held
+(the locked frequency rows are typical alone; coverage is held at the locked corners).
+
+| crossing | devices, R and C | temp, supply | func f hi / lo (GHz) | swing hi / lo (mV) | power hi / lo (mW) | stress gate / drain, worst Vtune (V) |
+|---|---|---|---|---|---|---|
+| ss_rcbest_cold_low | ss, bcs | -20 C, 1.08 V | 1.0425 / 0.8552 | 486.3 / 478.0 | 2.61 / 3.79 | 1.129 / 1.471 |
+| ff_rcworst_hot_low | ff, wcs | 85 C, 1.08 V | 0.9380 / 0.7617 | 549.2 / 536.7 | 2.73 / 3.92 | 1.114 / 1.443 |
+| ff_cold_high | ff, typical | -20 C, 1.32 V | 0.9777 / 0.8024 | 572.7 / 563.1 | 3.43 / 4.91 | 1.363 / 1.705 |
+| ss_hot_high | ss, typical | 85 C, 1.32 V | 1.0079 / 0.8173 | 519.5 / 503.7 | 3.23 / 4.67 | 1.364 / 1.708 |
+
+The issue names res and cap only for the first two crossings; the last two take the
+typical resistor and capacitor corners. The worst stress is below the locked ff corner's
+(1.402 V gate, 1.759 V drain at ff, 1.32 V, 85 C, res and cap bcs).
