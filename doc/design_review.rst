@@ -33,7 +33,7 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - BAND switches the tail (1.2 mA high, 2.3 mA low at tt); k 0.63; every swing taken
        at both tuning ends of each band at ss and ff with the class-C factor.
      - ``make size`` (swing and Vgd,max at both band edges, failing above 1.4 V);
-       ``stress`` at ff, both bands, Vtune 0.1, 0.6, 1.1 V (STRESS_FIGURE);
+       ``stress`` at ff, both bands, Vtune 0.1, 0.6, 1.1 V (whole run at b8bd0df: worst gate 1.404 V, worst drain 1.760 V, ff, low band, Vtune 0.1 V);
        ``tune.swing_min_mv`` at every corner.
    * - R3
      - Start-up gain taken at 0.8 GHz: 1.5 to 1.6 x at ss, -20 C, 0.71 GHz.
@@ -49,7 +49,7 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - Varactor bias 1 Mohm, VBV low-passed at 20 kHz, tail filter 12.4 kohm with 57 pF;
        the estimate prints each slow node's K and share, and the bench source's share
        beside.
-     - ``make size`` (R4 rows); ``make pn``: the per-source table (PN_FIGURE).
+     - ``make size`` (R4 rows); ``make pn``: the per-source table (whole run at b8bd0df, estimate: the varactor bias resistors -127.9 to -134.1 dBc/Hz a resistor, the tail filter's rppd -119.0 at ff, high band, the worst point, -115.24 in all).
    * - R5
      - The estimator would mis-weigh slow nodes and break the CI time.
      - project
@@ -65,7 +65,7 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
        EN, once VB is up, so its channel takes charge from the filter and never gives it.
      - ``stress`` starts from standby and takes its maximum over the enable stretch;
        ``startup`` prints the peak-to-final ratio, held to 1.05 by the project's row
-       startup_overshoot (STARTUP_FIGURE).
+       startup_overshoot (whole run at b8bd0df: t90 0.320 to 0.329 us, peak over final at most 1.000, 8 samples at ss, low band).
    * - R7
      - A dead oscillator passes the start-up row (t90 = 0).
      - binding
@@ -78,8 +78,15 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - The estimate misreads the ISF where a response outlasts its window: the bank's
        switch 37% of -113.2 dBc/Hz at tt, low band; the pair's devices 12.8% and 3.3%.
      - binding
-     - PN_FIX
-     - PN_SHOWN
+     - Each node read from a +dq run against a -dq run, each charge's step less the drift
+       of the window before it; the bank's switch read by its own charge pair; the tail's
+       sources S1 and S2 fast nodes; the varactor's bias preset as in the benches
+       (pn/README.md, "The reading").
+     - tests/test_pn.py: the series R-C branch cases (pn_branch, pn_branch_lossy) within
+       0.13 dB at 100 kHz, 1 MHz and 10 MHz (the old reading: +11 dB); ``make pn-sides``
+       at tt, both bands, first circuit: mirrored devices within 0.9 dB; ``make pn`` at tt,
+       low band, this circuit: -124.4 dBc/Hz, the bank's switch 1.0%, the pair's devices
+       8.3% and 9.3%; each run prints its cost (8.1 minutes wall there).
    * - R9
      - ``make tune BAND=0 CORNER=tt`` exits 2 on a fresh checkout; two targets at once
        share one folder.
@@ -90,7 +97,7 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - Standby draws 2.63 mA at tt, 74% of running.
      - project
      - Switches below the tail devices' degeneration stop the tail current; the dummy went.
-     - The project's row standby_current, from the ``standby`` transient: STANDBY_FIGURE.
+     - The project's row standby_current, from the ``standby`` transient: 0.238 to 0.243 mA at every corner and band (whole run at b8bd0df).
    * - R11
      - Each place for the standby switch breaks a row: in the drain, 1.53 V of gate stress
        after enable; in the source without a copy, 1.8 x start-up gain.
@@ -102,19 +109,30 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
    * - R12
      - Benches that start at EN measure a recovering oscillator.
      - project
-     - BENCH_FIX
-     - BENCH_SHOWN
+     - func, tune and push start from the running operating point (EN high from t = 0, a
+       kick at 1 ns); no frequency unless the tail's filtered gate moves less than 0.2 mV
+       across the window; only startup, stress and standby start from standby.
+     - ``func`` at tt, Vtune 0.6 V, both starts (the first circuit, design notes:
+       "Benches that start at EN"): high band 0.999137 GHz, 548.0 mV from standby against
+       0.998967 GHz, 551.4 mV running; low band 0.806107 GHz, 526.6 mV against
+       0.806261 GHz, 531.9 mV; from standby the low band's tail gate was still 3.5 mV low at
+       150 to 200 ns, and the new check refuses that frequency.
    * - case 1
      - Switching from the low to the high band while running overstresses the pair's gates.
      - binding
      - The low band's current is a second tail device switched in its source; no filtered
        gate moves.
-     - ``stress`` at ff: the band stretches (CASE1_FIGURE).
+     - ``stress`` at ff: the band stretches (hand-read stretches of ``signoff sim`` at f362f02: at most 1.402 V gate while BAND changes, against 1.5).
    * - case 2
      - A supply step moves the frequency through the varactor's coupling for microseconds.
      - project
-     - CASE2_FIX
-     - CASE2_SHOWN
+     - None found within the phase-noise budget. Three attempts (design notes): 1, the
+       cause located (the varactor's 1 Mohm bias returns over about 20 us); 2, bias
+       200 kohm: 511 MHz/V, and 40 MHz/V would need 19 kohm, -117.5 dBc/Hz a resistor;
+       3, the varactors' gates on a node that follows the tank's common mode: 82.6 MHz/V
+       with a 4.5 kHz pole in the tuning path and 12% less swing. Each reverted.
+     - ``push``, the step run: the project's row pushing_step, in signoff/pending with its
+       figure.
    * - case 3
      - The frequency is measured while the varactor's bias still settles (11.4 mV, 1.2%).
      - project
@@ -126,4 +144,4 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - binding
      - When EN falls, ENT falls within a nanosecond and the tail current stops; VB falls
        over about 0.2 us, after the tank has decayed.
-     - ``stress`` at ff: the disable stretch (CASE4_FIGURE).
+     - ``stress`` at ff: the disable stretch (hand-read stretches at f362f02: at most 1.401 V gate over the 0.4 us after EN falls).

@@ -196,7 +196,10 @@ def check_run(setup, name, code, outputs):
     # reached is no failure; one that no stepping resolved is.
     if re.search(r"(?i)gmin stepping completed", text) and not re.search(
             r"(?i)gmin stepping failed|source stepping failed|no convergence", text):
-        bad = [ln for ln in bad if not re.search(r"(?i)^warning: singular matrix", ln)]
+        # (ngspice may print the warning after other output on one line: drop the warning
+        # itself and keep the line only if something else in it is an error)
+        bad = [ln for ln in bad if ERRLINE.search(
+            re.sub(r"(?i)warning: singular matrix:?(\s*check node \S+)?", "", ln))]
     if code != 0 or bad:
         raise Fail(f"{log}: ngspice failed (exit {code}): {'; '.join(bad[:3]) or 'see the log'}")
     for o in outputs:

@@ -272,3 +272,24 @@ def test_signoff_mode(tmp_path, capsys, monkeypatch):
     R, C, A = 1e3, 1e-12, 1.0
     want = db(1.380649e-23 * 253.15 / (R * C**2 * A**2 * (2 * math.pi * 1e6)**2))
     assert abs(figures(out)["l1m_dbc"] - want) < 1.0
+
+
+def test_log_check_reads_a_glued_singular_matrix_warning(tmp_path):
+    """ngspice can print the singular-matrix warning after an OSDI note on one line (seen at
+    ff, high band); once gmin stepping has completed it is no failure, but any other error
+    on such a line still is."""
+    class Work:
+        work = str(tmp_path)
+    ok = ("OSDI(debug) n.x1: WARNING: V(i1,c) voltage is greater than specified"
+          "Warning: singular matrix:  check node xdut.vbv\n"
+          "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    (tmp_path / "a.log").write_text(ok)
+    (tmp_path / "a.raw").write_text("x")
+    E.check_run(Work(), "a", 0, ["a.raw"])
+    (tmp_path / "b.log").write_text(ok + "Warning: singular matrix:  check node n1 "
+                                    "Error: no such vector v(n1)\n")
+    with pytest.raises(E.Fail):
+        E.check_run(Work(), "b", 0, [])
+    (tmp_path / "c.log").write_text("Warning: singular matrix:  check node n1\n")
+    with pytest.raises(E.Fail):
+        E.check_run(Work(), "c", 0, [])

@@ -1,11 +1,14 @@
 * preset: control lines, included inside a deck's .control once its parameters are set.
 * Three runs of 200 ns from the operating point. The first starts the varactor's bias nodes
 * (.ic vsp0, vsn0) at VBV's operating point (vbv0) and measures their mean offset from VBV
-* over the whole cycles between 150 and 200 ns; the second starts them that far the other way; the third starts their
-* common mode on the secant through the first two and their difference one step further,
-* so that each bias resistor carries no current on average. The third run stays in memory; $lastsp and $lastsn hold its start, and the file
+* over the whole cycles between 150 and 200 ns; the second starts them that far the other
+* way; the third starts their common mode on the secant through the first two and their
+* difference one step further, so that each bias resistor carries no current on average.
+* The third run stays in memory; $lastsp and $lastsn hold its start, and the file
 * named $settled holds the nodes' offsets from VBV and the tail gate's drift across the
-* window (mV): see benches/post.py.
+* window (mV): see benches/post.py. A dead output (under 50 mV peak to peak at OUTP) has no
+* crossings to measure between: the window is then 150 to 200 ns, so the deck still ends
+* and the post script prints the dead swing (R7).
 op
 let vbv_op = v(xdut.vbv)
 set vbvop = "$&vbv_op"
@@ -14,8 +17,13 @@ alterparam vsn0 = $vbvop
 alterparam vbv0 = $vbvop
 reset
 tran 5p 200n 150n 10p
-meas tran za1 when v(outp)=v(outn) rise=1 from=150n
-meas tran zb1 when v(outp)=v(outn) rise=last from=150n
+let za1 = 150n
+let zb1 = 200n
+meas tran pp1 pp v(outp) from=150n to=200n
+if pp1 > 0.05
+  meas tran za1 when v(outp)=v(outn) rise=1 from=150n
+  meas tran zb1 when v(outp)=v(outn) rise=last from=150n
+end
 meas tran osp1 avg v(xdut.xcore.xvar.sp) from=za1 to=zb1
 meas tran osn1 avg v(xdut.xcore.xvar.sn) from=za1 to=zb1
 meas tran ovbv1 avg v(xdut.vbv) from=za1 to=zb1
@@ -32,8 +40,13 @@ alterparam vsp0 = $lastsp
 alterparam vsn0 = $lastsn
 reset
 tran 5p 200n 150n 10p
-meas tran za2 when v(outp)=v(outn) rise=1 from=150n
-meas tran zb2 when v(outp)=v(outn) rise=last from=150n
+let za2 = 150n
+let zb2 = 200n
+meas tran pp2 pp v(outp) from=150n to=200n
+if pp2 > 0.05
+  meas tran za2 when v(outp)=v(outn) rise=1 from=150n
+  meas tran zb2 when v(outp)=v(outn) rise=last from=150n
+end
 meas tran osp2 avg v(xdut.xcore.xvar.sp) from=za2 to=zb2
 meas tran osn2 avg v(xdut.xcore.xvar.sn) from=za2 to=zb2
 meas tran ovbv2 avg v(xdut.vbv) from=za2 to=zb2
@@ -54,8 +67,13 @@ alterparam vsp0 = $lastsp
 alterparam vsn0 = $lastsn
 reset
 tran 5p 200n 150n 10p
-meas tran za3 when v(outp)=v(outn) rise=1 from=150n
-meas tran zb3 when v(outp)=v(outn) rise=last from=150n
+let za3 = 150n
+let zb3 = 200n
+meas tran pp3 pp v(outp) from=150n to=200n
+if pp3 > 0.05
+  meas tran za3 when v(outp)=v(outn) rise=1 from=150n
+  meas tran zb3 when v(outp)=v(outn) rise=last from=150n
+end
 meas tran osp3 avg v(xdut.xcore.xvar.sp) from=za3 to=zb3
 meas tran osn3 avg v(xdut.xcore.xvar.sn) from=za3 to=zb3
 meas tran ovbv3 avg v(xdut.vbv) from=za3 to=zb3

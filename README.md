@@ -27,47 +27,64 @@ Pins: `chunktank VDD VSS IREF EN BAND VTUNE OUTP OUTN` (spice/chunktank.spice). 
 
 ## Results
 
-From `signoff run signoff/chunktank.toml` at commit 910d2ae (the commit before this table was
-added; no circuit or bench changed since), on the schematic: every figure comes from
-ngspice on the transistor netlists, with estimated wire loads, none from a model or an
-extracted layout. Corners: tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow devices, res/cap
-wcs), ff (1.32 V, 85 C, fast, res/cap bcs); start-up over 8 fixed-seed mismatch samples.
-The phase noise is an estimate (pn/README.md). The verdict was SIGNOFF FAIL before the
-pending list was brought up to date, and is SIGNOFF OPEN with it: the misses are in
-signoff/pending.
+From `signoff run signoff/chunktank.toml` at commit b8bd0df (this commit's circuit and
+benches; after it only the project's copy of the locked core limits, the estimate's log
+check, the preset's dead-output window and the docs changed), on the schematic: every figure
+comes from ngspice on the transistor netlists, with estimated wire loads, none from a model
+or an extracted layout. Corners: tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow devices, res/cap
+wcs), ff (1.32 V, 85 C, fast, res/cap bcs); start-up and func over 8 fixed-seed mismatch
+samples. The phase noise is an estimate (pn/README.md). That run ended SIGNOFF FAIL: the
+lock check ran before the core's locked limits were copied in, the planted fault's func run
+stopped on a dead output that the preset could not measure (both mended since), and the
+phase-noise run at ff, high band, was refused by the estimate's log check, which read an
+ngspice warning printed after an OSDI note on one line as an error. That point was rerun
+after the fix with `make pn BAND=0 CORNER=ff` (same circuit): -115.24 dBc/Hz, Leeson -125.1,
+1/f^3 corner 3.8 kHz, 8.1 minutes wall alone; its figures are in the table below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| oscillation frequency, high band, Vtune 0.6 V | at least 0.97, at most 1.03 | 0.99914 | GHz | tt band=0 | 0.99914 | 0.99914 | met on the schematic |
-| oscillation frequency, low band, Vtune 0.6 V | at least 0.776, at most 0.824 | 0.80611 | GHz | tt band=1 | 0.80611 | 0.80611 | met on the schematic |
-| differential peak at the transistor divide-by-two input, Vtune 0.6 V, each band | at least 250 | 526.57 | mV | tt band=1 | 526.57 | 547.99 | met on the schematic |
-| least differential peak at the divide-by-two input over Vtune 0.1 to 1.1 V, each band, every corner | at least 250 | 370.11 | mV | ff band=0 | 370.11 | 519.82 | met on the schematic |
-| phase noise at 1 MHz offset, Vtune 0.6 V, each band, extracted (estimate) | at most -115 | -113.19 | dBc/Hz | tt band=1 | -125.54 | -113.19 | missed on the schematic |
-| high band reaches down to 0.97 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted | at most 0.97 | 0.86875 | GHz | ff band=0 | 0.83769 | 0.86875 | met on the schematic |
-| high band reaches up to 1.03 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted | at least 1.03 | 1.1375 | GHz | ss band=0 | 1.1375 | 1.1822 | met on the schematic |
-| low band reaches down to 0.776 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted | at most 0.776 | 0.73836 | GHz | ff band=1 | 0.69569 | 0.73836 | met on the schematic |
-| low band reaches up to 0.824 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted | at least 0.824 | 0.83538 | GHz | ss band=1 | 0.83538 | 0.90407 | met on the schematic |
-| differential swing within 90% of its final value after EN rises, tail-filter settling included | at most 3 | 0.064697 | us | ss band=1 sample 7 | 0.061952 | 0.064697 | met on the schematic |
-| largest gate voltage from source, drain or bulk, any MOS device, extracted | at most 1.5 | 1.4594 | V | ff band=0 vtune=0.1 | 1.3625 | 1.4594 | met on the schematic |
-| largest drain voltage from source or bulk, any MOS device, extracted | at most 2 | 1.7506 | V | ff band=0 vtune=0.1 | 1.5079 | 1.7506 | met on the schematic |
-| supply pushing \|df/dVDD\| at Vtune 0.6 V, each band, transistors | at most 40 | 39.976 | MHz/V | ss band=0 | 11.828 | 39.976 | met on the schematic |
-| power of core, buffer and mirror, bench current included, transistors | at most 6.2 | 4.2755 | mW | tt band=1 | 3.006 | 4.2755 | met on the schematic |
+| oscillation frequency, high band, Vtune 0.6 V | at least 0.97, at most 1.03 | 0.99435 | GHz | tt band=0 | 0.99435 | 0.99435 | met on the schematic |
+| oscillation frequency, low band, Vtune 0.6 V | at least 0.776, at most 0.824 | 0.81063 | GHz | tt band=1 | 0.81063 | 0.81063 | met on the schematic |
+| differential peak at the transistor divide-by-two input, Vtune 0.6 V, each band | at least 250 | 528.4 | mV | tt band=1 | 528.4 | 541.55 | met on the schematic |
+| least differential peak at the divide-by-two input over Vtune 0.1 to 1.1 V, each band, every corner | at least 250 | 372.54 | mV | ff band=0 | 372.54 | 518.94 | met on the schematic |
+| phase noise at 1 MHz offset, Vtune 0.6 V, each band, extracted (estimate) | at most -115 | -115.24 | dBc/Hz | ff band=0 | -127.66 | -115.24 | met on the schematic (ff band=0 from `make pn`, see below) |
+| high band reaches down to 0.97 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted | at most 0.97 | 0.86891 | GHz | ff band=0 | 0.83753 | 0.86891 | met on the schematic |
+| high band reaches up to 1.03 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted | at least 1.03 | 1.1375 | GHz | ss band=0 | 1.1375 | 1.1805 | met on the schematic |
+| low band reaches down to 0.776 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted | at most 0.776 | 0.74333 | GHz | ff band=1 | 0.7007 | 0.74333 | met on the schematic |
+| low band reaches up to 0.824 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted | at least 0.824 | 0.84439 | GHz | ss band=1 | 0.84439 | 0.91295 | met on the schematic |
+| differential swing within 90% of its final value after EN rises, tail-filter settling included | at most 3 | 0.32925 | us | ss band=1 sample 8 | 0.32008 | 0.32925 | met on the schematic |
+| largest gate voltage from source, drain or bulk, any MOS device, extracted | at most 1.5 | 1.4039 | V | ff band=1 vtune=0.1 | 1.3381 | 1.4039 | met on the schematic |
+| largest drain voltage from source or bulk, any MOS device, extracted | at most 2 | 1.7597 | V | ff band=1 vtune=0.1 | 1.5472 | 1.7597 | met on the schematic |
+| supply pushing \|df/dVDD\| at Vtune 0.6 V, each band, transistors | at most 40 | 25.03 | MHz/V | ff band=0 | 3.7763 | 25.03 | met on the schematic |
+| power of core, buffer and mirror, bench current included, transistors | at most 6.2 | 4.3285 | mW | tt band=1 | 2.999 | 4.3285 | met on the schematic |
 | model frequency at Vtune 0.225, 0.475, 0.975 V against the extracted transistors | at most 1 |  | % |  |  |  | not measured |
-| phase noise at 1 MHz offset at typical (estimate) | at most -122 | -113.19 | dBc/Hz | tt band=1 | -121.47 | -113.19 | missed on the schematic (stretch) |
-| 1/f^3 corner of the phase noise (estimate) | at most 100 | 5.66 | kHz | ss band=0 | 3.94 | 5.66 | met on the schematic (stretch) |
-| frequency shift 1 us after a 60 mV supply step while running, Vtune 0.6 V (second review, case 2) | at most 40 | 607.68 | MHz/V | tt band=0 | 158.22 | 607.68 | missed on the schematic |
+| phase noise at 1 MHz offset at typical (estimate) | at most -122 | -122.19 | dBc/Hz | tt band=0 | -124.36 | -122.19 | met on the schematic (stretch) |
+| 1/f^3 corner of the phase noise (estimate) | at most 100 | 5.36 | kHz | ss band=0 | 3.64 | 5.36 | met on the schematic (stretch; ff band=0 from `make pn`) |
+| frequency shift 1 us after a 60 mV supply step while running, Vtune 0.6 V (second review, case 2) | at most 40 | 604.91 | MHz/V | tt band=0 | 175.95 | 604.91 | missed on the schematic |
+| supply current with EN = 0, IREF included, the divide-by-two load on its own supply, from a transient (second review, R10) | at most 0.3 | 0.2431 | mA | ff band=1 | 0.23819 | 0.2431 | met on the schematic |
+| largest differential peak after EN rises over the final one (design review R6) | at most 1.05 | 1 | x | ss band=1 sample 3 | 0.99991 | 1 | met on the schematic |
+| oscillation frequency, high band, Vtune 0.6 V, each of 8 mismatch samples | at least 0.97, at most 1.03 | 0.99171 | GHz | tt band=0 sample 7 | 0.99171 | 0.9963 | met on the schematic |
+| oscillation frequency, low band, Vtune 0.6 V, each of 8 mismatch samples | at least 0.776, at most 0.824 | 0.8117 | GHz | tt band=1 sample 3 | 0.80908 | 0.8117 | met on the schematic |
+| differential peak at the divide-by-two input, Vtune 0.6 V, each band, each of 8 mismatch samples | at least 250 | 518.99 | mV | tt band=1 sample 6 | 518.99 | 559.35 | met on the schematic |
 
-Phase noise at 1 MHz, each corner and band (estimate, same run; Leeson's figure with
-F = 3 beside): tt -121.5 / -113.2 (Leeson -126.0 / -128.1), ss -121.0 / -125.5, ff
--115.0 / -119.1 dBc/Hz (high / low band). The tt low band misses -115 (design notes,
-item 17); ff high band meets it by 0.02 dB. Each pn run took 6.5 to 8.7 minutes wall
-(17 to 22 ngspice-minutes, three ngspice runs at once, beside the other benches).
+Phase noise at 1 MHz, each corner and band (estimate; Leeson's figure with F = 3 beside):
+tt -122.2 / -124.4 (Leeson -126.0 / -128.3), ss -123.3 / -127.7 (-126.7 / -128.8), ff
+-115.2 / -119.4 (-125.1 / -128.1) dBc/Hz (high / low band). ff, high band meets -115 by
+0.24 dB: the tail filter's rppd gives 42% of it through the tail gate (K 421 MHz/V, the
+swing moving the varactor's capacitance where its C-V midpoint sits at 0.49 V; by hand
+K^2 S_v / (2 df^2) with the filtered 4kTR of 11.3 kohm gives -119.0 dBc/Hz, the estimate
+-119.03). The bench's 1 kohm VTUNE source would add -116.4 dBc/Hz there (printed beside
+the estimate, not in it; |KVCO| 715 MHz/V at Vtune 0.6 V). In the whole run each pn run took
+12.8 to 15.5 minutes wall beside the other benches (three ngspice runs a pn run, eight
+cores for all); alone, 8.1 minutes (tt, low band and ff, high band).
 
-Thin margins in the same run: the pair's gate stress 1.459 V against 1.5 (ff, high band,
-Vtune 0.1 V, at enable); pushing 39.98 MHz/V against 40 (ss, high band); the low band's
-top at ss 0.8354 GHz against 0.824. The high band's |KVCO| reaches 680 MHz/V at ff
-(tune), above the plan's 250 to 350, so the bench's 1 kohm VTUNE source alone would add
--112 to -121 dBc/Hz (printed beside the estimate, not in it).
+Margins: gate stress 1.404 V against 1.5 (ff, low band, Vtune 0.1 V, after the band
+change), pushing 25.0 MHz/V against 40 (ff, high band), the low band's top at ss
+0.8444 GHz against 0.824, standby 0.243 mA against 0.3. Missed: pushing_step, 605 MHz/V
+1 us after a supply step (three attempts recorded, signoff/pending).
+
+CI on a clean clone: CI_TIME. The whole signoff run takes about 30 minutes of it on eight
+cores, most of that the six phase-noise runs; `make tune` about 5.
 
 ## Commands
 
