@@ -73,7 +73,8 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
        settled (< 2% across the window) swing, and prints none otherwise.
      - ``startup`` at ss, low band, on a copy with the planted fault pair_gate_own_drain
        (commit 2aa18ff plus the patch): ``final_mv=7.8e-10``, no t90, the row fails as not
-       measured; the planted fault fails function_swing_tt in ``signoff run``.
+       measured; the planted fault fails function_swing_tt (2.3e-9 mV, ``signoff sim`` of
+       func at tt on a patched copy of 7624326) and is run by ``signoff run``'s faults.
    * - R8
      - The estimate misreads the ISF where a response outlasts its window: the bank's
        switch 37% of -113.2 dBc/Hz at tt, low band; the pair's devices 12.8% and 3.3%.

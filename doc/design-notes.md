@@ -353,3 +353,20 @@ no block stopped working, so no row was added. func's frequency is printed, not 
 The issue names res and cap only for the first two crossings; the last two take the
 typical resistor and capacitor corners. The worst stress is below the locked ff corner's
 (1.402 V gate, 1.759 V drain at ff, 1.32 V, 85 C, res and cap bcs).
+
+## Found by the whole run (issue 6)
+
+30. **The planted fault stopped the func deck instead of failing its row.** `signoff run`
+    at b8bd0df: with the pair's gates coupled from their own drains (the planted fault
+    pair_gate_own_drain) the output is dead, the preset's `meas ... when` found no
+    crossing, and the deck ended on "Wrong format in line 'alterparam vsp0='": a crash,
+    no catch. Fix in benches/lib/preset.spice: under 50 mV peak to peak at OUTP the window
+    is the plain 150 to 200 ns. `signoff sim` of func at tt, high band, on a patched copy
+    of 7624326: swing 2.3e-9 mV, function_swing_tt missed, no frequency; the live low band
+    reads as before (0.810632 GHz, 528.4 mV).
+31. **The estimate refused its own good run at ff, high band.** The same whole run: ngspice
+    printed "Warning: singular matrix" on the tuning-noise deck's operating point right
+    after an OSDI note, on one line, so the check that forgives that warning once gmin
+    stepping has completed (it matched the line's start) read it as an error. Fix in
+    pn/estimate.py: the warning is taken out of the line and the rest checked; a test in
+    tests/test_pn.py. `make pn BAND=0 CORNER=ff` then gave -115.24 dBc/Hz.

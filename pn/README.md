@@ -297,3 +297,17 @@ evenly than the others'; their devices are 0.3% each.
 - It runs without mismatch (no samples); mirrored nodes assume a symmetric circuit.
 - The circuit files must not change during a run; a +dq run that differs from its
   -dq run before the first charge fails and says so.
+
+## Both sides at ss and ff, the standby circuit (`make pn-sides`, commit 7624326, schematic)
+
+Run once each, outside CI, two at once beside other work (so the wall times are long):
+
+| corner, band | L(1M) both sides | largest mirrored-pair difference | pairs (share a side, dB apart) | run |
+|---|---|---|---|---|
+| ss, low band | -127.65 dBc/Hz | 0.66 dB (pair xm1/xm2) | coil r1/r2 17.3/17.9%, -0.14; pair 8.9/10.4%, -0.66; varactor bias 8.15/8.18%, -0.02; bank pull-downs 2.0/1.9%, +0.26 | 15.9 min wall, 36 runs, 42.4 ngspice-min |
+| ff, high band | -115.23 dBc/Hz | 0.11 dB (gate coupling caps) | coil r1/r2 8.6/8.9%, -0.11; varactor bias 5.35/5.42%, -0.06; pair 2.94/2.88%, +0.09 | 13.8 min wall, 28 runs, 35.4 ngspice-min |
+
+The mirrored estimate of the same points: ss, low band -127.66 (`signoff run` at b8bd0df),
+ff, high band -115.24 (`make pn`): the mirror agrees with both sides within 0.02 dB.
+With tt (first circuit, above) every corner has been run once with both sides; every
+mirrored pair agrees within 1 dB.
