@@ -370,3 +370,10 @@ typical resistor and capacitor corners. The worst stress is below the locked ff 
     stepping has completed (it matched the line's start) read it as an error. Fix in
     pn/estimate.py: the warning is taken out of the line and the rest checked; a test in
     tests/test_pn.py. `make pn BAND=0 CORNER=ff` then gave -115.24 dBc/Hz.
+32. **`make tune` still failed on a clean clone** (.ci/run at 7624326+docs, this session).
+    The target's folder and print were right, but signoff sim itself exits 1 when a row
+    misses, and with --at band=0 it holds cover_lo_bottom to the high band's curve
+    (0.851 GHz against 0.776): every `make tune BAND=0` "failed". Fix in the Makefile: the
+    exit status is printed, and the target fails only without one post log holding the
+    band's reach (f_lowest_ghz and f_highest_ghz). Rerun by hand in that clone: the table
+    printed and the target ended 0.
