@@ -9,7 +9,7 @@ BAND ?= 0
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size tune pn pn-sides crossings layout layout-check rules model datasheet test clean
+.PHONY: all tables size tune pn pn-sides crossings layout layout-check blocks blocks-check model datasheet test clean
 
 all: tables size
 
@@ -53,16 +53,26 @@ pn-sides:
 	$(PYTHON) pn/estimate.py pn/chunktank.toml --sides --corner $(CORNER) --band $(BAND) \
 	  --work build/pn-sides/$(CORNER)_band_$(BAND)
 
-# the drawn blocks of the core (layout/*.py, gdstk, the kit's PCells through KLayout) into
-# build/gds/BLOCK.gds; the core itself is not put together yet (signoff/pending)
-DRAWN = pair bandbank cmlbuf varactor tail
+# the drawn core (layout/core.py: the five blocks of layout/BLOCK.py placed and wired; gdstk,
+# the kit's PCells through KLayout) into build/gds/core.gds; its DRC, LVS and extraction are
+# signoff/core.toml's, run by make test
 layout:
+	@mkdir -p build/gds
+	$(PYTHON) layout/core.py build/gds/core.gds
+
+# the project's own rule check on the drawn core (LU.b and wide-metal spacing)
+layout-check: layout
+	$(PYTHON) layout/rules.py build/gds/core.gds --top core
+
+# each block alone, outside CI (the core holds them all): drawn into build/gds/BLOCK.gds,
+# then the kit's DRC and signoff's LVS against the block's schematic (layout/blocks.toml)
+# and the project's rule check
+DRAWN = pair bandbank cmlbuf varactor tail
+blocks:
 	@mkdir -p build/gds
 	@for block in $(DRAWN); do $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; echo "drew build/gds/$$block.gds"; done
 
-# each drawn block alone: the kit's DRC and signoff's LVS (layout/blocks.toml), and the
-# project's own rule check (LU.b and wide-metal spacing)
-layout-check: layout
+blocks-check: blocks
 	signoff run layout/blocks.toml --only drc,lvs
 	@for block in $(DRAWN); do $(PYTHON) layout/rules.py build/gds/$$block.gds --top $$block || exit 1; done
 

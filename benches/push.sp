@@ -1,7 +1,5 @@
 push: chunktank supply pushing at Vtune 0.6 V, one band
 .include ../spice/chunktank.spice
-.include ../spice/core.spice
-.include ../spice/wireload.spice
 .include lib/div2_load.spice
 .include lib/drive.spice
 .param vtune=0.6 ten_off=1 vrun={vdd} vsp0=0.29 vsn0=0.29 vbv0=0.29 tstep=1 vstep={vdd}
@@ -17,10 +15,10 @@ rband band_s band 1k
 ikick 0 xdut.lp pwl(0 0 1n 0 1.1n 20u 2n 20u 2.1n 0)
 xdut vdd 0 iref en band vtune outp outn chunktank
 xload outp outn vddl 0 div2_load
-.ic v(xdut.xcore.xvar.sp)={vsp0} v(xdut.xcore.xvar.sn)={vsn0} v(xdut.vbv)={vbv0}
+.ic v(xdut.xcore.xvar_sp)={vsp0} v(xdut.xcore.xvar_sn)={vsn0} v(xdut.vbv)={vbv0}
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.xcore.xvar.sp) v(xdut.xcore.xvar.sn) v(xdut.vbv) v(xdut.xcore.xtail.g) v(vdd_s)
+save v(outp) v(outn) v(xdut.xcore.xvar_sp) v(xdut.xcore.xvar_sn) v(xdut.vbv) v(xdut.xcore.xtail_g) v(vdd_s)
 * first supply {vdd}; varactor bias preset; window 150 to 200 ns
 set settled = push_off1
 .include lib/preset.spice
@@ -56,8 +54,8 @@ alterparam vsn0 = $snone
 alterparam vbv0 = $vbvone
 reset
 tran 5p 1.25u 150n 10p
-meas tran sg1 avg v(xdut.xcore.xtail.g) from=1.15u to=1.155u
-meas tran sg2 avg v(xdut.xcore.xtail.g) from=1.245u to=1.25u
+meas tran sg1 avg v(xdut.xcore.xtail_g) from=1.15u to=1.155u
+meas tran sg2 avg v(xdut.xcore.xtail_g) from=1.245u to=1.25u
 let sg_drift = 1000 * (sg2 - sg1)
 echo "$&sg_drift" > push_step_tail
 let vd = v(outp) - v(outn)

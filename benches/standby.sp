@@ -3,8 +3,6 @@ standby: chunktank supply current with EN low, one band
 * current (IREF included; the divider load has its own supply) is averaged before EN rises
 * and from 1.5 to 2 us, after VB has fallen; the larger is the figure.
 .include ../spice/chunktank.spice
-.include ../spice/core.spice
-.include ../spice/wireload.spice
 .include lib/div2_load.spice
 .include lib/drive.spice
 .param vtune=0.6 ten_off=0.5u vrun={vdd}

@@ -3,8 +3,6 @@ startup: chunktank from standby, EN rising at 10 ns, 4 us, Vtune 0.6 V, one band
 * takes the final swing from the last 0.2 us, checks it is live and settled (R7), and
 * prints t90 (from EN to 90% of the final swing) and the peak-to-final ratio (R6).
 .include ../spice/chunktank.spice
-.include ../spice/core.spice
-.include ../spice/wireload.spice
 .include lib/div2_load.spice
 .include lib/drive.spice
 .param vtune=0.6 ten_off=10 vrun={vdd}

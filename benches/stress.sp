@@ -3,8 +3,6 @@ stress: chunktank terminal voltages of every MOS device, one band, one Vtune
 * running, EN falls at 2.8 us (R6, R11, second review cases 1 and 4). The post script
 * prints the largest gate and drain difference over every MOS device and the whole run.
 .include ../spice/chunktank.spice
-.include ../spice/core.spice
-.include ../spice/wireload.spice
 .include lib/div2_load.spice
 .include lib/drive.spice
 .include lib/stress_save.spice

@@ -1,7 +1,5 @@
 tune: chunktank frequency against Vtune 0.1 to 1.1 V, one band
 .include ../spice/chunktank.spice
-.include ../spice/core.spice
-.include ../spice/wireload.spice
 .include lib/div2_load.spice
 .include lib/drive.spice
 .param vtune=0.1 ten_off=1 vrun={vdd} vsp0=0.29 vsn0=0.29 vbv0=0.29
@@ -16,10 +14,10 @@ rband band_s band 1k
 ikick 0 xdut.lp pwl(0 0 1n 0 1.1n 20u 2n 20u 2.1n 0)
 xdut vdd 0 iref en band vtune outp outn chunktank
 xload outp outn vddl 0 div2_load
-.ic v(xdut.xcore.xvar.sp)={vsp0} v(xdut.xcore.xvar.sn)={vsn0} v(xdut.vbv)={vbv0}
+.ic v(xdut.xcore.xvar_sp)={vsp0} v(xdut.xcore.xvar_sn)={vsn0} v(xdut.vbv)={vbv0}
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.xcore.xvar.sp) v(xdut.xcore.xvar.sn) v(xdut.vbv) v(xdut.xcore.xtail.g)
+save v(outp) v(outn) v(xdut.xcore.xvar_sp) v(xdut.xcore.xvar_sn) v(xdut.vbv) v(xdut.xcore.xtail_g)
 * five points, each with the varactor bias preset; window 150 to 200 ns
 foreach vt 0.1 0.35 0.6 0.85 1.1
 alterparam vtune = $vt

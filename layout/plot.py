@@ -1,6 +1,7 @@
-# A small picture of the drawn blocks for the docs:
+# A small picture of the drawn blocks or the drawn core for the docs:
 #   python3 layout/plot.py OUT.png build/gds/pair.gds [build/gds/BLOCK.gds ...]
-# (it writes doc/img/blocks_layout.png: that PNG is generated, this is its generator).
+# (it writes doc/img/blocks_layout.png and, from build/gds/core.gds alone,
+# doc/img/core_layout.png: those PNGs are generated, this is their generator).
 # One panel a block, its top cell named as the file; layers drawn bottom to top, each in
 # one colour, partly transparent.
 import math
@@ -40,14 +41,16 @@ def panel(ax, gds):
 def main(out, files):
     cols = 2 if len(files) > 1 else 1
     rows = math.ceil(len(files) / cols)
-    fig, axes = plt.subplots(rows, cols, figsize=(8, 2.6 * rows), dpi=100, squeeze=False)
+    size = (8, 2.6 * rows) if len(files) > 1 else (6, 7.5)     # the core alone is tall
+    fig, axes = plt.subplots(rows, cols, figsize=size, dpi=100, squeeze=False)
     for ax, gds in zip(axes.flat, files):
         panel(ax, gds)
     for ax in list(axes.flat)[len(files):]:
         ax.axis("off")
     handles, labels = axes.flat[0].get_legend_handles_labels()
-    fig.legend(handles, labels, loc="lower center", ncol=10, fontsize=6)
-    fig.suptitle("chunktank's drawn blocks (make layout; um)", fontsize=9)
+    fig.legend(handles, labels, loc="lower center", ncol=6 if len(files) == 1 else 10, fontsize=6)
+    what = "blocks" if len(files) > 1 else pathlib.Path(files[0]).stem
+    fig.suptitle(f"chunktank's drawn {what} (make layout; um)", fontsize=9)
     fig.tight_layout(rect=(0, 0.04, 1, 0.97))
     fig.savefig(out)
 

@@ -157,7 +157,7 @@ def test_settled_benches_start_running(name):
     assert "drive en0={vrun}" in text
     assert "ikick 0 xdut.lp pwl(0 0 1n 0 1.1n 20u 2n 20u 2.1n 0)" in text
     assert ".include lib/preset.spice" in text and "repeat 2" not in text
-    assert "v(xdut.xcore.xtail.g)" in text
+    assert "v(xdut.xcore.xtail_g)" in text
 
 
 @pytest.mark.parametrize("name", ["startup.sp", "stress.sp"])

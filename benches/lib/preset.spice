@@ -24,8 +24,8 @@ if pp1 > 0.05
   meas tran za1 when v(outp)=v(outn) rise=1 from=150n
   meas tran zb1 when v(outp)=v(outn) rise=last from=150n
 end
-meas tran osp1 avg v(xdut.xcore.xvar.sp) from=za1 to=zb1
-meas tran osn1 avg v(xdut.xcore.xvar.sn) from=za1 to=zb1
+meas tran osp1 avg v(xdut.xcore.xvar_sp) from=za1 to=zb1
+meas tran osn1 avg v(xdut.xcore.xvar_sn) from=za1 to=zb1
 meas tran ovbv1 avg v(xdut.vbv) from=za1 to=zb1
 let sp1 = $vbvop
 let sn1 = $vbvop
@@ -47,8 +47,8 @@ if pp2 > 0.05
   meas tran za2 when v(outp)=v(outn) rise=1 from=150n
   meas tran zb2 when v(outp)=v(outn) rise=last from=150n
 end
-meas tran osp2 avg v(xdut.xcore.xvar.sp) from=za2 to=zb2
-meas tran osn2 avg v(xdut.xcore.xvar.sn) from=za2 to=zb2
+meas tran osp2 avg v(xdut.xcore.xvar_sp) from=za2 to=zb2
+meas tran osn2 avg v(xdut.xcore.xvar_sn) from=za2 to=zb2
 meas tran ovbv2 avg v(xdut.vbv) from=za2 to=zb2
 compose k1 values $keep
 let ep2 = osp2 - ovbv2
@@ -74,11 +74,11 @@ if pp3 > 0.05
   meas tran za3 when v(outp)=v(outn) rise=1 from=150n
   meas tran zb3 when v(outp)=v(outn) rise=last from=150n
 end
-meas tran osp3 avg v(xdut.xcore.xvar.sp) from=za3 to=zb3
-meas tran osn3 avg v(xdut.xcore.xvar.sn) from=za3 to=zb3
+meas tran osp3 avg v(xdut.xcore.xvar_sp) from=za3 to=zb3
+meas tran osn3 avg v(xdut.xcore.xvar_sn) from=za3 to=zb3
 meas tran ovbv3 avg v(xdut.vbv) from=za3 to=zb3
-meas tran tg1 avg v(xdut.xcore.xtail.g) from=150n to=155n
-meas tran tg2 avg v(xdut.xcore.xtail.g) from=195n to=200n
+meas tran tg1 avg v(xdut.xcore.xtail_g) from=150n to=155n
+meas tran tg2 avg v(xdut.xcore.xtail_g) from=195n to=200n
 let sp_off = 1000 * (osp3 - ovbv3)
 let sn_off = 1000 * (osn3 - ovbv3)
 let tg_drift = 1000 * (tg2 - tg1)

@@ -130,9 +130,9 @@ for the table of mirrored devices.
 
 The product's description depends on these node names of the current circuit:
 xdut.lp, xdut.ln, xdut.vb, xdut.vbv, vtune (ports), xdut.xcoil.n1/n2 (spice/coil.spice),
-xdut.xcore.xpair.gp/gn, xdut.xcore.tail, xdut.xcore.xtail.s1, .s2 and .g
-(spice/tail.spice), xdut.xcore.xbank.bp/bn (spice/bandbank.spice) and
-xdut.xcore.xvar.sp/sn (spice/varactor.spice). A renamed or removed node fails the run
+xdut.xcore.xpair_gp/gn, xdut.xcore.tail, xdut.xcore.xtail_s1, .s2 and .g
+(spice/tail.spice), xdut.xcore.xbank_bp/bn (spice/bandbank.spice) and
+xdut.xcore.xvar_sp/sn (spice/varactor.spice). A renamed or removed node fails the run
 (ngspice finds no such vector).
 
 Under signoff (`SIGNOFF_DIR` set) each deck includes `$SIGNOFF_HEADER` and
