@@ -9,7 +9,7 @@ BAND ?= 0
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size tune pn pn-sides crossings layout layout-check rules model datasheet test clean
+.PHONY: all tables size tune pn pn-sides crossings layout layout-check model datasheet test clean
 
 all: tables size
 

@@ -41,17 +41,10 @@ def draw_bandbank():
         metal(cell, 4, box)
     # ties above and below the row, joined at their ends on Metal2 and strapped to VSS
     tx = round(xs["XMP2"] + pd.width + 3.5, 3)   # clear of the pull-downs' drain straps
-    ties = [(-tx, 4.6, tx, 5.4), (-tx, -2.4, tx, -1.6)]
-    for k, t in enumerate(ties):
-        draw.ptap(cell, f"bank_tie{k}", *t)
-    for x in (-tx + 0.1, tx - 0.7):
-        bar = (round(x, 3), ties[1][1], round(x + 0.6, 3), ties[0][3])
-        metal(cell, 2, bar)
-        for t in ties:
-            draw._cuts(cell, 1, bar[0], t[1] + 0.1, bar[2], t[3] - 0.1)
+    ties, _ = draw.tie_rows(cell, [("bank_tie0", (-tx, 4.6, tx, 5.4)), ("bank_tie1", (-tx, -2.4, tx, -1.6))],
+                            bar=(0.1, 0.6), inset=0.1)
     # straps: switch drains to BP, sources to BN; pull-downs' drains to BP / BN, sources
     # to VSS; every gate to BAND
-    p = 0.8
     for k in range(6):
         x = round(xs["XMS"] + 2 + k * 6.2, 3)
         strap(cell, x, 0.5, [(term["XMS"]["d"], 2), (lines["BP"], 4)])

@@ -33,14 +33,10 @@ def draw_cmlbuf():
     # ties: above the pair, between the rows, below the tail; joined at their ends, to VSS
     tx = round(tl.width / 2 + 3, 3)
     ties = [(-tx, 4.4, tx, 5.2), (-tx, -1.8, tx, -1.0), (-tx, -12.6, tx, -11.8)]
-    for k, t in enumerate(ties):
-        draw.ptap(cell, f"buf_tie{k}", *t)
-    for x in (-tx + 0.1, tx - 0.7):
-        bar = (round(x, 3), ties[2][1], round(x + 0.6, 3), ties[0][3])
-        metal(cell, 2, bar)
-        for t in ties:
-            draw._cuts(cell, 1, bar[0], t[1] + 0.1, bar[2], t[3] - 0.1)
-        strap(cell, round(x + 0.05, 3), 0.5, [((round(x + 0.05, 3), bar[1], round(x + 0.55, 3), bar[3]), 2), (lines["VSS"], 4)])
+    _, bars = draw.tie_rows(cell, [(f"buf_tie{k}", t) for k, t in enumerate(ties)], bar=(0.1, 0.6), inset=0.1)
+    for bar in bars:
+        x = round(bar[0] + 0.05, 3)
+        strap(cell, x, 0.5, [((x, bar[1], round(x + 0.5, 3), bar[3]), 2), (lines["VSS"], 4)])
     # pair straps, mirrored: drain up to its output, source down to TAIL, gate down
     for name, out, gate in (("XM1", "OUTN", "GP"), ("XM2", "OUTP", "GN")):
         t = term[name]
@@ -89,10 +85,8 @@ def draw_cmlbuf():
         line = lines[gate]
         edge = cx + 10.6 if side < 0 else cx - 0.6
         # the gate line is carried out under the cap on Metal4
-        ext = (round(min(edge - side * 3, line[0] if side < 0 else line[2]), 3), line[1],
-               round(max(edge - side * 3, line[0] if side < 0 else line[2]), 3), line[3])
-        ext = (min(ext[0], edge), ext[1], max(ext[2], edge), ext[3])
-        metal(cell, 4, ext)
+        xs = (edge, edge - side * 3, line[0] if side < 0 else line[2])
+        metal(cell, 4, (round(min(xs), 3), line[1], round(max(xs), 3), line[3]))
         tab = (round(min(edge, edge - side * 3), 3), line[1], round(max(edge, edge - side * 3), 3), line[3])
         metal(cell, 5, tab)
         draw._cuts(cell, 4, *tab)

@@ -159,14 +159,20 @@ class Mos:
         self.s = rect(c, METAL[2], x0, round(sy[0], 3), x1, round(sy[1], 3))
         self.d = rect(c, METAL[2], x0, round(dy[0], 3), x1, round(dy[1], 3))
         self.sd = self.s if joined else None
+        # each stripe's pad: one column of Via1 cuts, as many as the line's height takes at
+        # VIARULE's array spacing (one in every block: the lines are 0.5 or 0.6 um tall)
+        size, space, lo, hi = VIARULE[1]
+        enc = max(lo, hi)
+        half = round(size / 2 + enc, 3)
         for k, b in enumerate(stripes):
             ys = dy if k % 2 else sy
             cx = (b[0] + b[2]) / 2
-            nv = max(1, int((ys[1] - ys[0] - 0.1 + 0.22) // 0.41))
-            py0 = (ys[0] + ys[1]) / 2 - (nv * 0.19 + (nv - 1) * 0.22) / 2 - 0.05
-            py1 = py0 + nv * 0.19 + (nv - 1) * 0.22 + 0.1
-            rect(c, METAL[1], round(cx - 0.145, 3), round(py0, 3), round(cx + 0.145, 3), round(py1, 3))
-            _cuts(c, 1, round(cx - 0.145, 3), round(py0, 3), round(cx + 0.145, 3), round(py1, 3))
+            nv = max(1, int((ys[1] - ys[0] - 2 * enc + space + 1e-6) // (size + space)))
+            py0 = (ys[0] + ys[1]) / 2 - (nv * size + (nv - 1) * space) / 2 - enc
+            py1 = py0 + nv * size + (nv - 1) * space + 2 * enc
+            pad = (round(cx - half, 3), round(py0, 3), round(cx + half, 3), round(py1, 3))
+            rect(c, METAL[1], *pad)
+            _cuts(c, 1, *pad)
         self.width = x1 - x0
 
 
@@ -175,6 +181,45 @@ def ptap(cell, name, x0, y0, x1, y1):
     tie = pcell("ptap1", name, w=f"{x1 - x0:.3f}u", l=f"{y1 - y0:.3f}u")
     place(cell, tie, x0, y0)
     return tie
+
+
+def tie_rows(cell, ties, bar, inset, ends=(-1, 1), bottom=None):
+    """Substrate ties (ptap) joined by Metal2 end bars: VSS.
+
+    ties: (name, box) of each tie, any order. bar: (offset, width) of each end bar, offset
+    from the ties' outer end; ends: -1 for a bar at the left end, 1 at the right. A bar runs
+    from the lowest tie's bottom (or from bottom, where given) to the highest tie's top, with
+    Via1 cuts on each tie inset by inset from its long edges. Returns the ties' boxes and the
+    bars, in the order of ends."""
+    boxes = []
+    for name, box in ties:
+        ptap(cell, name, *box)
+        boxes.append(tuple(box))
+    off, w = bar
+    y0 = min(b[1] for b in boxes) if bottom is None else bottom
+    y1 = max(b[3] for b in boxes)
+    bars = []
+    for end in ends:
+        x = min(b[0] for b in boxes) + off if end < 0 else max(b[2] for b in boxes) - off - w
+        b = (round(x, 3), y0, round(x + w, 3), y1)
+        metal(cell, 2, b)
+        for t in boxes:
+            _cuts(cell, 1, b[0], t[1] + inset, b[2], t[3] - inset)
+        bars.append(b)
+    return boxes, bars
+
+
+def row_positions(widths, gap, centre=True):
+    """x of each unit's left edge in a row of units of the given widths, gap apart, and the
+    row's width (first active to last); centred on x = 0 unless centre is False."""
+    xs, x = [], 0.0
+    for w in widths:
+        xs.append(x)
+        x += w + gap
+    width = x - gap
+    if centre:
+        xs = [v - width / 2 for v in xs]
+    return xs, width
 
 
 def strap(cell, x, w, lines, n=3):

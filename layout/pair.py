@@ -22,14 +22,8 @@ def draw_pair():
     dummy = draw.Mos("pair_dummy", 4, 0.18, 2)
     rows = [["D", "A", "B", "B", "A", "D"], ["D", "B", "A", "A", "B", "D"]]
     row_y = [0.0, -9.0]
-    # x of each unit's left edge
-    xs, x = [], 0.0
-    for kind in rows[0]:
-        xs.append(x)
-        x += (dummy if kind == "D" else unit).width + UNIT_GAP
-    width = x - UNIT_GAP
-    centre = width / 2
-    xs = [v - centre for v in xs]      # the axis of symmetry is x = 0
+    # x of each unit's left edge; the axis of symmetry is x = 0
+    xs, width = draw.row_positions([(dummy if k == "D" else unit).width for k in rows[0]], UNIT_GAP)
     net = {"A": ("LP", "GP"), "B": ("LN", "GN")}
     # Metal4 lines: drains above, sources and gates below
     top = row_y[0] + 4
@@ -42,19 +36,12 @@ def draw_pair():
              "GP": (-half, bottom - 6 - LINE_H, half, bottom - 6), "GN": (-half, bottom - 8 - LINE_H, half, bottom - 8)}
     for name, box in lines.items():
         metal(cell, 4, box)
-    # ties: above row 0, between the rows, below row 1 (every active within 5 um of one)
+    # ties: above row 0, between the rows, below row 1 (every active within 5 um of one),
+    # joined on Metal2 at both ends: VSS
     ties = [(top + 0.8, top + 1.8), (row_y[1] + 4 + 1.2, row_y[0] - 0.72 - 1.2), (bottom - 2.0, bottom - 1.0)]
     tx = round(width / 2 + 3, 3)
-    for k, (y0, y1) in enumerate(ties):
-        draw.ptap(cell, f"pair_tie{k}", -tx, round(y0, 3), tx, round(y1, 3))
-    ties = [(-tx, round(y0, 3), tx, round(y1, 3)) for y0, y1 in ties]
-    # the ties joined on Metal2 at both ends: VSS
-    for x in (-tx + 0.3, tx - 1.1):
-        bar = (round(x, 3), ties[2][1], round(x + 0.8, 3), ties[0][3])
-        metal(cell, 2, bar)
-        for t in ties:
-            draw._cuts(cell, 1, bar[0], t[1] + 0.2, bar[2], t[3] - 0.2)
-    vss = (round(tx - 1.1, 3), ties[2][1], round(tx - 0.3, 3), ties[0][3])
+    ties, (_, vss) = draw.tie_rows(cell, [(f"pair_tie{k}", (-tx, round(y0, 3), tx, round(y1, 3)))
+                                          for k, (y0, y1) in enumerate(ties)], bar=(0.3, 0.8), inset=0.2)
     # units and their straps: slot s of a unit's 14 is at unit x + 0.6 + s * STRAP_P
     for r, (kinds, y) in enumerate(zip(rows, row_y)):
         for kind, x0 in zip(kinds, xs):
@@ -90,7 +77,7 @@ def draw_pair():
         lo = tuple(round(v, 3) for v in (rx + 0.02, ry - 0.53, rx + 0.48, ry - 0.13))   # pad 0.46 x 0.4: M2.d area
         hi = tuple(round(v, 3) for v in (rx + 0.02, ry + 19.13, rx + 0.48, ry + 19.53))
         via(cell, 1, 3, lo)
-        strap(cell, lo[0], 0.46, [(lines[gate], 4)] + [((lo[0], lo[1], lo[2], lo[3]), 3)] * 0)
+        strap(cell, lo[0], 0.46, [(lines[gate], 4)])
         metal(cell, 3, (lo[0], lines[gate][1], lo[2], lo[3]))
         via(cell, 1, 4, hi)
         heads.append(hi)
@@ -120,7 +107,7 @@ def draw_pair():
         run = (min(mid - 1, line[0] if side < 0 else line[2]), round(reach - 2, 3), max(mid + 1, line[0] if side < 0 else line[2]), round(reach, 3))
         metal(cell, 6, tuple(round(v, 3) for v in run))
         xe = line[0] if side < 0 else line[2] - 2
-        metal(cell, 4, (round(min(xe, line[0]), 3), line[1], round(max(xe + 2, line[2]), 3), line[3]) if False else (round(xe, 3), line[1], round(xe + 2, 3), round(reach, 3)))
+        metal(cell, 4, (round(xe, 3), line[1], round(xe + 2, 3), round(reach, 3)))
         via(cell, 4, 6, (round(xe, 3), round(reach - 2, 3), round(xe + 2, 3), round(reach, 3)))
     lines["VSS"] = vss
     return cell, lines, width

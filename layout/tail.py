@@ -33,11 +33,8 @@ def draw_tail():
     unit = draw.Mos("tail_unit", 10, 1.1, 7)
     dummy = draw.Mos("tail_dummy", 10, 1.1, 2)
     kinds = ["D"] + ["A" if k % 2 == 0 else "B" for k in range(23)] + ["D"]
-    xs, x = [], 0.0
-    for kind in kinds:
-        xs.append(x)
-        x += (dummy if kind == "D" else unit).width + UNIT_GAP
-    row_r = x - UNIT_GAP               # right end of the row's actives
+    # x of each unit's left edge from 0; row_r: the right end of the row's actives
+    xs, row_r = draw.row_positions([(dummy if k == "D" else unit).width for k in kinds], UNIT_GAP, centre=False)
     # the right-hand part: columns A (XRS1, XMSE1), B (XRS2, XMSB2), C (XMSE2), D (XRF)
     se1 = draw.Mos("tail_se1", 4, 0.13, 24)
     sw2 = draw.Mos("tail_sw2", 4, 0.13, 44)
@@ -62,16 +59,11 @@ def draw_tail():
     lines["VBT"] = (round(colD - 1, 3), 23.0, right, 24.0)
     for box in lines.values():
         metal(cell, 4, box)
-    # ties: above the row and the switches, below the row (every N+ within 5 um of one)
+    # ties: above the row and the switches, below the row (every N+ within 5 um of one),
+    # joined on Metal2 at the left end; a Metal4 spine from there down to the caps
     hi = (left, 10.8, round(colC + sw2.width + 2, 3), 11.8)
     lo = (left, -2.72, round(row_r + 3, 3), -1.72)
-    draw.ptap(cell, "tail_tie_hi", *hi)
-    draw.ptap(cell, "tail_tie_lo", *lo)
-    # the ties joined on Metal2 at the left end; a Metal4 spine from there down to the caps
-    bar = (left + 0.3, lo[1], left + 1.1, hi[3])
-    metal(cell, 2, bar)
-    for t in (hi, lo):
-        draw._cuts(cell, 1, bar[0], t[1] + 0.2, bar[2], t[3] - 0.2)
+    _, (bar,) = draw.tie_rows(cell, [("tail_tie_hi", hi), ("tail_tie_lo", lo)], bar=(0.3, 0.8), inset=0.2, ends=(-1,))
     # the tail units and their straps: 7 slots a unit, 1.5 um apart
     for kind, x0 in zip(kinds, xs):
         mos = dummy if kind == "D" else unit

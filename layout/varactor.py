@@ -29,12 +29,8 @@ def draw_varactor():
     dummy = draw.Mos("var_dummy", 5, 0.5, 2, joined=True)
     rows = [["D", "A", "B", "B", "A", "D"], ["D", "B", "A", "A", "B", "D"]]
     row_y = [0.0, -10.0]
-    xs, x = [], 0.0
-    for kind in rows[0]:
-        xs.append(x)
-        x += (dummy if kind == "D" else unit).width + UNIT_GAP
-    width = x - UNIT_GAP
-    xs = [v - width / 2 for v in xs]   # the axis of symmetry is x = 0
+    # x of each unit's left edge; the axis of symmetry is x = 0
+    xs, width = draw.row_positions([(dummy if k == "D" else unit).width for k in rows[0]], UNIT_GAP)
     half = width / 2
     tx = round(half + 3, 3)            # ties' half length
     xr = round(tx + 3, 3)              # risers' inner edge, each side
@@ -51,22 +47,15 @@ def draw_varactor():
     lines = {k: tuple(round(v, 3) for v in b) for k, b in lines.items()}
     for box in lines.values():
         metal(cell, 4, box)
-    # ties: above row 0, between the rows, below row 1
+    # ties: above row 0, between the rows, below row 1, joined on Metal2 at both ends down
+    # past VTUNE's line to a Via2/3 and a Metal4 lead to the bottom edge: VSS
     ties = [(top + 0.8, top + 1.8), (row_y[1] + unit.height + 1.2, row_y[0] - 0.72 - 1.2), (bottom - 2.0, bottom - 1.0)]
-    for k, (y0, y1) in enumerate(ties):
-        draw.ptap(cell, f"var_tie{k}", -tx, round(y0, 3), tx, round(y1, 3))
-    ties = [(-tx, round(y0, 3), tx, round(y1, 3)) for y0, y1 in ties]
-    # the ties joined on Metal2 at both ends, down past VTUNE's line to a Via2/3 and a
-    # Metal4 lead to the bottom edge: VSS
     vss_y = round(lines["VTUNE"][1] - 2 - H, 3)
+    ties, bars = draw.tie_rows(cell, [(f"var_tie{k}", (-tx, round(y0, 3), tx, round(y1, 3)))
+                                      for k, (y0, y1) in enumerate(ties)], bar=(0.3, 0.8), inset=0.2, bottom=vss_y)
     vss_pads = []
-    for side in (-1, 1):
-        bx = round(-tx + 0.3, 3) if side < 0 else round(tx - 1.1, 3)
-        bar = (bx, vss_y, round(bx + 0.8, 3), ties[0][3])
-        metal(cell, 2, bar)
-        for t in ties:
-            draw._cuts(cell, 1, bar[0], t[1] + 0.2, bar[2], t[3] - 0.2)
-        px = bx if side < 0 else round(bx + 0.8 - 2, 3)
+    for side, bar in zip((-1, 1), bars):
+        px = bar[0] if side < 0 else round(bar[2] - 2, 3)
         pad = (px, vss_y, round(px + 2, 3), round(vss_y + H, 3))
         via(cell, 2, 4, pad)
         vss_pads.append(pad)
