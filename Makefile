@@ -9,7 +9,7 @@ BAND ?= 0
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size tune pn pn-sides crossings layout layout-check blocks blocks-check model datasheet test clean
+.PHONY: all tables size tune pn pn-sides crossings layout extract layout-check blocks blocks-check model datasheet test clean
 
 all: tables size
 
@@ -29,7 +29,7 @@ size:
 # status is printed, not used: the target fails unless the run left one post log with the
 # band's reach (f_lowest_ghz and f_highest_ghz: every point live and settled).
 TUNE_OUT = build/tune/$(CORNER)_band$(BAND)
-tune:
+tune: extract
 	@signoff sim signoff/chunktank.toml tune --corner $(CORNER) --at band=$(BAND) --out $(TUNE_OUT); \
 	echo "make tune: signoff sim exited $$?"
 	@set -- $(TUNE_OUT)/spec/tune/*/post.log; \
@@ -39,26 +39,40 @@ tune:
 	{ echo "make tune: no band reach in $$1 (a point without a live, settled swing)"; exit 1; }
 
 # phase-noise estimate at 100 kHz, 1 MHz, 10 MHz (an estimate: see pn/README.md)
-pn:
+pn: extract
 	signoff sim signoff/chunktank.toml pn --corner $(CORNER) --at band=$(BAND) --out build/pn/$(CORNER)_band$(BAND)
 
 # func in both bands and stress in the high band at the corner crossings (outside CI;
 # about 20 ngspice runs, 3 at once); the table of what they gave is in the design notes
-crossings:
+crossings: extract
 	signoff sim benches/crossings/crossings.toml func stress -j 3 --out build/crossings
 
 # the estimate with real injections on both sides (no mirror), outside CI: each mirrored
 # pair of devices with its two shares and their difference in dB (pn/README.md)
-pn-sides:
+pn-sides: extract
 	$(PYTHON) pn/estimate.py pn/chunktank.toml --sides --corner $(CORNER) --band $(BAND) \
 	  --work build/pn-sides/$(CORNER)_band_$(BAND)
 
 # the drawn core (layout/core.py: the five blocks of layout/BLOCK.py placed and wired; gdstk,
 # the kit's PCells through KLayout) into build/gds/core.gds; its DRC, LVS and extraction are
 # signoff/core.toml's, run by make test
-layout:
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py layout/draw.py layout/pcell.py layout/pair.py layout/varactor.py \
+		layout/bandbank.py layout/tail.py layout/cmlbuf.py
 	@mkdir -p build/gds
-	$(PYTHON) layout/core.py build/gds/core.gds
+	$(PYTHON) layout/core.py $@
+
+# the core's netlist that every bench simulates (the `extracted` key of signoff/core.toml and
+# signoff/chunktank.toml): Magic's extraction through signoff (build/extracted/core.spice),
+# then layout/merge.py, which writes each device's parallel fingers as one instance and
+# keeps every capacitor (design notes: "The drawn core")
+extract: build/extracted/merged/core.spice
+
+build/extracted/merged/core.spice: build/gds/core.gds layout/merge.py $(wildcard spice/*.spice)
+	signoff extract signoff/core.toml core
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/merge.py build/extracted/core.spice $@
 
 # the project's own rule check on the drawn core (LU.b and wide-metal spacing)
 layout-check: layout
@@ -81,7 +95,7 @@ model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 # the project's tests: pytest, then signoff run on each configuration in signoff/
-test:
+test: extract
 	$(PYTHON) -m pytest -q tests
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 

@@ -11,7 +11,7 @@ from draw import metal, via, strap, label
 
 GAP = 3.0                    # between the row's devices
 CAP = 43.9                   # XCB1, XCB2 (2.88 pF a side)
-FIX = 22.0                   # XCFIX
+FIX = 17.2                   # XCFIX
 
 
 def draw_bandbank():

@@ -1,6 +1,6 @@
 # varactor: the MOS varactors of spice/varactor.spice, drawn.
 # Each device (W 1000 um, 200 fingers of 5 um, L 0.5 um, source and drain joined) is four
-# units of 50 fingers in common centroid over two rows (A B B A over B A A B; A = XMV1 on SP,
+# units of 50 fingers in common centroid over two rows (A B B A over A B B A; A = XMV1 on SP,
 # B = XMV2 on SN), with a 2-finger dummy at each row end whose gate, source and drain are
 # VSS. Substrate ties run along every row. The joined source/drains rise on Metal3 straps to
 # the SP and SN lines above, the gates fall to the VTUNE line below. SP and SN go down on
@@ -27,7 +27,11 @@ def draw_varactor():
     cell = gdstk.Cell("varactor")
     unit = draw.Mos("var_unit", 5, 0.5, 50, joined=True)
     dummy = draw.Mos("var_dummy", 5, 0.5, 2, joined=True)
-    rows = [["D", "A", "B", "B", "A", "D"], ["D", "B", "A", "A", "B", "D"]]
+    # One device a column: each lower unit's straps rise past the unit above it, so that
+    # unit is of the same side (A B B A over A B B A; the centroids still coincide). With
+    # B A A B below, SP and SN straps alternated 0.3 um apart over both rows: 280 fF from
+    # SP to SN in the core's extraction (design notes).
+    rows = [["D", "A", "B", "B", "A", "D"], ["D", "A", "B", "B", "A", "D"]]
     row_y = [0.0, -10.0]
     # x of each unit's left edge; the axis of symmetry is x = 0
     xs, width = draw.row_positions([(dummy if k == "D" else unit).width for k in rows[0]], UNIT_GAP)

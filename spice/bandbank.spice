@@ -16,7 +16,9 @@ XMP2 BN BAND VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * (up to 0.47 V) neither forward-biases the junctions nor turns the switch on; RC 140 ns.
 XRM1 BP VBMID VSS rppd w=0.5u l=95u
 XRM2 BN VBMID VSS rppd w=0.5u l=95u
-* Fixed differential 0.73 pF (22 x 22 um), 1.45 pF a side: with the devices' own C it
-* puts both bands' centres at Vtune 0.6 V (architecture: Frequency).
-XCFIX LP LN cap_cmim w=22u l=22u
+* Fixed differential about 0.45 pF (17.2 x 17.2 um; 0.73 pF at 22 um, area scaled), 0.9 pF a
+* side: with the devices' own C and the drawn core's wiring it puts both bands' centres at
+* Vtune 0.6 V (architecture: Frequency). 22 um on the schematic; the extraction added about
+* 0.28 pF differential, and 17.2 um gives it back (design notes: "The extracted core").
+XCFIX LP LN cap_cmim w=17.2u l=17.2u
 .ends bandbank

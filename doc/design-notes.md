@@ -455,3 +455,51 @@ on build/gds/pair.gds, in the order met; the block then passed both and the rule
     the edge along the gate likely counts as junction sidewall. Not mended yet: the retune
     waits for the core's extraction (signoff/pending: layout). The same run took about 17
     minutes wall for func's nine runs, against under 2 on the schematic.
+
+## The drawn core (issue 6, items 10 to 14)
+
+The core (layout/core.py) places the five drawn blocks on one axis, top to bottom:
+varactor, band bank, buffer, pair, tail. LP and LN are two mirrored TopMetal2 trunks, 4 um
+wide at x = -37.7 and +37.7 um, from the header above the varactor (where the coil lands)
+to the pair, with a TopVia2 onto each block's tank pin; the bias, control and output lines
+leave in Metal4 channels between the blocks to the left and right edges; TAIL and the
+pair's VB drop on Metal5 at the axis; a tie ring with Metal2 over it holds every block's
+VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second drawing.
+
+45. **Via1 over Via1 at the ring.** First DRC of the core: 30 V1.c1, 8 V1.a and 4 V1.b
+    where the VSS lines land on the ring. Cause: the ring's own Via1 (every 10 um along each
+    strip) and the landing stack's Via1 fell on the same spot, cut over cut. Fix: a landing
+    stack starts at Metal2, the ring's Metal2 over its whole length; the ring's Via1 stay.
+46. **280 fF from SP to SN in the varactor.** First whole extraction (func, tt, high band,
+    the core extracted, at the first drawing): 0.8978 GHz against 0.99435 on the
+    schematic, -9.7%. The extraction's capacitors by node pair showed SP-SN 280 fF, SP-VTUNE
+    190 fF, SP-VSS 112 fF, and on LP 164 fF of wiring in all (VSS 68, TAIL 52, LN 14).
+    Cause: the varactor's rows were A B B A over B A A B, so each lower unit's
+    source/drain straps rose past a unit of the other side, and SP and SN straps ran
+    0.3 um apart through both rows; a differential 280 fF counts twice in each side's C.
+    Fix in layout/varactor.py: A B B A over A B B A (one device a column; the centroids
+    still coincide): SP-SN 27 fF, and the run gave 0.9178 GHz.
+47. **The kit counts Magic's shared diffusion twice.** Magic writes the joined
+    source/drain diffusion of each varactor side on one finger (as = 171 um^2, ps =
+    2160 um) and as = 0 on the other 199; the kit's sg13_lv_nmos reads as = 0 as "compute
+    it" and gives each of those fingers its own single-finger areas (1.7 um^2 and 10.7 um
+    a side, drain given or not). Each side's junction then had about 850 um^2 and 6400 um
+    of edge where the drawn diffusion has about 360 um^2 and 3240 um (the schematic's
+    formula: 381 um^2, 2162 um): several hundred fF more on SP and SN. Only the varactors
+    (199 a side) and 19 dummies had as = 0 in the core. Fix: the project's own netlist
+    (below, item 48) writes those fingers' as as 1e-30 m^2, which the kit takes as given,
+    so each finger keeps the areas that Magic measured. func, tt, high band: 0.9431 GHz.
+    signoff's own extraction still carries the double count; the core is simulated from
+    the project's netlist (the `extracted` key), which keeps all of Magic's capacitors.
+48. **One device a finger: func took about 17 minutes.** Magic writes each finger as a
+    device: 1066 MOS instances in the core. layout/merge.py writes
+    the core's netlist with the parallel fingers of one device (same gate, bulk, source
+    and drain pair, l and finger) as one instance of m copies, and keeps every capacitor,
+    resistor and line as Magic wrote it: 18 MOS instances, dummies included. func's nine runs at tt, high
+    band, 5.5 minutes wall on 8 cores, about 2.8 CPU minutes a run.
+49. **The extracted core sat 5% low: XCFIX from 22 to 17.2 um.** With items 46 and 47
+    mended, func at tt gave 0.9431 GHz (high band): +0.29 pF differential against the
+    schematic's tank. The fixed cap XCFIX (0.73 pF at 22 um) gives it back at 17.2 um
+    (about 0.45 pF, area scaled). func, tt, nominal, the extracted core: high band
+    0.99174 GHz, 532.5 mV; low band 0.81599 GHz, 528.2 mV (schematic at 22 um: 0.99435 and
+    0.81063 GHz).
