@@ -64,13 +64,14 @@ build/gds/core.gds: layout/core.py layout/draw.py layout/pcell.py layout/pair.py
 	$(PYTHON) layout/core.py $@
 
 # the core's netlist that every bench simulates (the `extracted` key of signoff/core.toml and
-# signoff/chunktank.toml): Magic's extraction through signoff (build/extracted/core.spice),
-# then layout/merge.py, which writes each device's parallel fingers as one instance and
-# keeps every capacitor (design notes: "The drawn core")
+# signoff/chunktank.toml): Magic's extraction through signoff (layout/extract.toml, into
+# build/extracted/core.spice), then layout/merge.py, which writes each device's parallel
+# fingers as one instance of m copies and keeps every capacitor (design notes: "The drawn
+# core")
 extract: build/extracted/merged/core.spice
 
 build/extracted/merged/core.spice: build/gds/core.gds layout/merge.py $(wildcard spice/*.spice)
-	signoff extract signoff/core.toml core
+	signoff extract layout/extract.toml core
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/merge.py build/extracted/core.spice $@
 

@@ -3,12 +3,15 @@
     python3 layout/merge.py IN.spice OUT.spice
 
 IN is a flat netlist that `signoff extract CONFIG CELL` wrote (build/extracted/CELL.spice):
-Magic writes one instance a finger. Fingers with the same model, gate, bulk, unordered
-{drain, source} pair, w, ng, l and every other parameter but ad/as/pd/ps/m are exactly
-parallel in a capacitance-only extraction (no wire resistance), so they become one
-instance, named after the group's first: the finger's own w and ng, m = the finger count,
-and ad/as/pd/ps the group's mean (its sums over m). A finger written with drain and source
-swapped against the group's first has its ad/as and pd/ps swapped before the sum.
+Magic writes one instance a finger. Fingers with the same model, gate, bulk, w, ng, l,
+every other parameter but m, and the same drain and source with the same junction areas on
+each (ad/pd on one node, as/ps on the other, in either orientation) are exactly parallel in
+a capacitance-only extraction (no wire resistance), so they become one instance, named
+after the group's first: the finger's own w, ng and areas, m = the finger count. A finger
+written with drain and source swapped against the group's first has its ad/as and pd/ps
+swapped. Fingers with other areas (a row's end fingers) form groups of their own: a mean
+of unequal areas would not be the same circuit, since the kit's junction takes ps less
+the finger's width, clipped at zero.
 
 Why m and not w summed with ng = the count: the kit's model card makes the outer fringe
 capacitance (PSP's CFR, cfrw = 2e-16/ng for sg13_lv_nmos) one finger's worth for a whole
@@ -17,8 +20,16 @@ of 120 separate 4u fingers. PSP multiplies every current and charge of an instan
 so m copies of the finger are the same circuit; the kit's mismatch draw, sigma over
 sqrt(m l w), is one draw scaled by the whole area, as the schematic's device has.
 
-A finger with as = 0 (or no as) stays alone: the kit then computes its junctions from w
-and ng and ignores the given ad/pd/ps. Every other line (comments, subckt lines,
+A finger with as = 0 is one whose source diffusion Magic wrote on another instance: for a
+joined source/drain (the varactors) Magic writes the whole diffusion of a side on one
+finger (as = 171 um^2, ps = 2160 um in the core) and as = 0 on the others. The kit's
+sg13_lv_nmos reads as <= 1e-50 as "compute the junctions from w and ng", ignoring the
+given ad/pd/ps too, so each such finger would get a single finger's areas again: about
+2.3 times the varactors' drawn junction edge and area (design notes: "The kit counts
+Magic's shared diffusion twice"). Here such fingers form groups of their own, written with
+as = 1e-30 (m^2): a value the kit takes as given, so every finger keeps the areas that
+Magic measured. (A mean over fingers with and without as is not the same circuit: the
+kit's junction takes ps less the finger's width, clipped at zero.) Every other line (comments, subckt lines,
 capacitors, resistors, diodes) is kept as it was, in its order. A line that cannot be
 read, an m other than 1, a unit that cannot be read, a missing or empty input: an error on
 stderr and exit status 2.
@@ -34,6 +45,8 @@ SCALE = {"t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "m": "1e-3", "u": "1
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$")
 JUNCTION = ("ad", "as", "pd", "ps")
 # how a mean is written back: Magic's own units, 12 digits
+# a source area of zero that the kit's sg13_lv_nmos/pmos take as given (their test is as <= 1e-50)
+AS_GIVEN = "1e-30"
 UNIT = {"pd": ("u", "1e-6"), "ps": ("u", "1e-6"), "ad": ("p", "1e-12"), "as": ("p", "1e-12")}
 
 
@@ -130,11 +143,14 @@ def mos_of(n, raw, path):
     rest = tuple((k, value(p[k], where).normalize()) for k in sorted(p)
                  if k not in JUNCTION and k != "m")
     rest += (("ng", ng.normalize()),) if "ng" not in p else ()
-    alone = geo.get("as", Decimal(0)) <= Decimal("1e-50")   # the kit's own test
+    # fingers with as = 0 group apart from the others: a mean would not be the same circuit,
+    # since the kit's junction takes ps less the finger's width, clipped at 0
+    zero = geo.get("as", Decimal(0)) <= Decimal("1e-50")
     return {"name": name, "d": d, "g": g, "s": s, "b": b, "model": model, "params": params,
-            "geo": geo, "alone": alone,
+            "geo": geo,
             "key": (model.lower(), g.lower(), b.lower(),
-                    frozenset((d.lower(), s.lower())), rest)}
+                    frozenset(((d.lower(), geo.get("ad"), geo.get("pd")),
+                               (s.lower(), geo.get("as"), geo.get("ps")))), rest, zero)}
 
 
 def merged_line(group):
@@ -142,7 +158,9 @@ def merged_line(group):
     total = {k: Decimal(0) for k in JUNCTION}
     for inst in group:
         geo = dict(inst["geo"])
-        if inst["d"].lower() != first["d"].lower():   # drain and source swapped
+        side = (inst["d"].lower(), geo.get("ad"), geo.get("pd"))
+        if side != (first["d"].lower(), first["geo"].get("ad"), first["geo"].get("pd")):
+            # drain and source swapped
             geo["ad"], geo["as"] = geo.get("as", Decimal(0)), geo.get("ad", Decimal(0))
             geo["pd"], geo["ps"] = geo.get("ps", Decimal(0)), geo.get("pd", Decimal(0))
         for k in JUNCTION:
@@ -152,14 +170,19 @@ def merged_line(group):
     for key, val in first["params"]:
         k = key.lower()
         seen.add(k)
-        if k in JUNCTION:
+        if k == "as" and total[k] / m <= Decimal("1e-50"):
+            out.append(f"{key}={AS_GIVEN}")       # not the kit's "compute it"
+        elif k in JUNCTION:
             out.append(f"{key}={write_value(k, total[k] / m)}")
         elif k != "m":
             out.append(f"{key}={val}")
     for k in JUNCTION:
         if k not in seen and total[k] != 0:
             out.append(f"{k}={write_value(k, total[k] / m)}")
-    out.append(f"m={m}")
+    if "as" not in seen:
+        out.append(f"as={AS_GIVEN}")
+    if m > 1:
+        out.append(f"m={m}")
     return " ".join([first["name"], first["d"], first["g"], first["s"], first["b"],
                      first["model"]] + out)
 
@@ -185,10 +208,7 @@ def merge(lines, path):
             items.append(("raw", raw))
             continue
         n_in += 1
-        if inst["alone"]:
-            items.append(("raw", raw))
-            n_out += 1
-        elif inst["key"] in groups:
+        if inst["key"] in groups:
             groups[inst["key"]]["members"].append(inst)
         else:
             groups[inst["key"]] = {"members": [inst], "raw": raw}
@@ -198,8 +218,8 @@ def merge(lines, path):
     for kind, thing in items:
         if kind == "raw":
             out.extend(thing)
-        elif len(thing["members"]) == 1:    # a group of one: its own lines, unchanged
-            out.extend(thing["raw"])
+        elif len(thing["members"]) == 1 and not thing["members"][0]["key"][-1]:
+            out.extend(thing["raw"])        # a group of one with its areas: its own lines
         else:
             out.append(merged_line(thing["members"]))
     return out, n_in, n_out

@@ -488,18 +488,28 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     formula: 381 um^2, 2162 um): several hundred fF more on SP and SN. Only the varactors
     (199 a side) and 19 dummies had as = 0 in the core. Fix: the project's own netlist
     (below, item 48) writes those fingers' as as 1e-30 m^2, which the kit takes as given,
-    so each finger keeps the areas that Magic measured. func, tt, high band: 0.9431 GHz.
+    so each finger keeps the areas that Magic measured; such fingers are grouped apart
+    (item 48). func, tt, high band: 0.9431 GHz.
     signoff's own extraction still carries the double count; the core is simulated from
     the project's netlist (the `extracted` key), which keeps all of Magic's capacitors.
 48. **One device a finger: func took about 17 minutes.** Magic writes each finger as a
-    device: 1066 MOS instances in the core. layout/merge.py writes
-    the core's netlist with the parallel fingers of one device (same gate, bulk, source
-    and drain pair, l and finger) as one instance of m copies, and keeps every capacitor,
-    resistor and line as Magic wrote it: 18 MOS instances, dummies included. func's nine runs at tt, high
-    band, 5.5 minutes wall on 8 cores, about 2.8 CPU minutes a run.
+    device: 1066 MOS instances in the core. layout/merge.py (make extract) writes the
+    core's netlist with the parallel fingers of one device as one instance of m copies:
+    same gate, bulk, l, w and ng, and the same drain and source with the same junction
+    areas on each; every capacitor, resistor and line stays as Magic wrote it. 40 MOS
+    instances. m copies and not w summed with ng = the count: the kit's outer fringe
+    (cfrw = 2e-16/ng) gives an ng-finger device one finger's fringe, so the summed form is
+    another circuit (0.98916 against 0.95673 GHz on three extracted blocks; the m form
+    gave Magic's own 0.956725 GHz, 502.684 mV and 2.97296 mW to six digits, func at tt,
+    high band, at 5061d88; nine runs 2 min 55 s against 27 min). Fingers of unequal areas
+    (a row's end fingers) stay in groups of their own: a first form took the group's mean
+    area, which is not the same circuit where the kit takes ps less the finger's width,
+    clipped at zero (0.99174 against 0.99029 GHz, the core at tt, high band). signoff
+    accepts the netlist through the `extracted` key: its LVS matches it and its pex check
+    refuses a wrong m.
 49. **The extracted core sat 5% low: XCFIX from 22 to 17.2 um.** With items 46 and 47
-    mended, func at tt gave 0.9431 GHz (high band): +0.29 pF differential against the
-    schematic's tank. The fixed cap XCFIX (0.73 pF at 22 um) gives it back at 17.2 um
-    (about 0.45 pF, area scaled). func, tt, nominal, the extracted core: high band
-    0.99174 GHz, 532.5 mV; low band 0.81599 GHz, 528.2 mV (schematic at 22 um: 0.99435 and
-    0.81063 GHz).
+    mended, func at tt gave 0.9431 GHz (high band, the mean-area form of item 48; about
+    +0.29 pF differential against the schematic's tank). The fixed cap XCFIX (0.73 pF at
+    22 um) gives it back at 17.2 um (about 0.45 pF, area scaled). func, tt, nominal, the
+    extracted core (merged as item 48 says): high band 0.99029 GHz, 531.8 mV; low band
+    0.81517 GHz, 528.2 mV (the schematic at 22 um: 0.99435 and 0.81063 GHz).
