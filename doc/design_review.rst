@@ -4,7 +4,7 @@ chunktank: the design review table
 Each finding of the design review (round 1, R1 to R7; round 2, R8 to R12) and each case of
 the second review of the plan (cases 1 to 4), with its severity, the fix or the reason for
 none, and the test or run that covers it. Runs are named by bench, corner and conditions;
-every figure comes from the schematic (no block is drawn yet), unless a line says the
+every figure comes from the schematic (the runs before the core was drawn), unless a line says the
 sizing sheet or the estimate. Severity: *binding* where the finding breaks a binding row of
 the specification, *project* where it breaks a row of the project's own or a figure's
 trust, *datasheet* where it only moves a figure that the datasheet prints.
@@ -73,8 +73,12 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
        settled (< 2% across the window) swing, and prints none otherwise.
      - ``startup`` at ss, low band, on a copy with the planted fault pair_gate_own_drain
        (commit 2aa18ff plus the patch): ``final_mv=7.8e-10``, no t90, the row fails as not
-       measured; the planted fault fails function_swing_tt (2.3e-9 mV, ``signoff sim`` of
-       func at tt on a patched copy of 7624326) and is run by ``signoff run``'s faults.
+       measured; the planted fault failed function_swing_tt (2.3e-9 mV, ``signoff sim`` of
+       func at tt on a patched copy of 7624326). With the core drawn, the benches simulate
+       its extraction, so a slip in the pair's schematic reaches no bench: that fault now
+       fails the core's LVS (signoff/core.toml), and the circuit fault aimed at func's
+       swing row is ent_pulldown_on_en (the tail switches' gate pulled down on EN instead
+       of its complement), run by ``signoff run``'s faults in signoff/chunktank.toml.
    * - R8
      - The estimate misreads the ISF where a response outlasts its window: the bank's
        switch 37% of -113.2 dBc/Hz at tt, low band; the pair's devices 12.8% and 3.3%.

@@ -1,8 +1,9 @@
 # chunktank: design notes
 
 Each design failure met on the way, with its cause and its fix. Figures name the run
-that gave them; all come from the schematic (no block is drawn yet) unless a line says
-the model or the sizing sheet.
+that gave them; up to item 43 all come from the schematic, before any block was drawn,
+unless a line says the model or the sizing sheet; from item 44 each says schematic or
+extracted.
 
 ## First circuit (issue 2)
 

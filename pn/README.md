@@ -224,6 +224,25 @@ The high band's figure moved little (-121.7 before S1 was a fast node, -122.1 af
 -121.5 before R8): there the varactor's bias resistors lead, as tuning ports, which R8
 did not touch but for the preset.
 
+## On the extracted core
+
+Since the core is drawn, the estimate reads the core's extraction (make extract): nodes
+below the core are flat (xdut.xcore.xpair_gp for xdut.xcore.xpair.gp), and a device of the
+core is named by Magic's instance (xdut.xcore.x0 is the pair's XM1: drain LP, gate
+xpair_gp, source TAIL); a resistor drawn as segments in series (the varactors' bias
+resistors, 25 of 80 um a side; the tail filter's) is read segment by segment.
+`signoff sim signoff/chunktank.toml pn --corner tt --at band=0`, extracted, at the commit
+that added this section (the mean-area merge, 0.99174 GHz in func): f0 0.9887 GHz, A
+0.568 V, L(1M) -122.78 dBc/Hz (schematic -122.1), Leeson -126.3; 18.7 minutes wall with
+three ngspice runs at once beside other runs (22 runs, 46 ngspice-minutes, longest
+3.3 min): the extraction's 539 capacitors and 63 resistor segments about double a run's
+cost. The largest shares at 1 MHz: the coil's resistors 10.4% each (-132.6; by hand with
+Rp 621 ohm and the run's C and A, -131.1 for the pair in the LC form, 1.5 dB under the
+estimate, as on the schematic where the tank node's h reads above the LC form's); the tail's
+degeneration (x39) 6.4%; the pair's devices x13 and x0 4.6% and 4.4% (mirrored, 0.2 dB
+apart); the tail device (x34) 4.5%; the varactors' bias segments 1.0 to 2.3% each, about
+25% a side together, as the schematic's single resistors (25.3%, 25.2%).
+
 ## Both sides injected (make pn-sides)
 
 `make pn-sides BAND= CORNER=` runs the estimate with `--sides`: no mirror, every
