@@ -40,7 +40,10 @@ Figures from the extracted core so far, each from one `signoff sim` run named be
 | frequency at Vtune 0.6 V, tt | 0.99029 GHz | 0.81517 GHz | func, tt, extracted |
 | differential peak at the divider input, tt | 531.8 mV | 528.2 mV | func, tt, extracted |
 | phase noise at 1 MHz, tt (estimate) | -122.78 dBc/Hz | | pn, tt, extracted (18.7 min wall) |
-PNFF_ROW
+| phase noise at 1 MHz, ff (estimate) | -115.70 dBc/Hz | | pn, ff, extracted (the schematic: -115.24) |
+| largest gate / drain voltage, ff, Vtune 0.1 to 1.1 V | 1.350 / 1.734 V | | stress, ff, extracted |
+| supply pushing, ff | 21.5 MHz/V | | push, ff, extracted |
+| frequency shift 1 us after a 60 mV supply step, ff | 402 MHz/V (missed, signoff/pending) | | push, ff, extracted |
 
 The whole table below is from the last whole run on the schematic, before the core was
 drawn; the whole run on the extracted core is CI's (`signoff run signoff/chunktank.toml`
