@@ -44,8 +44,9 @@ REQUIRED = {
     "bias.spice": ("bias", []),
 }
 KIND_OF = {"XM": "sg13_lv_nmos", "XC": "cap_cmim", "XR": "rppd"}
-# for the operating point: the top level and what it instantiates
-TOP_FILES = ["chunktank.spice", "core.spice", "coil.spice", "wireload.spice"]
+# for the operating point: the top level and what it instantiates (the schematic: the sheet
+# sizes by hand, before the drawing; the extraction is the benches')
+TOP_FILES = ["chunktank.spice", "core.spice", "coil.spice"]
 
 
 class Missing(Exception):
