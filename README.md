@@ -106,10 +106,14 @@ change), pushing 25.0 MHz/V against 40 (ff, high band), the low band's top at ss
 0.8444 GHz against 0.824, standby 0.243 mA against 0.3. Missed: pushing_step, 605 MHz/V
 1 us after a supply step (three attempts recorded, signoff/pending).
 
-CI on a clean clone (86b2183, the last run on record) took 1978 s, 33 minutes: within its
-120-minute limit and above the 30 aimed at. The whole signoff run dominates it (about 26
-minutes, the six phase-noise runs the longest part), then `make layout-check`, `make
-tune` and pytest, about 6 minutes together.
+CI on a clean clone of 7c3f719 (the extracted core) did not end green: in its whole
+signoff run the six phase-noise runs ran at once on eight cores, each at about twice the
+schematic's cost, and two of them (tt and ss, low band) were stopped at the bench's
+40-minute time-out; the four that ended gave, extracted, tt -123.12, ss -123.51 and ff
+-115.70 dBc/Hz (high band) and ff -119.72 (low band). The time-out is now 90 minutes, not
+yet run through CI. Before it, up to make test took 17 minutes (make layout and make
+extract 4, make tune 4, pytest 1); the whole signoff run was still going after 58. The last
+green CI (86b2183, the schematic) took 1978 s, 33 minutes.
 
 ## Commands
 
