@@ -42,6 +42,19 @@ def line_of(lines, name):
     return found[0]
 
 
+def run_ngspice(tmp_path, name, deck):
+    """Writes deck as tmp_path/name beside the kit's .spiceinit and runs ngspice on it in
+    batch mode; it must exit 0."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    shutil.copy(os.path.join(PDK, "libs.tech", "ngspice", ".spiceinit"), tmp_path)
+    (tmp_path / name).write_text(deck)
+    r = subprocess.run([ngspice, "-b", name], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert r.returncode == 0, r.stdout + r.stderr
+    return r
+
+
 def params(line):
     """The parameters of an instance line, numbers shortened to six digits."""
     out = {}
@@ -113,9 +126,6 @@ def test_shared_diffusion_in_ngspice(tmp_path):
     """The merged joined device equals the same fingers with the zero areas written as given
     (1e-30), and has less capacitance than Magic's lines as the kit reads them (it computes
     a single finger's junctions for every as = 0)."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    shutil.copy(os.path.join(PDK, "libs.tech", "ngspice", ".spiceinit"), tmp_path)
     out = tmp_path / "merged.spice"
     assert run(os.path.join(CASES, "joined.spice"), out).returncode == 0
     src = open(os.path.join(CASES, "joined.spice")).read()
@@ -145,10 +155,7 @@ print imag(i(va1)) imag(i(va2)) imag(i(va3))
 .endc
 .end
 """
-    (tmp_path / "joined.sp").write_text(deck)
-    r = subprocess.run([ngspice, "-b", "joined.sp"], cwd=tmp_path, capture_output=True,
-                       text=True, timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert r.returncode == 0, r.stdout + r.stderr
+    r = run_ngspice(tmp_path, "joined.sp", deck)
     got = dict(re.findall(r"^(imag\(i\(va[123]\)\))\s*=\s*(\S+)", r.stdout, re.M))
     assert len(got) == 3, r.stdout
     magic, given, merged_ = (-float(got[f"imag(i(va{k}))"]) for k in (1, 2, 3))
@@ -184,9 +191,6 @@ def test_refused(tmp_path, case, says):
 def test_same_circuit_in_ngspice(tmp_path):
     """Drain current at an operating point and the drain's admittance at 1 GHz, before and
     after the merge, on the kit's typical models: equal within 1e-6."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    shutil.copy(os.path.join(PDK, "libs.tech", "ngspice", ".spiceinit"), tmp_path)
     lines = merged(tmp_path)
     after = "\n".join(lines).replace(".subckt fingers", ".subckt fingers_merged") \
         .replace(".ends fingers", ".ends fingers_merged")
@@ -212,10 +216,7 @@ print real(i(va1)) real(i(va2)) imag(i(va1)) imag(i(va2))
 .endc
 .end
 """
-    (tmp_path / "same.sp").write_text(deck)
-    r = subprocess.run([ngspice, "-b", "same.sp"], cwd=tmp_path, capture_output=True,
-                       text=True, timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert r.returncode == 0, r.stdout + r.stderr
+    r = run_ngspice(tmp_path, "same.sp", deck)
     got = dict(re.findall(r"^(\S+\(i\(va[12]\)\)|i\(va[12]\))\s*=\s*(\S+)", r.stdout, re.M))
     assert len(got) == 6, r.stdout
     for a, b in (("i(va1)", "i(va2)"), ("real(i(va1))", "real(i(va2))"),
@@ -227,9 +228,6 @@ print real(i(va1)) real(i(va2)) imag(i(va1)) imag(i(va2))
 def test_summed_width_is_not_the_same_circuit(tmp_path):
     """Why merge.py writes m and not w summed with ng: the kit's outer fringe (cfrw =
     2e-16/ng) makes w = 12u ng = 3 lose two thirds of three 4u fingers' fringe."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    shutil.copy(os.path.join(PDK, "libs.tech", "ngspice", ".spiceinit"), tmp_path)
     models = os.path.join(PDK, "libs.tech", "ngspice", "models")
     finger = "ad=0.76p pd=4.38u as=0.76p ps=4.38u l=0.18u pre_layout=0"
     deck = f"""three fingers as m and as summed w
@@ -246,10 +244,7 @@ print imag(i(va1)) imag(i(va2))
 .endc
 .end
 """
-    (tmp_path / "ng.sp").write_text(deck)
-    r = subprocess.run([ngspice, "-b", "ng.sp"], cwd=tmp_path, capture_output=True,
-                       text=True, timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert r.returncode == 0, r.stdout + r.stderr
+    r = run_ngspice(tmp_path, "ng.sp", deck)
     got = dict(re.findall(r"^(imag\(i\(va[12]\)\))\s*=\s*(\S+)", r.stdout, re.M))
     assert len(got) == 2, r.stdout
     c_m = -float(got["imag(i(va1))"]) / (2 * math.pi * 1e9)
