@@ -141,8 +141,10 @@ class Setup:
             lines.append(f".include {os.path.join(self.root, p)}")
         open(self.header, "w").write("\n".join(lines) + "\n")
 
-    def deck(self, title, body, control):
-        """A whole deck: the header, the IP's netlists, the bench, body, control lines."""
+    def deck(self, title, body, control, noise=False):
+        """A whole deck: the header, the IP's netlists, the bench, body, control lines.
+        A deck that runs .noise takes Sparse 1.3 whatever the options say: ngspice 45
+        runs no .noise with KLU (it stops with an error)."""
         opts = self.cfg.get("options", "")
         lines = [f"* {title} {TAG}",
                  f".include {self.header}"]
@@ -150,6 +152,8 @@ class Setup:
         lines += [f".param band={self.band:g} vtune={self.vtune:g}"]
         if opts:
             lines.append(f".options {opts}")
+        if noise:
+            lines.append(".options sparse")
         lines += [self.bench.strip(), body.strip(), ".control", "set num_threads=1"]
         lines += [control.strip(), ".endc", ".end", ""]
         return "\n".join(lines)
@@ -637,7 +641,7 @@ def step_tune(setup, devices, K):
         ctl += [noise_cmd(vname(n), "vnin", setup), f"setplot noise{2*j+3}", f"write tune_v{j}.raw"]
         outs.append(f"tune_v{j}.raw")
     run_ngspice(setup, "tune", setup.deck("pn tuning-port noise at the DC operating point", body,
-                                         "\n".join(ctl)), outs)
+                                         "\n".join(ctl), noise=True), outs)
     p = noise_plot(setup, os.path.join(setup.work, outs[0]))
     f = p["data"][:, 0].real
     gens = generators(p, outs[0])
@@ -684,7 +688,8 @@ def step_devices(setup, devices, volts, f0):
            f"noise v({prev}) vnin lin 1 {f0:.9e} {f0:.9e} 1", "setplot noise3",
            "write dev_f0.raw"]
     run_ngspice(setup, "devices", setup.deck("pn device noise held at each phase",
-                                            "\n".join(lines + chain), "\n".join(ctl)),
+                                            "\n".join(lines + chain), "\n".join(ctl),
+                                            noise=True),
                 ["dev_grid.raw", "dev_f0.raw"])
     grid = noise_plot(setup, os.path.join(setup.work, "dev_grid.raw"))
     at0 = noise_plot(setup, os.path.join(setup.work, "dev_f0.raw"))

@@ -176,6 +176,12 @@ took about 11.5 minutes wall (ISF transients of 1.4 us, 100 s each, on the share
 machine); now 9.8 (tt, low band) and 7.1 (tt, high band), see the runs below. The test
 file takes about a minute on 2 cores.
 
+The transients and DC runs take ngspice's KLU solver (the `options` of pn/chunktank.toml,
+as signoff's header gives them); a deck with .noise adds `.options sparse`, since ngspice
+45 stops on .noise under KLU. On the extracted core, tt, high band, KLU gave the same
+figures as Sparse 1.3 (a func run alike to 7 digits; the DC transfer runs within 2e-7)
+in about 55% of the time: most of a step's time was the factor of the matrix.
+
 ## Product runs after R8 (tt, Vtune 0.6 V, schematic)
 
 `python3 pn/estimate.py pn/chunktank.toml --corner tt --band B` at commit d09aabd (the
