@@ -91,12 +91,20 @@ blocks-check: blocks
 	signoff run layout/blocks.toml --only drc,lvs
 	@for block in $(DRAWN); do $(PYTHON) layout/rules.py build/gds/$$block.gds --top $$block || exit 1; done
 
-# not built yet: each stands in signoff/pending
-model datasheet:
+# the Verilog-A model (model/chunktank.va), compiled by OpenVAF into build/model/; the
+# model bench of signoff/chunktank.toml (model/bench.py) loads it and writes its parameters
+model: build/model/chunktank.osdi
+
+build/model/chunktank.osdi: model/chunktank.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# not built yet: stands in signoff/pending
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 # the project's tests: pytest, then signoff run on each configuration in signoff/
-test: extract
+test: extract model
 	$(PYTHON) -m pytest -q tests
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 

@@ -1046,6 +1046,7 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
     print(f"l10m_dbc = {db(L[1e7]):.2f}")
     print(f"corner_khz = {corner/1e3:.2f}")
     print(f"leeson_1m_dbc = {db(leeson(1e6)):.2f}")
+    write_curve(os.path.join(setup.work, "l_curve.csv"), fgrid, ltot, leeson)
     if setup.plot:
         draw(setup, fgrid, ip_rows, ltot, leeson, corner)
     return {"f0": f0, "amp": amp0, "amp_leeson": amp_l, "L": L, "corner": corner,
@@ -1091,6 +1092,15 @@ def sides_table(setup, cfg, isfdev, rows, fgrid, tot):
     print(f"  largest difference among the held pairs: {worst:.2f} dB "
           f"({'within' if worst <= lim else 'OVER'} {lim:g} dB)")
     setup.sides_worst = worst
+
+
+def write_curve(path, f, ltot, leeson):
+    """L(df) on the offset grid with Leeson's figure beside, for the datasheet."""
+    with open(path, "w") as out:
+        out.write(f"# L(df) {TAG} and Leeson's figure, written by pn/estimate.py\n")
+        out.write("offset_hz,l_dbc,leeson_dbc\n")
+        for x, lv in zip(f, ltot):
+            out.write(f"{x:.6g},{10 * np.log10(lv):.3f},{10 * np.log10(leeson(x)):.3f}\n")
 
 
 def draw(setup, f, rows, ltot, leeson, corner):
