@@ -514,3 +514,25 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     22 um) gives it back at 17.2 um (about 0.45 pF, area scaled). func, tt, nominal, the
     extracted core (merged as item 48 says): high band 0.99029 GHz, 531.8 mV; low band
     0.81517 GHz, 528.2 mV (the schematic at 22 um: 0.99435 and 0.81063 GHz).
+
+## CI time and the model (issue 7)
+
+50. **CI did not end within 120 minutes on the extracted core.** The submission of
+    04dda0f ran `.ci/run` past its 7200 s: every step had passed, signoff/core.toml too,
+    when it was stopped. Cause: the extraction about doubled each transient's cost, and a
+    func run (three 200 ns transients) took 214 s alone, 68 s a transient: 33 s loading the
+    devices and 30 s factoring the matrix (Sparse 1.3), 20029 time points at the 10 ps
+    step. Fix: KLU (`.options klu` in every configuration's [spice] options and in
+    pn/chunktank.toml): the same func run gave the same figures to 7 digits (0.99029 GHz,
+    531.818 mV) in 116 s, the factor 4 s a transient. ngspice 45 runs no .noise under KLU
+    ("Noise simulation is not (yet) supported with 'option KLU'"), so pn's two .noise decks
+    add `.options sparse`, which overrides it (the DC transfer runs under KLU agree with
+    Sparse 1.3 within 2e-7).
+51. **The model's phase node had no operating point.** The first model/chunktank.va held
+    the phase node at zero with `analysis("static")` and integrated it otherwise: ngspice
+    45 found a singular matrix at node ph, gmin and source stepping failed, and only its
+    transient operating point went through. OpenVAF compiles analysis(), but ngspice's
+    OSDI answers it false in the operating point, so the node had only its ddt. Fix: the
+    phase node is held by 1 mS while $abstime is 0 and integrates f with no leak after;
+    over 2 us at 1 GHz each rising zero crossing of the output lies within 0.2 ps of
+    (k + 3/4) / f (tests/test_model.py).
