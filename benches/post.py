@@ -11,13 +11,14 @@ frequency taken where the varactor's bias nodes were not preset to within 2 mV o
 TAIL_DRIFT_MV across the window (design review R12).
 """
 import os
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import osc  # noqa: E402
+from spiceio import netlist, rawfile  # noqa: E402
 
 HERE = os.environ.get("SIGNOFF_DIR", ".")
 VTUNES = ["0.1", "0.35", "0.6", "0.85", "1.1"]
@@ -149,28 +150,10 @@ def push():
     osc.emit("mhz_per_v_step", abs(fa - fb) / abs(v2 - v1) / 1e6)
 
 
-def deck_params(deck, names):
-    """Values of the named .param entries of a deck (plain numbers with SPICE suffixes)."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    found = {}
-    for line in open(deck):
-        if line.lower().startswith(".param"):
-            for key, val in re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+[a-zA-Z]*)", line):
-                num = re.match(r"([0-9.eE+-]+)([a-zA-Z]*)$", val)
-                found[key.lower()] = float(num.group(1)) * scale.get(num.group(2).lower(), 1.0)
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise osc.BenchError(f"{deck}: no .param value for {', '.join(missing)}")
-    return [found[n] for n in names]
-
-
 def stress():
     """Largest |Vg - Vs|, |Vg - Vd|, |Vg - Vb| and |Vd - Vs|, |Vd - Vb|, |Vs - Vb| over every
     MOS device of the IP and the whole run (source and drain are interchangeable), and the
     gate figure in each stretch of the run between the deck's edges."""
-    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "pn"))
-    import netlist
-    import rawfile
     deck = path("run.sp")
     net = netlist.Netlist()
     text = open(deck).read()
@@ -183,7 +166,11 @@ def stress():
                           {"rppd", "cap_cmim"})
     if not mos:
         raise osc.BenchError("no MOS device found under xdut")
-    tb1, tb2, ten_off = deck_params(deck, ["tb1", "tb2", "ten_off"])
+    found = netlist.top_params(net, env)
+    missing = [n for n in ("tb1", "tb2", "ten_off") if n not in found]
+    if missing:
+        raise osc.BenchError(f"{deck}: no .param value for {', '.join(missing)}")
+    tb1, tb2, ten_off = (found[n] for n in ("tb1", "tb2", "ten_off"))
     raw = path("stress.raw")
     plot = rawfile.read_raw(raw)[-1]
     names = [n.lower() for n in plot["names"]]
@@ -230,5 +217,6 @@ if __name__ == "__main__":
         osc.fail(f"usage: post.py {{{','.join(BENCHES)}}}")
     try:
         BENCHES[sys.argv[1]]()
-    except (osc.BenchError, OSError, ValueError, ImportError) as err:
+    except (osc.BenchError, netlist.NetlistError, rawfile.RawError, OSError, ValueError,
+            ImportError) as err:
         osc.fail(str(err))

@@ -53,9 +53,9 @@ import tomllib
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import netlist as NL  # noqa: E402
-from rawfile import RawError, column, read_raw  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from spiceio import netlist as NL  # noqa: E402
+from spiceio.rawfile import RawError, column, read_raw  # noqa: E402
 
 KB = 1.380649e-23
 TAG = "(estimate)"

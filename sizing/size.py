@@ -18,9 +18,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import gmid  # noqa: E402
-import devicelines  # noqa: E402
 import spicerun  # noqa: E402
+from spiceio import netlist, rawfile  # noqa: E402
 
 # ---- the plan's numbers (architecture.md), not sizes -----------------------------------
 L_DIFF = 10e-9            # coil, differential (Frequency)
@@ -44,6 +45,9 @@ REQUIRED = {
     "bias.spice": ("bias", []),
 }
 KIND_OF = {"XM": "sg13_lv_nmos", "XC": "cap_cmim", "XR": "rppd"}
+# the kit's devices, each written with w and l (any other X line is a subcircuit instance)
+KINDS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil",
+         "rhigh", "cap_cmim", "cap_rfcmim"}
 # for the operating point: the top level and what it instantiates (the schematic: the sheet
 # sizes by hand, before the drawing; the extraction is the benches')
 TOP_FILES = ["chunktank.spice", "core.spice", "coil.spice"]
@@ -169,9 +173,9 @@ def run_parallel(jobs, ncores=3):
         key, deck, raw, proc = running.pop(0)
         try:
             spicerun.check(proc, deck, raw)
-            out[key] = spicerun.read_raw(raw)
+            out[key] = rawfile.read_raw(raw)
             Path(raw).unlink()
-        except spicerun.SpiceError as e:
+        except (spicerun.SpiceError, rawfile.RawError) as e:
             out[key] = e
     return out
 
@@ -195,7 +199,7 @@ def main(argv=None):
         if not p.is_file():
             sh.fail(SEC0, fname, "MISSING file", "no sizes invented")
             continue
-        subs, errs = devicelines.parse(p)
+        subs, errs = netlist.as_written(p, KINDS)
         for e in errs:
             sh.fail(SEC0, fname, f"unparsed line: {e}", "")
         if sub not in subs:
@@ -239,7 +243,7 @@ def main(argv=None):
                 continue
             plot = res[-1]
             for band, idx in (("low", 0), ("high", -1)):
-                g = lambda k: float(np.real(plot[k][idx]))  # noqa: E731
+                g = lambda k: float(np.real(rawfile.column(plot, k)[idx]))  # noqa: E731
                 pre = "@n.xdut.xcore."
                 o = {
                     "itail": g(pre + "xpair.xm1.nsg13_lv_nmos[ids]")
@@ -291,8 +295,8 @@ def main(argv=None):
                 var_res[c] = res if isinstance(res, Exception) else \
                     spicerun.SpiceError(f"{len(res)} AC plots, expected {len(VTUNES)}")
                 continue
-            f = np.real(res[0]["frequency"])
-            y = -np.array([p["i(vlp)"] for p in res])           # (Vtune, f) admittance
+            f = np.real(rawfile.column(res[0], "frequency"))
+            y = -np.array([rawfile.column(p, "i(vlp)") for p in res])  # (Vtune, f) admittance
             var_res[c] = {"f": f, "C": y.imag / (2 * np.pi * f), "G": y.real,
                           "vbv": float(jobs[["tt", "ss", "ff"].index(c)][1]
                                        .split("VBV vbv 0 dc ")[1].split()[0])}

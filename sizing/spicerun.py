@@ -1,4 +1,4 @@
-"""Run ngspice with the IHP SG13G2 kit and read its binary raw files.
+"""Run ngspice with the IHP SG13G2 kit; its raw files are read by spiceio/rawfile.py.
 
 Shared by tables.py and size.py. Every run is one thread (`set num_threads=1` in the
 deck), works in a folder under build/ (never the repository), and fails loudly: a
@@ -8,8 +8,6 @@ import os
 import shutil
 import subprocess
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -76,60 +74,3 @@ def check(proc, deck_path, raw_path):
         raise SpiceError(f"ngspice failed on {deck_path} (rc {rc}); log {log}:\n"
                          + ("\n".join(bad[:5]) + "\n" if bad else "") + tail)
 
-
-def run(deck_path, raw_path):
-    proc = start(deck_path)
-    check(proc, deck_path, raw_path)
-    return read_raw(raw_path)
-
-
-def read_raw(path):
-    """Read an ngspice raw file (binary, real or complex). Returns {plotname: {vec: array}}
-    for the last plot, plus a '_plot' entry naming it."""
-    data = Path(path).read_bytes()
-    pos = 0
-    plots = []
-    while pos < len(data):
-        names, nvar, npts, cplx, plot = [], None, None, False, ""
-        while True:
-            end = data.index(b"\n", pos)
-            line = data[pos:end].decode("latin-1")
-            pos = end + 1
-            if line.startswith("Plotname:"):
-                plot = line.split(":", 1)[1].strip()
-            elif line.startswith("Flags:"):
-                cplx = "complex" in line
-            elif line.startswith("No. Variables:"):
-                nvar = int(line.split(":")[1])
-            elif line.startswith("No. Points:"):
-                npts = int(line.split(":")[1])
-            elif line.startswith("Variables:"):
-                for _ in range(nvar):
-                    end = data.index(b"\n", pos)
-                    parts = data[pos:end].decode("latin-1").split()
-                    pos = end + 1
-                    names.append(parts[1])
-            elif line.startswith("Binary:"):
-                break
-            elif line.startswith("Values:"):
-                raise SpiceError(f"{path}: ascii raw file, expected binary")
-        width = 2 if cplx else 1
-        n = nvar * npts * width
-        arr = np.frombuffer(data, dtype="<f8", count=n, offset=pos)
-        pos += n * 8
-        arr = arr.reshape(npts, nvar * width)
-        vecs = {}
-        for i, name in enumerate(names):
-            v = arr[:, 2 * i] + 1j * arr[:, 2 * i + 1] if cplx else arr[:, i]
-            vecs[name] = v
-            # ngspice writes device quantities as i(@..[ids]) or v(@..[vth])
-            if name[:3] in ("i(@", "v(@") and name.endswith(")"):
-                vecs[name[2:-1]] = v
-        vecs["_plot"] = plot
-        plots.append(vecs)
-        # skip trailing newline(s) between plots
-        while pos < len(data) and data[pos:pos + 1] in (b"\n", b"\r"):
-            pos += 1
-    if not plots:
-        raise SpiceError(f"{path}: no plot in raw file")
-    return plots

@@ -22,7 +22,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import spicerun  # noqa: E402
+from spiceio import rawfile  # noqa: E402
 
 OUT = spicerun.ROOT / "build" / "tables"
 WORK = OUT / "work"
@@ -69,10 +71,10 @@ def deck(dev, corner):
     return "\n".join(lines) + "\n", names, saves
 
 
-def build(dev, corner, vecs, names):
+def build(dev, corner, plot, names):
     model = DEVICES[dev]
-    vg = np.abs(vecs["v(g)"])
-    vd = np.abs(vecs["v(d)"])
+    vg = np.abs(rawfile.column(plot, "v(g)"))
+    vd = np.abs(rawfile.column(plot, "v(d)"))
     vgs = np.round(np.unique(np.round(vg, 6)), 6)
     vds = np.round(np.unique(np.round(vd, 6)), 6)
     nvg, nvd = len(vgs), len(vds)
@@ -86,10 +88,10 @@ def build(dev, corner, vecs, names):
     for n in names:
         i, j = (int(x) for x in n[2:].split("_"))
         for p in PARAMS:
-            key = f"@n.{n}.n{model}[{p}]"
-            if key not in vecs:
-                raise spicerun.SpiceError(f"{dev} {corner}: vector {key} missing from raw")
-            raw[p][i, j] = vecs[key].reshape(nvd, nvg)
+            try:
+                raw[p][i, j] = rawfile.column(plot, f"@n.{n}.n{model}[{p}]").reshape(nvd, nvg)
+            except rawfile.RawError as e:
+                raise spicerun.SpiceError(f"{dev} {corner}: {e}") from None
     mag = lambda a: np.abs(a)  # noqa: E731  (pmos signs)
     out = {
         "device": model, "corner": corner, "temp": spicerun.CORNERS[corner][3],
@@ -150,8 +152,7 @@ def main():
         spicerun.check(proc, job[2], job[3])
         done.append(job)
     for dev, corner, deck_path, raw, names in done:
-        vecs = spicerun.read_raw(raw)[-1]
-        t = build(dev, corner, vecs, names)
+        t = build(dev, corner, rawfile.read_raw(raw)[-1], names)
         weak, strong = sanity(t, f"{dev} {corner}")
         np.savez_compressed(OUT / f"{dev}_{corner}.npz", **t)
         raw.unlink()                                   # no waveform files left behind
@@ -165,6 +166,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except spicerun.SpiceError as e:
+    except (spicerun.SpiceError, rawfile.RawError) as e:
         print(f"FAIL: {e}", file=sys.stderr)
         sys.exit(1)

@@ -11,7 +11,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sizing"))
 import gmid  # noqa: E402
-import devicelines  # noqa: E402
 
 
 @pytest.fixture(scope="session")
@@ -82,24 +81,3 @@ def test_size_fails_on_missing_file(tables, tmp_path):
     r = run_size(d, tmp_path / "work")
     assert r.returncode != 0
     assert "tail.spice" in r.stdout and "MISSING file" in r.stdout
-
-
-def test_unparsed_line_is_an_error(tmp_path):
-    p = tmp_path / "x.spice"
-    p.write_text(".subckt pair LP LN TAIL VB VSS\nXM1 LP GP TAIL VSS sg13_lv_nmos w=10u l=0.13u\n"
-                 "garbage here\n.ends pair\n")
-    subs, errs = devicelines.parse(p)
-    assert errs and "garbage" in errs[0]
-    assert subs["pair"].devices["XM1"].w == pytest.approx(10e-6)
-
-
-def test_param_expressions(tmp_path):
-    p = tmp_path / "b.spice"
-    p.write_text(".subckt b A VSS\n.param wp=16u ngp=8\n"
-                 "XM1 A A VSS VSS sg13_lv_nmos w={wp} l=0.13u ng={ngp} m=2 ; note\n"
-                 "XC1 A VSS cap_cmim w={2*wp}\n+ l=8u\n.ends b\n")
-    subs, errs = devicelines.parse(p)
-    assert not errs
-    m = subs["b"].devices["XM1"]
-    assert (m.w, m.p["ng"], m.m) == (pytest.approx(16e-6), 8, 2)
-    assert subs["b"].devices["XC1"].w == pytest.approx(32e-6)

@@ -15,8 +15,8 @@ import os
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-sys.path.insert(0, os.path.join(ROOT, "pn"))
-import netlist  # noqa: E402
+sys.path.insert(0, ROOT)
+from spiceio import netlist  # noqa: E402
 
 OUT = os.path.join(ROOT, "benches", "lib", "stress_save.spice")
 LEAVES = ["pair", "varactor", "bandbank", "tail", "cmlbuf", "bias", "coil", "core", "chunktank"]

@@ -182,10 +182,21 @@ numpy, pytest, matplotlib and gdstk (.ci/run installs these in a virtual environ
 | benches/ | func, tune, startup, push, standby, stress (plain ngspice decks), post.py (their figures), lib/ (bench sources, the divide-by-two load, the varactor preset, shared readers), blocks/ (the buffer's block bench), crossings/ (the corner crossings' configuration, outside CI) |
 | pn/ | the phase-noise estimate (pn/README.md) |
 | sizing/ | gm/ID tables and the sizing sheet |
+| spiceio/ | the project's readers: rawfile.py (ngspice raw files) and netlist.py (SPICE decks) |
 | signoff/ | the configuration, the locked limits, pending |
 | tests/ | pytest files; cases/ (inputs written here), faults/ (planted faults), fixtures/ |
 | layout/ | core.py (the drawn core), the drawn blocks (pair.py, varactor.py, bandbank.py, tail.py, cmlbuf.py), draw.py (primitives), pcell.py (one kit PCell through KLayout), merge.py (the extraction's fingers merged), extract.toml (Magic's extraction of the core), rules.py (LU.b and wide-metal spacing), samegds.py (two drawings' shapes XORed), blocks.toml (each block's DRC and LVS alone), plot.py (the layout pictures) |
 | doc/ | design-notes.md (each design failure, its cause and fix), design_review.rst (the review table), img/ (plots with their generators) |
+
+ngspice's raw files and SPICE netlists are each read by one module of the project's own,
+spiceio/rawfile.py and spiceio/netlist.py: the phase-noise estimate, the gm/ID tables, the
+sizing sheet and the stress bench all import them. spicelib (PyPI) reads every raw file
+that ngspice 45 writes here alike to the bit (op, dc, tran, ac and noise, binary and
+ascii, appended plots), but it would bring scipy and psutil into build/venv (about 115 MB)
+in place of a hundred lines, and it edits netlists without flattening them with evaluated
+parameters, which the estimate and the stress bench need. layout/merge.py keeps its own
+line reader: it writes Magic's netlist back line for line, comments and case kept, and
+compares values exactly as decimals, where spiceio evaluates them as floats.
 
 ## Standby
 
