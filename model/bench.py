@@ -29,18 +29,18 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import osc  # noqa: E402
 import params as P  # noqa: E402
+from spiceio import runlog  # noqa: E402
 
 FIT = [0.1, 0.35, 0.6, 0.85, 1.1]
 CHECK = [0.225, 0.475, 0.975]
 CURVE = [round(0.1 + 0.05 * k, 2) for k in range(21)]
 OSDI = os.path.join(ROOT, "build", "model", "chunktank.osdi")
 JOBS = 3                       # ngspice runs at once, one thread each
-ERRLINE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|"
-                     r"singular matrix|no such vector", re.I)
 
 
 class Fail(Exception):
@@ -64,13 +64,7 @@ def ngspice(folder, deck_name, text):
         code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=lf,
                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = open(log, errors="replace").read()
-    bad = [ln.strip() for ln in text.splitlines() if ERRLINE.search(ln)]
-    # a singular matrix on the way to an operating point that gmin stepping then reached
-    # is no failure (the rule of pn/estimate.py); one that no stepping resolved is
-    if re.search(r"(?i)gmin stepping completed", text) and not re.search(
-            r"(?i)gmin stepping failed|source stepping failed|no convergence", text):
-        bad = [ln for ln in bad if ERRLINE.search(
-            re.sub(r"(?i)warning: singular matrix:?(\s*check node \S+)?", "", ln))]
+    bad = runlog.errors(text)
     if code != 0 or bad:
         raise Fail(f"{deck}: ngspice exited {code}" + (f": {bad[0]}" if bad else "")
                    + f" (log {log})")

@@ -55,6 +55,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from spiceio import netlist as NL  # noqa: E402
+from spiceio import runlog  # noqa: E402
 from spiceio.rawfile import RawError, column, read_raw  # noqa: E402
 
 KB = 1.380649e-23
@@ -65,8 +66,6 @@ CORNERS = {  # outside signoff: the kit's corner libraries, temperature, supply
     "ff": ("mos_ff", "res_bcs", "cap_bcs", 85.0, 1.32),
 }
 FLICKER = re.compile(r"flicker|1/f|1overf", re.I)
-ERRLINE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|"
-                     r"singular matrix|no such vector|doanalyses", re.I)
 
 
 class Fail(Exception):
@@ -195,15 +194,7 @@ def run_ngspice(setup, name, text, outputs):
 def check_run(setup, name, code, outputs):
     log = os.path.join(setup.work, f"{name}.log")
     text = open(log, errors="replace").read()
-    bad = [ln.strip() for ln in text.splitlines() if ERRLINE.search(ln)]
-    # A singular matrix met on the way to an operating point that gmin stepping then
-    # reached is no failure; one that no stepping resolved is.
-    if re.search(r"(?i)gmin stepping completed", text) and not re.search(
-            r"(?i)gmin stepping failed|source stepping failed|no convergence", text):
-        # (ngspice may print the warning after other output on one line: drop the warning
-        # itself and keep the line only if something else in it is an error)
-        bad = [ln for ln in bad if ERRLINE.search(
-            re.sub(r"(?i)warning: singular matrix:?(\s*check node \S+)?", "", ln))]
+    bad = runlog.errors(text)
     if code != 0 or bad:
         raise Fail(f"{log}: ngspice failed (exit {code}): {'; '.join(bad[:3]) or 'see the log'}")
     for o in outputs:
