@@ -34,7 +34,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import osc  # noqa: E402
 import params as P  # noqa: E402
-from spiceio import runlog  # noqa: E402
+from spiceio import kit, runlog  # noqa: E402
 
 FIT = [0.1, 0.35, 0.6, 0.85, 1.1]
 CHECK = [0.225, 0.475, 0.975]
@@ -189,12 +189,10 @@ def main():
     for f in (header, netlist):
         if not os.path.isfile(f):
             raise Fail(f"{f}: missing")
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    init = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(init):
-        raise Fail(f"{init}: missing")
-    shutil.copy(init, os.path.join(work, ".spiceinit"))
-    os.environ.update(PDK_ROOT=pdk, PDK="ihp-sg13g2")
+    try:
+        os.environ.update(kit.spiceinit(work))
+    except kit.KitError as e:
+        raise Fail(str(e))
 
     points = FIT + CHECK
     with cf.ThreadPoolExecutor(max_workers=JOBS) as pool:

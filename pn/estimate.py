@@ -45,7 +45,6 @@ import concurrent.futures as cf
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -55,7 +54,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from spiceio import netlist as NL  # noqa: E402
-from spiceio import runlog  # noqa: E402
+from spiceio import kit, runlog  # noqa: E402
 from spiceio.rawfile import RawError, column, read_raw  # noqa: E402
 
 KB = 1.380649e-23
@@ -112,12 +111,10 @@ class Setup:
         for f in self.leaves + self.upper:
             if not os.path.isfile(f):
                 raise Fail(f"{f}: missing")
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        init = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-        if not os.path.isfile(init):
-            raise Fail(f"{init}: missing")
-        shutil.copy(init, os.path.join(self.work, ".spiceinit"))
-        self.env = dict(os.environ, PDK_ROOT=pdk, PDK="ihp-sg13g2")  # the kit is IHP whatever the shell says
+        try:
+            self.env = kit.spiceinit(self.work)
+        except kit.KitError as e:
+            raise Fail(str(e))
         self.kt = KB * (self.temp + 273.15)
         self.jobs = int(args.jobs)
         self.times = {}
