@@ -182,7 +182,8 @@ numpy, pytest, matplotlib and gdstk (.ci/run installs these in a virtual environ
 | benches/ | func, tune, startup, push, standby, stress (plain ngspice decks), post.py (their figures), lib/ (bench sources, the divide-by-two load, the varactor preset, shared readers), blocks/ (the buffer's block bench), crossings/ (the corner crossings' configuration, outside CI) |
 | pn/ | the phase-noise estimate (pn/README.md) |
 | sizing/ | gm/ID tables and the sizing sheet |
-| spiceio/ | the project's readers: rawfile.py (ngspice raw files) and netlist.py (SPICE decks) |
+| spiceio/ | the project's readers: rawfile.py (ngspice raw files) and netlist.py (SPICE decks); runlog.py (the lines of an ngspice log that void a run) and kit.py (the kit's .spiceinit in a run folder) |
+| model/ | chunktank.va (the Verilog-A model, `make model`), bench.py (the model bench: transistors and model at the same corner), params.py (the model's parameter file) |
 | signoff/ | the configuration, the locked limits, pending |
 | tests/ | pytest files; cases/ (inputs written here), faults/ (planted faults), fixtures/ |
 | layout/ | core.py (the drawn core), the drawn blocks (pair.py, varactor.py, bandbank.py, tail.py, cmlbuf.py), draw.py (primitives), pcell.py (one kit PCell through KLayout), merge.py (the extraction's fingers merged), extract.toml (Magic's extraction of the core), rules.py (LU.b and wide-metal spacing), samegds.py (two drawings' shapes XORed), blocks.toml (each block's DRC and LVS alone), plot.py (the layout pictures) |
