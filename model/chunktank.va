@@ -1,7 +1,9 @@
 // chunktank: behavioural model of the two-band 1 GHz LC VCO, for a PLL's loop.
 //
-//   f(Vtune)  per band, a monotone cubic (Steffen) through five points (v1..v5, f?1..f?5)
-//             that the model bench measures on the extracted core at the same corner
+//   f(Vtune)  per band, f = 1 GHz / sqrt(c), c a monotone cubic (Steffen's) through
+//             c = (1 GHz / f)^2 at five points (v1..v5, f?1..f?5) that the model bench
+//             measures on the extracted core at the same corner; c goes as the tank's
+//             capacitance (chosen on 21-point curves: model/README.md)
 //   phase     d(ph)/dt = f on the internal node ph (1 V = 1 cycle), integrated by ddt;
 //             ph = 0 in the operating point
 //   outputs   OUTP, OUTN = vcm +- (a/2) cos(2 pi ph), each through rout
@@ -49,8 +51,19 @@ module chunktank(VDD, VSS, IREF, EN, BAND, VTUNE, OUTP, OUTN);
     localparam real cph = 1e-12;
     // width of the EN and BAND level steps (V)
     localparam real vlevel = 0.02;
+    // floor of c outside the five points (f at most 1000 GHz): keeps the square root real
+    localparam real cmin = 1e-6;
 
     real vdd, en_on, band_lo, vt, fh, fl, f, a, run, gdc;
+
+    // (1 GHz / f)^2: proportional to the tank's capacitance
+    analog function real c;
+        input fr;
+        real fr;
+        begin
+            c = (1e9 / fr) * (1e9 / fr);
+        end
+    endfunction
 
     // Steffen's slope at an inner point from its two neighbouring intervals
     analog function real slope_in;
@@ -95,7 +108,7 @@ module chunktank(VDD, VSS, IREF, EN, BAND, VTUNE, OUTP, OUTN);
         end
     endfunction
 
-    // f(x) through (v1..v5, y1..y5): Steffen's monotone cubic inside, the end slope's
+    // y(x) through (v1..v5, y1..y5): Steffen's monotone cubic inside, the end slope's
     // line outside
     analog function real curve;
         input x, x1, x2, x3, x4, x5, y1, y2, y3, y4, y5;
@@ -132,8 +145,11 @@ module chunktank(VDD, VSS, IREF, EN, BAND, VTUNE, OUTP, OUTN);
         band_lo = 0.5 * (1 + tanh((V(BAND, VSS) - 0.5 * vdd) / vlevel));
         vt = V(VTUNE, VSS);
 
-        fh = curve(vt, v1, v2, v3, v4, v5, fh1, fh2, fh3, fh4, fh5);
-        fl = curve(vt, v1, v2, v3, v4, v5, fl1, fl2, fl3, fl4, fl5);
+        // the curve is drawn through c = (1 GHz / f)^2, which goes as the tank's capacitance
+        fh = 1e9 / sqrt(max(curve(vt, v1, v2, v3, v4, v5, c(fh1), c(fh2), c(fh3), c(fh4),
+                                  c(fh5)), cmin));
+        fl = 1e9 / sqrt(max(curve(vt, v1, v2, v3, v4, v5, c(fl1), c(fl2), c(fl3), c(fl4),
+                                  c(fl5)), cmin));
         f = fh + (fl - fh) * band_lo;
         a = (ah + (al - ah) * band_lo) * en_on;
 
