@@ -20,11 +20,12 @@ Files:
 `make model-curves` runs all of it (outside CI): 42 func runs, 3 at once, then curves.py
 and choose.py. The test of the candidates is tests/test_interp.py.
 
-**The run.** `signoff sim model/curves.toml func -j 3 --out build/model-curves` (the
-target's command) at commit b058ef0: 42 runs, none failed, 26.3 minutes wall with 3 at once
-beside other work on the machine; tt (1.2 V, 27 C), nominal, the extracted core (make
-extract: Magic's netlist, fingers merged, 539 capacitors) with the bias block's schematic
-and the lumped coil. Each point is func's own measure (benches/post.py func): the
+**The run.** `make model-curves` at commit 93b4392: 42 func runs, none failed, 24.1
+minutes wall with 3 at once beside other work on the machine; tt (1.2 V, 27 C), nominal,
+the extracted core (make extract: Magic's netlist, fingers merged, 539 capacitors) with the
+bias block's schematic and the lumped coil. A first run of the same `signoff sim` command
+at b058ef0 (same circuit and benches, 26.3 minutes) gave every figure alike to the 6 digits
+printed. Each point is func's own measure (benches/post.py func): the
 frequency from the rising zero crossings of the differential output between 150 and 200 ns,
 after the varactor's bias preset, taken only from a live, settled swing. The deck's Vtune
 is signoff's `.param vtune` (the printed deck shows it last, and the initial transient
