@@ -32,7 +32,7 @@ is signoff's `.param vtune` (the printed deck shows it last, and the initial tra
 solution shows the VTUNE node at that value). Both curves fall with Vtune at every step;
 the least swing is 421.8 mV (high band, 1.1 V) and 467.4 mV (low band, 1.1 V). The high
 band runs from 1.14088 to 0.85923 GHz and the low band from 0.88103 to 0.73071 GHz. Each
-is an S with a slow bend above and a sharp one below: the slope grows from 0.04 GHz/V at
+is an S with a slow bend at low Vtune and a sharp one at high Vtune: the slope grows from 0.04 GHz/V at
 0.1 V to 0.67 GHz/V at 0.65 to 0.7 V (high band), then falls to 0.15 GHz/V by 0.8 to
 0.85 V, so the sharp bend lies between the model points 0.6 and 0.85 V.
 
