@@ -17,6 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import bench  # noqa: E402
+import interp  # noqa: E402
 import osc  # noqa: E402
 import params as P  # noqa: E402
 
@@ -76,6 +77,21 @@ def test_phase_integrates_over_a_long_run(tmp_path, osdi):
     assert len(tc) >= 1999
     err = tc - (k + 0.75) / f0
     assert np.max(np.abs(err)) < 0.2e-12, np.max(np.abs(err))
+
+
+def test_model_follows_its_interpolant(tmp_path, osdi):
+    """The compiled model's frequency equals model/interp.py's chosen form (Steffen on
+    1/f^2) within 0.01% between and at its points, on the extracted core's high band at tt
+    (model/curves_tt.csv's five points), and it falls monotonically over 33 Vtune values."""
+    x = np.array([0.1, 0.35, 0.6, 0.85, 1.1])
+    y = np.array([1.14088, 1.10666, 0.990291, 0.873779, 0.859235]) * 1e9
+    p = dict(GOOD, **{f"f{k + 1}": y[k] for k in range(5)})
+    card = card_for(tmp_path, p)
+    vq = np.round(np.linspace(0.1, 1.1, 33), 6)
+    f = np.array(bench.model_frequencies(str(tmp_path), card, 0, 1.2, list(vq), osdi))
+    want = interp.steffen_c_value(x, y, interp.steffen_c_slopes(x, y), vq)
+    assert np.max(np.abs(f / want - 1)) < 1e-4, np.max(np.abs(f / want - 1))
+    assert np.all(np.diff(f) < 0), f
 
 
 def test_parameter_file_round_trip(tmp_path):
