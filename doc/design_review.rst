@@ -116,7 +116,10 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - project
      - func, tune and push start from the running operating point (EN high from t = 0, a
        kick at 1 ns); no frequency unless the tail's filtered gate moves less than 0.2 mV
-       across the window; only startup, stress and standby start from standby.
+       across the window; only startup, stress and standby start from standby. The model
+       bench (model/bench.py) runs each of its eight transistor points as func at that
+       Vtune, with func's post script: the same start, preset and checks, and no point
+       without a live, settled frequency.
      - ``func`` at tt, Vtune 0.6 V, both starts (the first circuit, design notes:
        "Benches that start at EN"): high band 0.999137 GHz, 548.0 mV from standby against
        0.998967 GHz, 551.4 mV running; low band 0.806107 GHz, 526.6 mV against
