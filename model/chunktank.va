@@ -2,8 +2,9 @@
 //
 //   f(Vtune)  per band, f = 1 GHz / sqrt(c), c a monotone cubic (Steffen's) through
 //             c = (1 GHz / f)^2 at five points (v1..v5, f?1..f?5) that the model bench
-//             measures on the extracted core at the same corner; c goes as the tank's
-//             capacitance (chosen on 21-point curves: model/README.md)
+//             measures on the extracted core at the same corner, drawn against
+//             u = tanh((Vtune - V0) / wu), V0 the middle of the steep part; c goes as the
+//             tank's capacitance (the form chosen on 21-point curves: model/README.md)
 //   phase     d(ph)/dt = f on the internal node ph (1 V = 1 cycle), integrated by ddt;
 //             ph = 0 in the operating point
 //   outputs   OUTP, OUTN = vcm +- (a/2) cos(2 pi ph), each through rout
@@ -51,6 +52,8 @@ module chunktank(VDD, VSS, IREF, EN, BAND, VTUNE, OUTP, OUTN);
     localparam real cph = 1e-12;
     // width of the EN and BAND level steps (V)
     localparam real vlevel = 0.02;
+    // width of the warp u = tanh((Vtune - V0) / wu) (chosen on 21-point curves)
+    localparam real wu = 0.25;
     // floor of c outside the five points (f at most 1000 GHz): keeps the square root real
     localparam real cmin = 1e-6;
 
@@ -108,7 +111,7 @@ module chunktank(VDD, VSS, IREF, EN, BAND, VTUNE, OUTP, OUTN);
         end
     endfunction
 
-    // y(x) through (v1..v5, y1..y5): Steffen's monotone cubic inside, the end slope's
+    // y(x) through (x1..x5, y1..y5): Steffen's monotone cubic inside, the end slope's
     // line outside
     analog function real curve;
         input x, x1, x2, x3, x4, x5, y1, y2, y3, y4, y5;
@@ -139,17 +142,51 @@ module chunktank(VDD, VSS, IREF, EN, BAND, VTUNE, OUTP, OUTN);
         end
     endfunction
 
+    // V0, the middle of the curve's steep part as the five points show it: the secants'
+    // midpoints weighted by the squared secants of c
+    analog function real centre;
+        input x1, x2, x3, x4, x5, y1, y2, y3, y4, y5;
+        real x1, x2, x3, x4, x5, y1, y2, y3, y4, y5;
+        real d1, d2, d3, d4, wsum;
+        begin
+            d1 = (y2 - y1) / (x2 - x1);
+            d2 = (y3 - y2) / (x3 - x2);
+            d3 = (y4 - y3) / (x4 - x3);
+            d4 = (y5 - y4) / (x5 - x4);
+            wsum = d1*d1 + d2*d2 + d3*d3 + d4*d4;
+            if (wsum > 0)
+                centre = 0.5 * (d1*d1 * (x1 + x2) + d2*d2 * (x2 + x3) + d3*d3 * (x3 + x4)
+                                + d4*d4 * (x4 + x5)) / wsum;
+            else
+                centre = x3;
+        end
+    endfunction
+
+    // one band's frequency at x: c through the five points against u = tanh((x - V0) / wu)
+    analog function real band_f;
+        input x, x1, x2, x3, x4, x5, f1, f2, f3, f4, f5;
+        real x, x1, x2, x3, x4, x5, f1, f2, f3, f4, f5;
+        real v0;
+        begin
+            v0 = centre(x1, x2, x3, x4, x5, c(f1), c(f2), c(f3), c(f4), c(f5));
+            band_f = 1e9 / sqrt(max(curve(tanh((x - v0) / wu),
+                                          tanh((x1 - v0) / wu), tanh((x2 - v0) / wu),
+                                          tanh((x3 - v0) / wu), tanh((x4 - v0) / wu),
+                                          tanh((x5 - v0) / wu),
+                                          c(f1), c(f2), c(f3), c(f4), c(f5)), cmin));
+        end
+    endfunction
+
     analog begin
         vdd = V(VDD, VSS);
         en_on = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * vdd) / vlevel));
         band_lo = 0.5 * (1 + tanh((V(BAND, VSS) - 0.5 * vdd) / vlevel));
         vt = V(VTUNE, VSS);
 
-        // the curve is drawn through c = (1 GHz / f)^2, which goes as the tank's capacitance
-        fh = 1e9 / sqrt(max(curve(vt, v1, v2, v3, v4, v5, c(fh1), c(fh2), c(fh3), c(fh4),
-                                  c(fh5)), cmin));
-        fl = 1e9 / sqrt(max(curve(vt, v1, v2, v3, v4, v5, c(fl1), c(fl2), c(fl3), c(fl4),
-                                  c(fl5)), cmin));
+        // the curve is drawn through c = (1 GHz / f)^2, which goes as the tank's
+        // capacitance, against u = tanh((Vtune - V0) / wu)
+        fh = band_f(vt, v1, v2, v3, v4, v5, fh1, fh2, fh3, fh4, fh5);
+        fl = band_f(vt, v1, v2, v3, v4, v5, fl1, fl2, fl3, fl4, fl5);
         f = fh + (fl - fh) * band_lo;
         a = (ah + (al - ah) * band_lo) * en_on;
 

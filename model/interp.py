@@ -9,6 +9,7 @@ fall (the frequency falls with Vtune). A query outside [x[0], x[-1]] is an error
     steffen       cubic Hermite, slopes of Steffen (1990)
     pchip_c       pchip on c = 1 / y^2, then y = 1 / sqrt(c)
     steffen_c     steffen on c = 1 / y^2, then y = 1 / sqrt(c)
+    steffen_cwNN  steffen_c against u = tanh((x - V0) / w), w = NN / 100 V
 
 c = 1/f^2 is proportional to the tank's capacitance, the quantity that the varactor moves.
 All five are monotone on monotone data by construction: linear trivially; pchip because
@@ -197,6 +198,40 @@ def steffen_c_value(x, y, mc, xq):
     return 1.0 / np.sqrt(hermite(x, _to_c(y), mc, xq))
 
 
+# --- steffen on c against a warped Vtune: u = tanh((V - V0) / w) ------------------------
+#
+# The S of the curve has a sharp bend on each side of its steep middle, narrower than the
+# points' 0.25 V spacing. u = tanh((V - V0) / w) spreads the middle and squeezes the flat
+# ends, so the five points sit closer, in u, to where the curve bends. V0 is the middle of
+# the steep part as the five points show it: the secants' midpoints weighted by the
+# squared secants of c; w is fixed (a candidate each). u rises with V, so the curve stays
+# monotone (steffen is monotone in u).
+
+def warp_centre(x, c):
+    """V0: the secants' midpoints of c weighted by the squared secants."""
+    d = secants(x, c)
+    mid = 0.5 * (x[1:] + x[:-1])
+    return float(np.sum(mid * d**2) / np.sum(d**2)) if np.any(d != 0) else float(np.mean(x))
+
+
+def _warped(w):
+    def slopes(x, y):
+        """(V0, slopes of c in u): steffen on c = 1 / y^2 against u = tanh((x - V0) / w)."""
+        x, y = _check(x, y)
+        c = _to_c(y)
+        v0 = warp_centre(x, c)
+        return v0, steffen_slopes(np.tanh((x - v0) / w), c)
+
+    def value(x, y, vm, xq):
+        x, y = _check(x, y)
+        _interval(x, xq)                        # refuses a query outside [x[0], x[-1]]
+        v0, m = vm
+        u = np.tanh((x - v0) / w)
+        uq = np.tanh((np.asarray(xq, dtype=float) - v0) / w)
+        return 1.0 / np.sqrt(hermite(u, _to_c(y), m, uq))
+    return slopes, value
+
+
 # The candidates, simplest first (a tie in the comparison goes to the earlier one).
 CANDIDATES = {
     "linear": (linear_slopes, linear_value),
@@ -204,6 +239,10 @@ CANDIDATES = {
     "steffen": (steffen_slopes, steffen_value),
     "pchip_c": (pchip_c_slopes, pchip_c_value),
     "steffen_c": (steffen_c_slopes, steffen_c_value),
+    "steffen_cw15": _warped(0.15),
+    "steffen_cw20": _warped(0.20),
+    "steffen_cw25": _warped(0.25),
+    "steffen_cw30": _warped(0.30),
 }
 
 ABOUT = {
@@ -212,6 +251,10 @@ ABOUT = {
     "steffen": "cubic Hermite, Steffen slopes",
     "pchip_c": "PCHIP on 1/f^2, f = 1/sqrt",
     "steffen_c": "Steffen on 1/f^2, f = 1/sqrt",
+    "steffen_cw15": "Steffen on 1/f^2 against tanh((V - V0) / 0.15 V)",
+    "steffen_cw20": "Steffen on 1/f^2 against tanh((V - V0) / 0.20 V)",
+    "steffen_cw25": "Steffen on 1/f^2 against tanh((V - V0) / 0.25 V)",
+    "steffen_cw30": "Steffen on 1/f^2 against tanh((V - V0) / 0.30 V)",
 }
 
 

@@ -22,6 +22,8 @@ import osc  # noqa: E402
 import params as P  # noqa: E402
 
 VA = os.path.join(ROOT, "model", "chunktank.va")
+# the interpolant that model/chunktank.va implements (model/README.md)
+CHOSEN = "steffen_cw25"
 GOOD = {"band": 0, "v1": 0.1, "v2": 0.35, "v3": 0.6, "v4": 0.85, "v5": 1.1,
         "f1": 1.14e9, "f2": 1.10e9, "f3": 0.99e9, "f4": 0.87e9, "f5": 0.86e9,
         "a": 0.53, "vcm": 0.95, "idd_run": 2.5e-3, "riref": 5e3}
@@ -81,7 +83,7 @@ def test_phase_integrates_over_a_long_run(tmp_path, osdi):
 
 def test_model_follows_its_interpolant(tmp_path, osdi):
     """The compiled model's frequency equals model/interp.py's chosen form (Steffen on
-    1/f^2) within 0.01% between and at its points, on the extracted core's high band at tt
+    1/f^2 against a warped Vtune) within 0.01% between and at its points, on the extracted core's high band at tt
     (model/curves_tt.csv's five points), and it falls monotonically over 33 Vtune values."""
     x = np.array([0.1, 0.35, 0.6, 0.85, 1.1])
     y = np.array([1.14088, 1.10666, 0.990291, 0.873779, 0.859235]) * 1e9
@@ -89,7 +91,8 @@ def test_model_follows_its_interpolant(tmp_path, osdi):
     card = card_for(tmp_path, p)
     vq = np.round(np.linspace(0.1, 1.1, 33), 6)
     f = np.array(bench.model_frequencies(str(tmp_path), card, 0, 1.2, list(vq), osdi))
-    want = interp.steffen_c_value(x, y, interp.steffen_c_slopes(x, y), vq)
+    slopes, value = interp.CANDIDATES[CHOSEN]
+    want = value(x, y, slopes(x, y), vq)
     assert np.max(np.abs(f / want - 1)) < 1e-4, np.max(np.abs(f / want - 1))
     assert np.all(np.diff(f) < 0), f
 

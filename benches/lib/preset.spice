@@ -8,7 +8,8 @@
 * named $settled holds the nodes' offsets from VBV and the tail gate's drift across the
 * window (mV): see benches/post.py. A dead output (under 50 mV peak to peak at OUTP) has no
 * crossings to measure between: the window is then 150 to 200 ns, so the deck still ends
-* and the post script prints the dead swing (R7).
+* and the post script prints the dead swing (R7). The first two runs only place the third's
+* start and take 20 ps steps; the third, whose window is measured, takes 10 ps.
 op
 let vbv_op = v(xdut.vbv)
 set vbvop = "$&vbv_op"
@@ -16,7 +17,7 @@ alterparam vsp0 = $vbvop
 alterparam vsn0 = $vbvop
 alterparam vbv0 = $vbvop
 reset
-tran 5p 200n 150n 10p
+tran 20p 200n 150n 20p
 let za1 = 150n
 let zb1 = 200n
 meas tran pp1 pp v(outp) from=150n to=200n
@@ -39,7 +40,7 @@ set keep = "$&sp1 $&sn1 $&ep1 $&en1"
 alterparam vsp0 = $lastsp
 alterparam vsn0 = $lastsn
 reset
-tran 5p 200n 150n 10p
+tran 20p 200n 150n 20p
 let za2 = 150n
 let zb2 = 200n
 meas tran pp2 pp v(outp) from=150n to=200n

@@ -536,3 +536,11 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     phase node is held by 1 mS while $abstime is 0 and integrates f with no leak after;
     over 2 us at 1 GHz each rising zero crossing of the output lies within 0.2 ps of
     (k + 3/4) / f (tests/test_model.py).
+52. **The preset's first two runs cost two thirds of each func, tune and model point.** The
+    varactor preset runs three 200 ns transients at 10 ps steps, and only the third is
+    measured; the first two only place its start (the secant through their mean offsets).
+    They now take 20 ps steps. func, tt, high band, extracted (KLU): 0.990215 GHz and
+    531.764 mV against 0.990291 and 531.818 at 10 ps (-0.008% and -0.01%), the third run's
+    bias nodes 0.11 and 0.10 mV from VBV against 0.005 (the check allows 2 mV), 70 s of
+    CPU against about 115. With the model bench (48 points at the three corners) and its
+    planted fault (48 more), CI would otherwise have grown by about a third.
