@@ -48,19 +48,21 @@ crossings: extract
 	signoff sim benches/crossings/crossings.toml func stress -j 3 --out build/crossings
 
 # the model's interpolant (model/README.md, outside CI): func at 21 Vtune points in both bands
-# at typical on the extracted core (model/curves.toml: 42 runs, 3 at once, about 30 minutes),
-# the curves into model/curves_tt.csv, and the candidates compared on them into
-# model/choice_tt.txt (both committed, with their generators). signoff sim's exit
+# at tt and at ff on the extracted core (model/curves.toml: 42 runs a corner, 3 at once,
+# about 30 minutes each), the curves into model/curves_tt.csv and curves_ff.csv, and the
+# candidates compared on them into model/choice.txt (all committed, with their generators). signoff sim's exit
 # status is printed, not used: model/curves.py fails on any point without a frequency.
 .PHONY: model-curves
 MODEL_CURVES = build/model-curves
 model-curves: extract
 	@mkdir -p build
-	git describe --always --dirty --abbrev=7 > $(MODEL_CURVES).commit
-	@signoff sim model/curves.toml func -j 3 --out $(MODEL_CURVES); \
-	echo "make model-curves: signoff sim exited $$?"
-	$(PYTHON) model/curves.py $(MODEL_CURVES) model/curves_tt.csv
-	$(PYTHON) model/choose.py model/curves_tt.csv > model/choice_tt.txt && cat model/choice_tt.txt
+	@for c in tt ff; do \
+	  git describe --always --dirty --abbrev=7 > $(MODEL_CURVES)-$$c.commit; \
+	  signoff sim model/curves.toml func --corner $$c -j 3 --out $(MODEL_CURVES)-$$c; \
+	  echo "make model-curves: signoff sim at $$c exited $$?"; \
+	  $(PYTHON) model/curves.py $(MODEL_CURVES)-$$c model/curves_$$c.csv $$c || exit 1; \
+	done
+	$(PYTHON) model/choose.py model/curves_tt.csv model/curves_ff.csv > model/choice.txt && cat model/choice.txt
 
 # the estimate with real injections on both sides (no mirror), outside CI: each mirrored
 # pair of devices with its two shares and their difference in dB (pn/README.md)

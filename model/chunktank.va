@@ -53,7 +53,7 @@ module chunktank(VDD, VSS, IREF, EN, BAND, VTUNE, OUTP, OUTN);
     // width of the EN and BAND level steps (V)
     localparam real vlevel = 0.02;
     // width of the warp u = tanh((Vtune - V0) / wu) (chosen on 21-point curves)
-    localparam real wu = 0.25;
+    localparam real wu = 0.20;
     // floor of c outside the five points (f at most 1000 GHz): keeps the square root real
     localparam real cmin = 1e-6;
 

@@ -23,7 +23,7 @@ import params as P  # noqa: E402
 
 VA = os.path.join(ROOT, "model", "chunktank.va")
 # the interpolant that model/chunktank.va implements (model/README.md)
-CHOSEN = "steffen_cw25"
+CHOSEN = "steffen_cw20"
 GOOD = {"band": 0, "v1": 0.1, "v2": 0.35, "v3": 0.6, "v4": 0.85, "v5": 1.1,
         "f1": 1.14e9, "f2": 1.10e9, "f3": 0.99e9, "f4": 0.87e9, "f5": 0.86e9,
         "a": 0.53, "vcm": 0.95, "idd_run": 2.5e-3, "riref": 5e3}
