@@ -1,0 +1,990 @@
+"""chunktank's datasheet: doc/datasheet.md and its plots in doc/img/ds_*.png, from one whole
+sign-off run and the band-switch runs of `make bandswitch`.
+
+    python3 doc/datasheet.py [--run build/signoff/chunktank] [--bandswitch build/bandswitch]
+                             [--config signoff/chunktank.toml] [--out doc]
+
+(`make datasheet` runs it with the defaults.) From the run folder (what `signoff run
+signoff/chunktank.toml` leaves) it reads report.json (verdict, each row's status and pending
+reason, the hashes of the run's inputs), spec/values.csv (every figure with where it was
+taken), netlists/ (which cells were extracted) and the benches' written files in
+spec/BENCH/CORNER_band_B[_vtune_V][_sample_N]/: tune's post.log, pn's l_curve.csv (or, in
+runs older than it, the figures of command.log), startup's startup_vd.txt, standby's and
+push's logs, and the model bench's transistors.csv, model_check.csv and model_curve.csv.
+The rows, their limits and the points each bench ran at come from the configuration.
+
+A missing input is an error: the message names the file, and nothing is written. The one
+exception is a bench that the run's own configuration did not have (report.json says so
+for its rows: "there is no [[bench]] named ..."): the datasheet and the figure print
+"not in this run" where its curves and tables would be. A bench that ran and left no
+curve is an error, never a blank.
+
+Each plot and the datasheet say that this script generated them, at which commit, from
+which run folder, and whether a figure comes from the extracted core, a schematic or the
+model.
+"""
+import argparse
+import csv
+import datetime
+import hashlib
+import itertools
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+import osc  # noqa: E402
+
+GENERATOR = "doc/datasheet.py"
+PLOTS = ["ds_tune.png", "ds_kvco.png", "ds_pn.png", "ds_startup.png", "ds_bandswitch.png"]
+COLOURS = {"tt": "C0", "ss": "C1", "ff": "C2"}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
+
+
+class Missing(Exception):
+    """An input that is not there or cannot be read."""
+
+
+# --------------------------------------------------------------------------- inputs
+
+def need(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise Missing(f"{path}: {what} is missing")
+    return path
+
+
+def printed(path):
+    """Figures printed as 'name = number', one a line (the way signoff reads them)."""
+    out = {}
+    for line in need(path, "a bench's log").read_text(errors="replace").splitlines():
+        m = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def load_config(path):
+    """[[corner]], [[spec]] and [[bench]] of a configuration and its includes."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(need(path, "the configuration").read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise Missing(f"{path}: not TOML ({err})") from err
+    merged = {"corner": [], "spec": [], "bench": []}
+    inc = data.get("include", [])
+    for name in [inc] if isinstance(inc, str) else inc:
+        sub = load_config(ROOT / name if not Path(name).is_absolute() else name)
+        for key in merged:
+            merged[key] += sub[key]
+    for key in merged:
+        merged[key] += data.get(key, [])
+    if not merged["corner"]:
+        raise Missing(f"{path}: no [[corner]] in it or its includes")
+    return merged
+
+
+class Row:
+    def __init__(self, entry):
+        self.name = entry["name"]
+        self.bench, self.quantity = entry["figure"].split(".", 1)
+        self.min, self.max = entry.get("min"), entry.get("max")
+        self.unit = entry.get("unit", "")
+        self.about = entry.get("about", self.name)
+        self.corners = entry.get("corners")
+        self.at = entry.get("at", {})
+        self.samples = entry.get("samples", 0)
+        self.stretch = entry.get("stretch", False)
+
+    @property
+    def limits(self):
+        words = [f"at {w} {b:g}" for w, b in (("least", self.min), ("most", self.max)) if b is not None]
+        return ", ".join(words) or "no limit"
+
+    def margin(self, value):
+        return min([s * (value - b) for s, b in ((1, self.min), (-1, self.max)) if b is not None],
+                   default=0.0)
+
+    def points(self, corners):
+        """(corner, ((name, value), ...), sample or None) of every run that the row takes."""
+        names = list(self.at)
+        lists = [v if isinstance(v, list) else [v] for v in self.at.values()]
+        out = []
+        for corner in self.corners or corners:
+            for combo in itertools.product(*lists):
+                at = tuple(zip(names, combo))
+                if self.samples:
+                    out += [(corner, at, n) for n in range(1, self.samples + 1)]
+                else:
+                    out.append((corner, at, None))
+        return out
+
+
+def run_folder(run, bench, corner, at, sample=None):
+    """spec/BENCH/CORNER_NAME_VALUE..[_sample_N]: a whole run writes band_0, signoff sim
+    band_0.0; either is taken."""
+    forms = [[f"{k}_{v}", f"{k}_{float(v)}"] if isinstance(v, (int, float)) else [f"{k}_{v}"]
+             for k, v in at]
+    for parts in itertools.product(*forms):
+        name = "_".join([corner, *parts]) + (f"_sample_{sample}" if sample else "")
+        folder = Path(run) / "spec" / bench / name
+        if folder.is_dir():
+            return folder
+    name = "_".join([corner, *(f[0] for f in forms)]) + (f"_sample_{sample}" if sample else "")
+    raise Missing(f"{Path(run) / 'spec' / bench / name}: the {bench} bench's run folder is missing")
+
+
+def where(corner, at, sample=None):
+    return " ".join([corner, *(f"{k}={v}" for k, v in at)] + ([f"sample {sample}"] if sample else []))
+
+
+def netlist_label(run):
+    """Which cells the run simulated extracted and which as schematics (its netlists/)."""
+    folder = Path(run) / "netlists"
+    files = sorted(folder.glob("*.spice")) if folder.is_dir() else []
+    if not files:
+        raise Missing(f"{folder}: the run's netlists are missing")
+    extracted, schematic, configured = [], [], []
+    for f in files:
+        if f.name.endswith(".schematic.spice"):
+            schematic.append(f.name[: -len(".schematic.spice")])
+            continue
+        m = re.match(r"\* (\S+), extracted by", f.read_text(errors="replace"))
+        (extracted if m else configured).append(m.group(1) if m else f.stem)
+    parts = [f"{', '.join(extracted)} extracted"] * bool(extracted) + \
+            [f"{', '.join(schematic)} schematic"] * bool(schematic) + \
+            [f"{', '.join(configured)} as configured"] * bool(configured)
+    return "; ".join(parts), extracted
+
+
+def git(*args, cwd=ROOT):
+    try:
+        return subprocess.run(["git", *args], cwd=cwd, capture_output=True, text=True,
+                              timeout=30).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        return ""
+
+
+def commit_here(outputs):
+    """Short commit of this tree, with +changes where a tracked file other than the
+    outputs differs from it."""
+    head = git("rev-parse", "--short", "HEAD")
+    if not head:
+        raise Missing(f"{ROOT}: not a git checkout (the datasheet names its commit)")
+    changed = [ln[3:] for ln in git("status", "--porcelain", "--untracked-files=no").splitlines()]
+    changed = [c for c in changed if c not in outputs]
+    return head + ("+changes" if changed else "")
+
+
+class Run:
+    """One whole sign-off run: its report, its figures and its folders."""
+
+    def __init__(self, folder, config):
+        self.folder = Path(folder)
+        self.report_path = need(self.folder / "report.json", "the run's report (a whole `signoff run`)")
+        try:
+            self.report = json.loads(self.report_path.read_text())
+        except json.JSONDecodeError as err:
+            raise Missing(f"{self.report_path}: not JSON ({err})") from err
+        self.verdict = self.report.get("verdict", "")
+        if self.verdict not in ("PASS", "OPEN", "FAIL"):
+            raise Missing(f"{self.report_path}: verdict {self.verdict!r}: not a whole run "
+                          "(PASS, OPEN or FAIL)")
+        spec = self.report.get("checks", {}).get("spec")
+        if not spec or "items" not in spec:
+            raise Missing(f"{self.report_path}: no spec check with items")
+        self.items = {i["name"]: i for i in spec["items"]}
+        self.notes = spec.get("notes", [])
+        self.values = {}
+        vpath = need(self.folder / "spec" / "values.csv", "the run's spec/values.csv")
+        with open(vpath, newline="") as stream:
+            reader = csv.DictReader(stream)
+            if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+                raise Missing(f"{vpath}: expected the columns row, where, value, unit")
+            for rec in reader:
+                try:
+                    value = float(rec["value"])
+                except ValueError as err:
+                    raise Missing(f"{vpath}: {rec['row']} at {rec['where']}: not a number") from err
+                self.values.setdefault(rec["row"], []).append((value, rec["where"]))
+        self.rows = [Row(e) for e in config["spec"]]
+        self.corners = [c["name"] for c in config["corner"]]
+        self.corner_table = config["corner"]
+        self.label, self.extracted = netlist_label(self.folder)
+        top = git("rev-parse", "--show-toplevel", cwd=self.folder) if self.folder.is_dir() else ""
+        self.checkout = (top, git("rev-parse", "--short", "HEAD", cwd=self.folder)) if top else None
+
+    def absent(self, bench):
+        """True where the run's configuration had no such bench (its rows say so)."""
+        rows = [r for r in self.rows if r.bench == bench and not r.stretch]
+        texts = [self.items.get(r.name, {}).get("text", "") for r in rows]
+        return bool(rows) and all(f"no [[bench]] named {bench}" in t for t in texts)
+
+    def points(self, bench):
+        """Every (corner, at, sample) that the configuration's rows run the bench at."""
+        seen = []
+        for row in self.rows:
+            if row.bench == bench:
+                for p in row.points(self.corners):
+                    if p not in seen:
+                        seen.append(p)
+        if not seen:
+            raise Missing(f"the configuration has no row of bench {bench}")
+        return seen
+
+    def folder_of(self, bench, corner, at, sample=None):
+        return run_folder(self.folder, bench, corner, at, sample)
+
+    def inputs_against_tree(self):
+        """(equal, differing, absent here) of the run's input files against this tree."""
+        equal, differ, absent = [], [], []
+        for name, digest in sorted(self.report.get("inputs", {}).items()):
+            path = ROOT / os.path.normpath(name)
+            if not path.is_file():
+                absent.append(os.path.normpath(name))
+            elif hashlib.sha256(path.read_bytes()).hexdigest() == digest:
+                equal.append(os.path.normpath(name))
+            else:
+                differ.append(os.path.normpath(name))
+        return equal, differ, absent
+
+
+def band_of(at):
+    return dict(at).get("band")
+
+
+# ----------------------------------------------------------------------------- readers
+
+TUNE_LINE = re.compile(rf"^vtune ({NUMBER}) V: peak ({NUMBER}) mV, drift \S+, "
+                       rf"(?:f ({NUMBER}) GHz|no live, settled swing)")
+
+
+def read_tune(folder):
+    """[(vtune V, f GHz or None, peak mV)] from tune's post.log."""
+    log = need(folder / "post.log", "tune's post.log")
+    pts = []
+    for line in log.read_text(errors="replace").splitlines():
+        m = TUNE_LINE.match(line)
+        if m:
+            pts.append((float(m.group(1)), float(m.group(3)) if m.group(3) else None,
+                        float(m.group(2))))
+    if len(pts) < 2:
+        raise Missing(f"{log}: fewer than two 'vtune ... V: ...' lines")
+    return pts
+
+
+def read_csv(path, columns):
+    path = need(path, "a curve file")
+    lines = [ln for ln in path.read_text(errors="replace").splitlines()
+             if ln.strip() and not ln.startswith("#")]
+    if not lines or [c.strip() for c in lines[0].split(",")][: len(columns)] != columns:
+        raise Missing(f"{path}: expected the columns {', '.join(columns)}")
+    head = [c.strip() for c in lines[0].split(",")]
+    rows = []
+    for ln in lines[1:]:
+        cells = dict(zip(head, (c.strip() for c in ln.split(","))))
+        rows.append(cells)
+    if not rows:
+        raise Missing(f"{path}: no data lines")
+    return rows
+
+
+def read_model(folder):
+    """(transistor points, check points, model curve) of the model bench."""
+    tr = read_csv(folder / "transistors.csv", ["vtune_v", "role", "freq_ghz"])
+    ck = read_csv(folder / "model_check.csv", ["vtune_v", "f_transistors_ghz", "f_model_ghz", "err_pct"])
+    cv = read_csv(folder / "model_curve.csv", ["vtune_v", "f_model_ghz"])
+    try:
+        return ([{k: (v if k == "role" else float(v)) for k, v in r.items()} for r in tr],
+                [{k: float(v) for k, v in r.items()} for r in ck],
+                np.array([[float(r["vtune_v"]), float(r["f_model_ghz"])] for r in cv]))
+    except ValueError as err:
+        raise Missing(f"{folder}: a model bench file holds a value that is not a number ({err})") from err
+
+
+def read_pn(folder):
+    """('curve', offsets, L, Leeson) from l_curve.csv, or ('points', offsets, L, leeson at
+    1 MHz) from command.log where the run predates l_curve.csv."""
+    curve = folder / "l_curve.csv"
+    if curve.is_file():
+        rows = read_csv(curve, ["offset_hz", "l_dbc", "leeson_dbc"])
+        a = np.array([[float(r["offset_hz"]), float(r["l_dbc"]), float(r["leeson_dbc"])] for r in rows])
+        return "curve", a[:, 0], a[:, 1], a[:, 2]
+    log = folder / "command.log"
+    if not log.is_file():
+        raise Missing(f"{curve}: pn's curve is missing (and so is {log})")
+    got = printed(log)
+    names = ["l100k_dbc", "l1m_dbc", "l10m_dbc", "leeson_1m_dbc"]
+    if not all(n in got for n in names):
+        raise Missing(f"{log}: no l_curve.csv beside it and not all of {', '.join(names)} printed")
+    return ("points", np.array([1e5, 1e6, 1e7]),
+            np.array([got["l100k_dbc"], got["l1m_dbc"], got["l10m_dbc"]]), got["leeson_1m_dbc"])
+
+
+def envelope_over_final(folder):
+    """(t us, peak / final) of startup's differential output, with t90 and the final swing."""
+    t, v = osc.read_wrdata(need(folder / "startup_vd.txt", "startup's startup_vd.txt"))
+    tw, vw = osc.window(t, v, t[-1] - 0.2e-6, t[-1])
+    final, _drift, ok = osc.live_settled(tw, vw)
+    if not ok:
+        return None
+    mids, peaks = osc.envelope(t, v, 1.0 / osc.frequency(tw, vw))
+    return mids * 1e6, peaks / final, final
+
+
+def standby_lines(folder):
+    log = need(folder / "run.log", "standby's run.log")
+    text = log.read_text(errors="replace")
+    m1 = re.search(rf"standby before EN: ({NUMBER}) mA; running: ({NUMBER}) mA", text)
+    m2 = re.search(rf"standby after EN falls: ({NUMBER}) mA", text)
+    got = printed(log)
+    if not (m1 and m2 and "idd_ma" in got):
+        raise Missing(f"{log}: the standby lines and idd_ma are not all there")
+    return float(m1.group(1)), float(m2.group(1)), float(m1.group(2)), got["idd_ma"]
+
+
+def push_lines(folder):
+    log = need(folder / "post.log", "push's post.log")
+    text = log.read_text(errors="replace")
+    got = printed(log)
+    runs = re.search(rf"run at ({NUMBER}) V: peak \S+ mV; run at ({NUMBER}) V", text)
+    step = re.search(rf"step run: ({NUMBER}) GHz before the step, ({NUMBER}) GHz 1 us after it", text)
+    return got, runs, step, log
+
+
+def op_iref(folder):
+    """V(IREF) of the first 'Initial Transient Solution' in a deck's run.log: the running
+    bias's operating point at t = 0, before the kick (EN high from t = 0)."""
+    log = need(folder / "run.log", "the deck's run.log")
+    text = log.read_text(errors="replace")
+    at = text.find("Initial Transient Solution")
+    m = re.search(rf"(?m)^iref\s+({NUMBER})\s*$", text[at:]) if at >= 0 else None
+    if not m:
+        raise Missing(f"{log}: no node iref in an 'Initial Transient Solution' table")
+    return float(m.group(1))
+
+
+def bandswitch_windows(folder, window=20e-9, step=10e-9):
+    """(t us, f GHz, peak mV) read in windows over the switched run, and the edges (s)."""
+    t, v = osc.read_wrdata(need(folder / "bandsw_vd.txt", "bandswitch's bandsw_vd.txt"))
+    edges = [float(w) for w in need(folder / "bandsw_edges", "bandswitch's edges").read_text().split()]
+    ts, fs, ps = [], [], []
+    for s in np.arange(t[0], t[-1] - window, step):
+        tw, vw = osc.window(t, v, s, s + window)
+        p = osc.peak(tw, vw)
+        try:
+            f = osc.frequency(tw, vw)
+        except osc.BenchError:
+            f = np.nan
+        ts.append((s + window / 2) * 1e6)
+        fs.append(f / 1e9)
+        ps.append(p * 1e3)
+    return np.array(ts), np.array(fs), np.array(ps), edges
+
+
+# ------------------------------------------------------------------------------ plots
+
+def new_plot(ncols=1, sharey=False):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, ncols, figsize=(6, 4), dpi=100, sharey=sharey, squeeze=False)
+    return plt, fig, list(axes[0])
+
+
+def save(plt, fig, path, stamp, what):
+    import textwrap
+    foot = textwrap.wrap(f"generated by {GENERATOR} at {stamp['commit']}; run {stamp['run']}; {what}", 150)
+    fig.text(0.005, 0.005, "\n".join(foot), fontsize=5.5, color="0.35", va="bottom")
+    fig.tight_layout(rect=(0, 0.022 * len(foot) + 0.005, 1, 1))
+    fig.savefig(path, metadata={"Software": GENERATOR,
+                                "Description": f"generated by {GENERATOR} at {stamp['commit']} from "
+                                               f"{stamp['run']}: {what}"})
+    plt.close(fig)
+
+
+def plot_tune(run, tune, model, path, stamp):
+    plt, fig, (ax,) = new_plot()
+    ax.axhspan(0.97, 1.03, color="0.92", lw=0)
+    ax.axhspan(0.776, 0.824, color="0.92", lw=0)
+    for (corner, band), pts in tune.items():
+        v = [p[0] for p in pts if p[1]]
+        f = [p[1] for p in pts if p[1]]
+        ax.plot(v, f, "o" if band == 0 else "s", color=COLOURS.get(corner, "k"), ms=4, mfc="none" if band else None)
+    if model:
+        for (corner, band), (tr, ck, cv) in model.items():
+            ax.plot(cv[:, 0], cv[:, 1], "-", color=COLOURS.get(corner, "k"), lw=1)
+            ax.plot([c["vtune_v"] for c in ck], [c["f_transistors_ghz"] for c in ck], "x",
+                    color=COLOURS.get(corner, "k"), ms=5)
+    for corner in dict.fromkeys(c for c, _ in tune):
+        ax.plot([], [], "-" if model else "o", color=COLOURS.get(corner, "k"), label=corner)
+    ax.plot([], [], "ko", ms=4, label="transistors, tune bench (high band)")
+    ax.plot([], [], "ks", ms=4, mfc="none", label="transistors, tune bench (low band)")
+    if model:
+        ax.plot([], [], "kx", label="transistors, model bench's check points")
+        ax.plot([], [], "k-", lw=1, label="model (model/chunktank.va)")
+    else:
+        ax.text(0.02, 0.02, "model: not in this run", transform=ax.transAxes, fontsize=8)
+    ax.set_xlabel("Vtune (V)")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title("frequency against Vtune; grey: the coverage windows", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    save(plt, fig, path, stamp, f"transistors: {run.label}" + "; and the model" * bool(model))
+
+
+def slopes(pts):
+    v = np.array([p[0] for p in pts if p[1]])
+    f = np.array([p[1] for p in pts if p[1]])
+    return 0.5 * (v[1:] + v[:-1]), np.abs(np.diff(f) / np.diff(v)) * 1e3
+
+
+def plot_kvco(run, tune, model, path, stamp):
+    plt, fig, (ax,) = new_plot()
+    for (corner, band), pts in tune.items():
+        x, k = slopes(pts)
+        ax.plot(x, k, "o--" if band == 0 else "s:", color=COLOURS.get(corner, "k"), ms=4, lw=0.8,
+                mfc="none" if band else None, label=f"{corner}, band {band} ({'high' if band == 0 else 'low'})")
+    if model:
+        for (corner, band), (_tr, _ck, cv) in model.items():
+            ax.plot(cv[:, 0], np.abs(np.gradient(cv[:, 1], cv[:, 0])) * 1e3,
+                    "-" if band == 0 else "-.", color=COLOURS.get(corner, "k"), lw=1)
+        ax.plot([], [], "k-", lw=1, label="model (derivative of its curve)")
+    else:
+        ax.text(0.02, 0.95, "model: not in this run", transform=ax.transAxes, fontsize=8, va="top")
+    ax.set_xlabel("Vtune (V)")
+    ax.set_ylabel("|KVCO| (MHz/V)")
+    ax.set_title("|KVCO|: transistors, slope between the tune bench's points (at each midpoint)", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    save(plt, fig, path, stamp, f"transistors: {run.label}" + "; and the model" * bool(model))
+
+
+def plot_pn(run, pn, path, stamp, limit):
+    plt, fig, axes = new_plot(2, sharey=True)
+    for band, ax in zip((0, 1), axes):
+        for (corner, b), (kind, x, lv, le) in pn.items():
+            if b != band:
+                continue
+            c = COLOURS.get(corner, "k")
+            if kind == "curve":
+                ax.semilogx(x, lv, "-", color=c, lw=1.2, label=f"{corner}")
+                ax.semilogx(x, le, ":", color=c, lw=0.8)
+            else:
+                ax.semilogx(x, lv, "o--", color=c, ms=4, lw=0.8, label=f"{corner}")
+                ax.semilogx([1e6], [le], "^", color=c, ms=5)
+        if limit is not None:
+            ax.semilogx([1e6], [limit], "k+", ms=10, mew=1.5)
+        ax.set_title(f"band {band} ({'high' if band == 0 else 'low'}), Vtune 0.6 V", fontsize=9)
+        ax.set_xlabel("offset (Hz)")
+        ax.grid(True, which="both", lw=0.3)
+        if ax.get_legend_handles_labels()[0]:
+            ax.legend(fontsize=7)
+        else:
+            ax.text(0.05, 0.05, f"band {band}: no pn run in this configuration", transform=ax.transAxes, fontsize=7)
+    axes[0].set_ylabel("L (dBc/Hz), estimate")
+    kinds = {k for k, *_ in pn.values()}
+    how = ("solid: the estimate; dotted: Leeson's figure" if kinds == {"curve"} else
+           "circles: the estimate at 100 kHz, 1 and 10 MHz (command.log; this run has no l_curve.csv);\n"
+           "triangles: Leeson's figure at 1 MHz")
+    fig.suptitle(f"phase noise, estimate (pn/estimate.py); {how}; +: the limit", fontsize=7)
+    save(plt, fig, path, stamp, f"estimate on {run.label}")
+
+
+def plot_startup(run, curves, path, stamp, limit):
+    plt, fig, (ax,) = new_plot()
+    for label, (tus, ratio, _final) in curves.items():
+        ax.plot(tus, ratio, lw=0.8, label=label)
+    ax.axhline(0.9, color="k", lw=0.6, ls="--")
+    if limit is not None:
+        ax.axvline(limit + 0.01, color="k", lw=0.6, ls=":")
+    ax.set_xlabel("time (us); EN rises at 0.01 us")
+    ax.set_ylabel("differential peak / final")
+    ax.set_title("start-up from standby (startup bench); dashed: 90%, dotted: the 3 us limit", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=6, ncol=2)
+    save(plt, fig, path, stamp, run.label)
+
+
+def plot_bandswitch(curves, path, stamp, label):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
+    for corner, (ts, fs, ps, edges, ref) in curves.items():
+        c = COLOURS.get(corner, "k")
+        seg = np.where(ts < edges[0] * 1e6, ref["first"], np.where(ts < edges[1] * 1e6, 1 - ref["first"], ref["first"]))
+        fref = np.where(seg == 1, ref["f1"], ref["f0"])
+        pref = np.where(seg == 1, ref["p1"], ref["p0"])
+        a1.semilogy(ts, np.abs(fs / fref - 1) * 100, color=c, lw=0.8, label=corner)
+        a2.plot(ts, (ps / pref - 1) * 100, color=c, lw=0.8, label=corner)
+        for e in edges:
+            a1.axvline(e * 1e6, color="0.6", lw=0.5)
+            a2.axvline(e * 1e6, color="0.6", lw=0.5)
+    a1.axhline(0.1, color="k", ls="--", lw=0.6)
+    a1.set_ylim(1e-4, 50)
+    a1.set_ylabel("|f / f_band - 1| (%)", fontsize=8)
+    a2.axhline(2, color="k", ls="--", lw=0.6)
+    a2.axhline(-2, color="k", ls="--", lw=0.6)
+    a2.set_ylim(-20, 20)
+    a2.set_ylabel("swing / band's - 1 (%)", fontsize=8)
+    a2.set_xlabel("time (us); BAND changes at the grey lines")
+    a1.set_title("band change while running, Vtune 0.6 V (bandswitch bench, 20 ns windows)", fontsize=9)
+    for a in (a1, a2):
+        a.grid(alpha=0.3)
+        a.legend(fontsize=7)
+    save(plt, fig, path, stamp, label)
+
+
+# --------------------------------------------------------------------------- the text
+
+DESIGN = """\
+chunktank is a two-band LC voltage-controlled oscillator near 1 GHz that clocks the
+pixel-data serializer and column counters of an image-sensor platform. It is built from
+IHP SG13G2 sg13_lv devices, runs from a 1.2 V supply (1.08 to 1.32 V) and is specified
+from -20 to 85 C. The BAND pin selects about 1.0 GHz for full-resolution readout (BAND = 0,
+the high band) or about 0.8 GHz for binned readout (BAND = 1, the low band), and VTUNE
+tunes each band from 0.1 to 1.1 V with a negative gain.
+
+An NMOS cross-coupled pair drives a centre-tapped 10 nH coil whose tap sits at VDD. Each
+gate of the pair is coupled from the opposite drain through a cap_cmim and biased through
+rppd below the drains, so the drains can swing above the supply while no gate oxide sees
+more than 1.5 V. An NMOS varactor pair, AC-coupled to the tank through cap_cmim and biased
+through rppd, takes VTUNE on its gates, so the tuning voltage is referred to ground. A
+one-bit bank of cap_cmim with an NMOS switch adds about 1.4 pF across the tank for the low band,
+and BAND also switches in a second tail device there, because the tank's loss grows as the
+frequency falls.
+
+The design's technique is tail-noise filtering. The tail's gate is fed from its mirror
+through an rppd and cap_cmim low-pass near 220 kHz, which blocks the mirror's noise, and a
+cap_cmim on the tail's drain shunts the pair's noise near twice the oscillation frequency.
+The tail is degenerated, which lowers the share of phase noise that the filter's own
+resistor gives through the tail gate.
+
+A CML buffer, AC-coupled from the tank, drives the clock inputs of a transistor
+divide-by-two. Every bias comes from the 100 uA current that the IP sinks at IREF, through a
+cascoded mirror; no reference comes from a supply divider. EN = 0 is standby: the tail
+current stops at switches below the tail devices' degeneration, the pair's and the
+buffer's bias legs turn off, and only the legs that keep the tail filter and the varactor's
+bias charged stay on. The core (pair, varactor, bank, tail and buffer) is drawn with the
+pair and the varactor in common centroid; the coil is a lumped model outside it, and the
+bias block is a schematic."""
+
+NOT_MEASURED = [
+    "Phase noise is an estimate, not a simulation of noise in the oscillating circuit: ngspice "
+    "has no periodic steady-state noise analysis and its devices are silent in a transient. "
+    "pn/estimate.py takes the impulse sensitivity from charges injected at 32 phases of a cycle and "
+    "each device's noise from .noise with the device held at that phase's voltages (pn/README.md); "
+    "Leeson's figure is printed beside it, not checked against a measurement.",
+    "The coil is the specification's lumped model (two 5 nH halves, 3.14 ohm each, Q of 10 at "
+    "1 GHz): no drawn inductor, no extracted inductance, substrate loss or coupling to the core.",
+    "The core's extraction holds capacitance only (no wire resistance or inductance); the bias "
+    "block is simulated as its schematic.",
+    "The corners move process, supply, temperature, resistors and capacitors together (tt, ss, ff); "
+    "their crossings (`make crossings`) and intermediate temperatures are not in this datasheet.",
+    "The divide-by-two is its input stage only (benches/lib/div2_load.spice); no divider, PLL or "
+    "loop filter is simulated, and the VTUNE source's own noise is printed beside the estimate, "
+    "not in it.",
+    "Not simulated: the output's spectrum, harmonics and duty cycle, supply noise other than "
+    "a 60 mV step, ESD, pads and package, ageing, and the long-term drift of the varactor's "
+    "1 Mohm bias after a disturbance (tens of microseconds; the benches preset it).",
+    "Band switching and start-up are shown at the corners named beside them, nominal, without "
+    "mismatch; band switching is no row of the specification and gates nothing.",
+]
+
+PINS = [
+    ("VDD", "supply", "1.2 V (1.08 to 1.32 V); the coil's centre tap"),
+    ("VSS", "ground", ""),
+    ("IREF", "bias input", "100 uA sunk by the IP; every bias is mirrored from it"),
+    ("EN", "input", "1 (VDD) runs, 0 is standby; drives NMOS gates, no logic"),
+    ("BAND", "input", "0: high band, about 1.0 GHz; 1: low band, about 0.8 GHz"),
+    ("VTUNE", "input", "0.1 to 1.1 V, referred to ground; negative gain"),
+    ("OUTP, OUTN", "output", "CML buffer, differential; at least 250 mV peak into a divide-by-two input"),
+]
+
+
+def check_pins():
+    """The pins of the table must be chunktank's ports (spice/chunktank.spice)."""
+    text = need(ROOT / "spice" / "chunktank.spice", "the top level's netlist").read_text()
+    m = re.search(r"(?im)^\.subckt\s+chunktank\s+(.*)$", text)
+    if not m:
+        raise Missing("spice/chunktank.spice: no .subckt chunktank line")
+    ports = [p.upper() for p in m.group(1).split()]
+    listed = [p.strip() for name, _, _ in PINS for p in name.split(",")]
+    if sorted(ports) != sorted(listed):
+        raise Missing(f"spice/chunktank.spice: ports {ports} differ from the datasheet's pins {listed}")
+    return ports
+
+
+def fmt(x, unit=""):
+    return f"{x:.5g}" + (f" {unit}" if unit else "")
+
+
+def md_escape(s):
+    return s.replace("|", "\\|")
+
+
+def pending_file():
+    out = {}
+    path = ROOT / "signoff" / "pending"
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            parts = line.split(None, 1)
+            if len(parts) == 2:
+                out[parts[0]] = parts[1]
+    return out
+
+
+def row_table(run, stamp):
+    """The rows with limit, worst and where, and a status from the run's report."""
+    pending = pending_file()
+    figures = run.report.get("figures", {})
+    out = ["| Row | Limit | Worst | Where | Values (count, least to greatest) | From | Status |",
+           "|---|---|---|---|---|---|---|"]
+    for row in run.rows:
+        vals = run.values.get(row.name, [])
+        item = run.items.get(row.name)
+        if vals:
+            value, at = min(vals, key=lambda p: row.margin(p[0]))
+            nums = [v for v, _ in vals]
+            rep = figures.get(f"spec.{row.name}")
+            if not row.stretch and rep is not None and abs(rep - value) > 1e-6 * max(1.0, abs(value)):
+                raise Missing(f"{run.report_path}: spec.{row.name} is {rep}, but values.csv's worst is "
+                              f"{value}: the report and values.csv are not from one run")
+            worst = fmt(value, row.unit)
+            spread = (f"{len(nums)}, {fmt(min(nums))} to {fmt(max(nums))}" if len(nums) > 1 else "1")
+        else:
+            worst, at, spread = "", "", "0"
+        within = bool(vals) and row.margin(min(vals, key=lambda p: row.margin(p[0]))[0]) >= 0
+        if row.stretch:
+            status = ("met" if within else "missed" if vals else "not measured") + " (stretch, gates nothing)"
+        elif item is None:
+            status = "not in this run (the row was not in its configuration)"
+        elif item["status"] == "pass":
+            status = "met"
+        else:
+            status = "missed" if vals else "not measured: " + item.get("text", "")
+            reason = item.get("pending") or pending.get(f"chunktank:spec:{row.name}")
+            if reason:
+                where_from = "pending" if item.get("pending") else "signoff/pending now"
+                status += f"; {where_from}: {reason}"
+            elif item["status"] != "pass":
+                status += "; not on the pending list"
+        source = {"pn": "estimate on the transistors", "model": "model against the transistors"}.get(
+            row.bench, "transistors")
+        out.append("| " + " | ".join(md_escape(c) for c in [
+            f"{row.about} (`{row.name}`, {row.bench})", row.limits, worst, at, spread, source, status]) + " |")
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--run", default="build/signoff/chunktank", help="a whole signoff run's folder")
+    ap.add_argument("--bandswitch", default="build/bandswitch",
+                    help="the --out folder of `make bandswitch` (signoff sim of benches/bandswitch.toml)")
+    ap.add_argument("--config", default="signoff/chunktank.toml", help="the configuration the run used")
+    ap.add_argument("--out", default="doc", help="where datasheet.md and img/ go")
+    args = ap.parse_args(argv)
+    try:
+        write(args)
+    except (Missing, osc.BenchError) as err:
+        print(f"make datasheet: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def write(args):
+    out = Path(args.out)
+    img = out / "img"
+    mine = [(out / "datasheet.md").resolve()] + [(img / p).resolve() for p in PLOTS]
+    commit = commit_here([str(p.relative_to(ROOT)) for p in mine if p.is_relative_to(ROOT)])
+    config = load_config(args.config)
+    run = Run(args.run, config)
+    ports = check_pins()
+    layout_png = need(ROOT / "doc" / "img" / "core_layout.png", "the layout's picture (layout/plot.py)")
+    stamp = {"commit": commit, "run": str(run.folder)}
+    rows = {r.name: r for r in run.rows}
+
+    # --- curves: every point that the configuration's rows ran each bench at
+    tune = {}
+    for corner, at, _s in run.points("tune"):
+        tune[(corner, band_of(at))] = read_tune(run.folder_of("tune", corner, at))
+    model, model_absent = {}, run.absent("model")
+    if not model_absent:
+        for corner, at, _s in run.points("model"):
+            model[(corner, band_of(at))] = read_model(run.folder_of("model", corner, at))
+    pn = {}
+    for corner, at, _s in run.points("pn"):
+        pn[(corner, band_of(at))] = read_pn(run.folder_of("pn", corner, at))
+    startup = {}
+    for corner, at, sample in run.points("startup"):
+        got = envelope_over_final(run.folder_of("startup", corner, at, sample))
+        if got is None:
+            raise Missing(f"{run.folder_of('startup', corner, at, sample)}: no live, settled final swing to plot")
+        startup[where(corner, at, sample)] = got
+    standby = {(c, band_of(at)): standby_lines(run.folder_of("standby", c, at)) for c, at, _ in run.points("standby")}
+    push = {(c, band_of(at)): push_lines(run.folder_of("push", c, at)) for c, at, _ in run.points("push")}
+    irefs = {} if model else {(c, band_of(at)): op_iref(run.folder_of("push", c, at))
+                              for c, at, _ in run.points("push")}
+
+    # --- band switching (make bandswitch): one signoff sim folder, each corner
+    bs_root = Path(args.bandswitch)
+    need(bs_root / "spec" / "values.csv", "`make bandswitch`'s run (its spec/values.csv)")
+    bs_label, _ = netlist_label(bs_root)
+    bandsw, bs_curves = {}, {}
+    for corner in run.corners:
+        folder = run_folder(bs_root, "bandswitch", corner, (("band", 0),))
+        got = printed(folder / "post.log")
+        text = (folder / "post.log").read_text(errors="replace")
+        first = int(need(folder / "bandsw_first", "bandswitch's bandsw_first").read_text().split()[0])
+        t0 = need(folder / "run.sp", "bandswitch's deck").stat().st_mtime
+        wall = (folder / "post.log").stat().st_mtime - t0
+        bandsw[corner] = (got, text, wall)
+        if "f_band0_ghz" in got and "f_band1_ghz" in got:
+            ts, fs, ps, edges = bandswitch_windows(folder)
+            bs_curves[corner] = (ts, fs, ps, edges, {"first": first, "f0": got["f_band0_ghz"], "f1": got["f_band1_ghz"],
+                                                      "p0": got["swing_band0_mv"], "p1": got["swing_band1_mv"]})
+
+    if not bs_curves:
+        raise Missing(f"{bs_root}: no corner of the band-switch run has both bands' settled frequencies")
+
+    # --- the text
+    equal, differ, absent = run.inputs_against_tree()
+    L = []
+    L.append("<!-- generated by doc/datasheet.py (make datasheet): do not edit; edit the generator -->")
+    L.append("# chunktank datasheet")
+    L.append("")
+    L.append("## The design")
+    L.append("")
+    L.append(DESIGN)
+    f_hi = [v for v, w in run.values.get("function_freq_hi", [])]
+    f_lo = [v for v, w in run.values.get("function_freq_lo", [])]
+    pw = run.values.get("power", [])
+    if f_hi and f_lo and pw:
+        L.append("")
+        L.append(f"In this run, at typical (1.2 V, 27 C) and Vtune 0.6 V, the high band runs at "
+                 f"{f_hi[0]:.4f} GHz and the low band at {f_lo[0]:.4f} GHz, and the IP draws "
+                 f"{min(v for v, _ in pw):.2f} to {max(v for v, _ in pw):.2f} mW with the bench current "
+                 "(the divide-by-two's own supply apart).")
+    L.append("")
+    where_run = (f" (in the checkout {run.checkout[0]}, now at {run.checkout[1]})" if run.checkout else "")
+    L.append("## Where the figures come from")
+    L.append("")
+    L.append(f"Generated by `{GENERATOR}` at commit {commit} on "
+             f"{datetime.date.today().isoformat()} from the whole sign-off run in `{run.folder}`{where_run}, "
+             f"whose verdict was SIGNOFF {run.verdict}. The run simulated the transistors: {run.label}; "
+             f"the coil is the lumped model of spice/coil.spice. "
+             + (f"Of the run's {len(equal) + len(differ) + len(absent)} input files (decks and netlists, by "
+                f"their hashes in report.json) {len(equal)} equal this tree's"
+                + (f"; these differ: {', '.join(differ)}" if differ else "")
+                + (f"; these are not in this tree: {', '.join(absent)}" if absent else "") + ". "
+                if equal or differ or absent else "report.json lists none of the run's input files. ")
+              + f"Band switching comes from `make bandswitch` in `{bs_root}` ({bs_label}). Every plot below "
+             f"was written by the same script and names its run in its bottom line.")
+    L.append("")
+    L.append("## What was not measured")
+    L.append("")
+    L += [f"- {s}" for s in NOT_MEASURED]
+    mc = [f"{r.name} at {', '.join(r.corners or run.corners)} ({r.samples} samples)" for r in run.rows if r.samples]
+    L.append("- Mismatch is simulated only in these rows: " + ("; ".join(mc) if mc else "none")
+             + ". Every other figure is nominal.")
+    for bench in ("model",):
+        if run.absent(bench):
+            L.append(f"- The {bench} bench is not in this run: its configuration had no such bench, so the "
+                     "model's curves and the model agreement row are not in this datasheet, and the IREF "
+                     "pin's voltage is taken from an operating point instead.")
+    unmeasured = [r.name for r in run.rows if not run.values.get(r.name)]
+    if unmeasured:
+        L.append(f"- Rows without a figure in this run: {', '.join(unmeasured)} (see Rows).")
+    L.append("")
+    L.append("## Pins")
+    L.append("")
+    L.append(f"`.subckt chunktank {' '.join(ports)}` (spice/chunktank.spice).")
+    L.append("")
+    L.append("| Pin | Kind | What |")
+    L.append("|---|---|---|")
+    L += [f"| {a} | {b} | {c} |" for a, b, c in PINS]
+    L.append("")
+    L.append("## Operating conditions")
+    L.append("")
+    L.append("Every bench drives VDD through 1 ohm, IREF from a 100 uA source with 1 Mohm and 0.2 pF, "
+             "EN and BAND through 1 kohm with 100 ps edges, and VTUNE through 1 kohm with 10 pF, and "
+             "loads OUTP and OUTN with the clock inputs of a CML divide-by-two "
+             "(benches/lib/div2_load.spice), which has a supply of its own.")
+    L.append("")
+    L.append("| Corner | Devices | VDD (V) | Temperature (C) | Resistors | Capacitors |")
+    L.append("|---|---|---|---|---|---|")
+    for c in run.corner_table:
+        L.append(f"| {c['name']} | {c.get('process', '')} | {c.get('vdd', '')} | {c.get('temp', '')} | "
+                 f"{c.get('res', 'typical')} | {c.get('cap', 'typical')} |")
+    L.append("")
+    L.append("## Rows")
+    L.append("")
+    L.append(f"Every figure of this table comes from the run in `{run.folder}`, simulated on the "
+             f"transistors ({run.label}); `pn` is an estimate, and `model` compares the Verilog-A model with "
+             f"those transistors. Limits are the configuration's ({args.config} and its includes); the status is the run's report.json, and a row that is not "
+             "met gives its reason from the pending list.")
+    L.append("")
+    L += row_table(run, stamp)
+
+    # figures
+    L.append("")
+    L.append("## Frequency against Vtune")
+    L.append("")
+    L.append("![frequency against Vtune](img/ds_tune.png)")
+    L.append("")
+    L.append(f"The tune bench's five points a band at each corner (transistors: {run.label})"
+             + (", with the model's curve and the model bench's three check points on the transistors."
+                if model else ". The model is not in this run."))
+    L.append("")
+    L.append("![|KVCO| against Vtune](img/ds_kvco.png)")
+    L.append("")
+    L.append("|KVCO| between neighbouring points of the tune bench, at each segment's midpoint"
+             + (", and the derivative of the model's curve." if model else "; the model is not in this run."))
+    if model:
+        L.append("")
+        L.append("| Corner | Band | Vtune (V) | Transistors (GHz) | Model (GHz) | Error (%) |")
+        L.append("|---|---|---|---|---|---|")
+        for (corner, band), (_tr, ck, _cv) in model.items():
+            for c in ck:
+                L.append(f"| {corner} | {band} | {c['vtune_v']:g} | {c['f_transistors_ghz']:.5f} | "
+                         f"{c['f_model_ghz']:.5f} | {c['err_pct']:.3f} |")
+    L.append("")
+    L.append("## Phase noise (estimate)")
+    L.append("")
+    L.append("![phase noise against offset](img/ds_pn.png)")
+    L.append("")
+    L.append("| Corner | Band | 100 kHz | 1 MHz | 10 MHz | Leeson at 1 MHz | Source |")
+    L.append("|---|---|---|---|---|---|---|")
+    for (corner, band), (kind, x, lv, le) in pn.items():
+        at = [float(np.interp(np.log10(f), np.log10(x), lv)) for f in (1e5, 1e6, 1e7)]
+        l1 = float(np.interp(6.0, np.log10(x), le)) if kind == "curve" else le
+        L.append(f"| {corner} | {band} | {at[0]:.2f} | {at[1]:.2f} | {at[2]:.2f} | {l1:.2f} | "
+                 f"{'l_curve.csv' if kind == 'curve' else 'command.log'} |")
+    L.append("")
+    L.append("dBc/Hz at Vtune 0.6 V, estimates (pn/estimate.py) on the transistors; Leeson's figure with "
+             "F = 3 from the coil's loss and the measured swing.")
+    L.append("")
+    L.append("## Start-up from standby")
+    L.append("")
+    L.append("![start-up](img/ds_startup.png)")
+    L.append("")
+    t90 = run.values.get("startup", [])
+    L.append(f"EN rises at 10 ns from the standby operating point; each curve is one mismatch sample "
+             f"({len(startup)} runs: {', '.join(startup)})."
+             + (f" The swing reaches 90% of its final value {min(v for v, _ in t90):.3f} to "
+                f"{max(v for v, _ in t90):.3f} us after EN." if t90 else ""))
+    L.append("")
+    L.append("## Standby current")
+    L.append("")
+    L.append("| Corner | Band | Before EN rises (mA) | After EN falls (mA) | Running (mA) | Figure (mA) |")
+    L.append("|---|---|---|---|---|---|")
+    for (corner, band), (before, after, running, idd) in standby.items():
+        L.append(f"| {corner} | {band} | {before:.4f} | {after:.4f} | {running:.3f} | {idd:.4f} |")
+    L.append("")
+    L.append("Supply current of the IP with EN = 0, IREF included, from a transient (standby bench); "
+             f"limit {rows['standby_current'].limits if 'standby_current' in rows else 'none'} mA.")
+    L.append("")
+    L.append("## The IREF pin")
+    L.append("")
+    L.append("| Corner | Band | V(IREF) (V) |")
+    L.append("|---|---|---|")
+    if model:
+        for (corner, band), (tr, _ck, _cv) in model.items():
+            at6 = [r for r in tr if abs(r["vtune_v"] - 0.6) < 1e-9]
+            if not at6 or "viref_v" not in at6[0]:
+                raise Missing(f"model bench at {corner} band {band}: no viref_v at Vtune 0.6 V in transistors.csv")
+            L.append(f"| {corner} | {band} | {at6[0]['viref_v']:.4f} |")
+        L.append("")
+        L.append("The IREF pin with 100 uA sunk, Vtune 0.6 V: the mean over 150 to 200 ns of the running "
+                 "oscillator (the model bench's transistor run at 0.6 V).")
+    else:
+        for (corner, band), iref in irefs.items():
+            L.append(f"| {corner} | {band} | {iref:.4f} |")
+        L.append("")
+        L.append("The IREF pin with 100 uA sunk, Vtune 0.6 V. The model bench, which reads it on the "
+                 "running oscillator, is not in this run: these are the push bench's operating points at "
+                 "t = 0 (EN high, before the oscillation starts), from its run.log.")
+    L.append("")
+    L.append("## Supply pushing and a supply step")
+    L.append("")
+    L.append("| Corner | Band | f (GHz) | Static pushing (MHz/V) | Before the step (GHz) | 1 us after (GHz) | Step (MHz/V) |")
+    L.append("|---|---|---|---|---|---|---|")
+    for (corner, band), (got, runs, step, log) in push.items():
+        cells = [f"{got['f_ghz']:.5f}" if "f_ghz" in got else "none",
+                 f"{got['mhz_per_v']:.2f}" if "mhz_per_v" in got else "none",
+                 step.group(1) if step else "none", step.group(2) if step else "none",
+                 f"{got['mhz_per_v_step']:.1f}" if "mhz_per_v_step" in got else "none"]
+        L.append(f"| {corner} | {band} | " + " | ".join(cells) + " |")
+    L.append("")
+    L.append("Vtune 0.6 V (push bench). Static: the frequency at two settled supplies 60 mV apart. Step: "
+             "the supply steps by the same 60 mV while running, and the frequency 1 us later is compared "
+             "with the one before; a 'none' is a run without a live, settled swing.")
+    L.append("")
+    L.append("## Band switching")
+    L.append("")
+    L.append("![band switching](img/ds_bandswitch.png)")
+    L.append("")
+    L.append("| Corner | High band alone (GHz) | Low band alone (GHz) | Edge | BAND 10-90% (ns) | "
+             "Swing within 2% after (us) | Frequency within 0.1% after (us) | Frequency at the segment's end | "
+             "Its drift there (%/us) | Wall time (min) |")
+    L.append("|---|---|---|---|---|---|---|---|---|---|")
+
+    def num(got, key, f):
+        return format(got[key], f) if key in got else "none"
+
+    for corner, (got, text, wall) in bandsw.items():
+        for word, what in (("rise", "BAND rises, to the low band"), ("fall", "BAND falls, to the high band")):
+            L.append(f"| {corner} | {num(got, 'f_band0_ghz', '.5f')} | {num(got, 'f_band1_ghz', '.5f')} | {what} | "
+                     f"{num(got, f'band_{word}_ns', '.2f')} | "
+                     f"{num(got, f'settle_{word}_swing_us', '.3f') if f'settle_{word}_swing_us' in got else 'not by the end'} | "
+                     f"{num(got, f'settle_{word}_f_us', '.3f') if f'settle_{word}_f_us' in got else 'not by the end'} | "
+                     f"{num(got, f'end_{word}_pct', '+.3f') + '%' * (f'end_{word}_pct' in got)} | {num(got, f'drift_{word}_pct_per_us', '+.3f')} | "
+                     f"{wall / 60:.1f} |")
+    reach = [ln for ln in next(iter(bandsw.values()))[1].splitlines() if ln.startswith("BAND reaches")]
+    L.append("")
+    L.append("The bandswitch bench (benches/bandswitch.sp, `make bandswitch`): running at Vtune 0.6 V in the "
+             "high band, BAND rises at 0.2 us and falls at 2.2 us through 1 kohm with 100 ps edges. Each "
+             "band's reference is its own preset run alone (the func bench's way: 150 to 200 ns, the "
+             "varactor's bias preset). Each criterion is timed on its own: the frequency has settled from "
+             "the end of the first 20 ns window (read every 10 ns) after which every window stays within "
+             "0.1% of the band's frequency to the end of the 2 us segment, and the swing likewise within "
+             "2% of the band's swing; 'not by the end' where that never held for the segment's last 0.3 us. "
+             "Wall time: from the deck's writing to the post script's log, beside other runs. "
+             + (reach[0] + "." if reach else ""))
+    L.append("")
+    L.append("## Layout")
+    L.append("")
+    L.append(f"![the drawn core]({layout_png.relative_to(ROOT / 'doc').as_posix()})")
+    L.append("")
+    L.append("The drawn core (layout/core.py; picture by layout/plot.py from build/gds/core.gds, not by "
+             "this script): pair and varactor in common centroid on the axis through the coil's tap, the "
+             "band bank beside them, the tail and its filter below, the buffer at the bottom edge. The "
+             "coil is not drawn.")
+    # --- every input read and every check passed: the plots, then the text, each written
+    # beside its place and moved into it, so that a failure leaves the old files whole
+    img.mkdir(parents=True, exist_ok=True)
+    tmp = {p: img / f".{p}.new.png" for p in PLOTS}
+    plot_tune(run, tune, model, tmp["ds_tune.png"], stamp)
+    plot_kvco(run, tune, model, tmp["ds_kvco.png"], stamp)
+    plot_pn(run, pn, tmp["ds_pn.png"], stamp, rows["pn_1m"].max if "pn_1m" in rows else None)
+    plot_startup(run, startup, tmp["ds_startup.png"], stamp, rows["startup"].max if "startup" in rows else None)
+    plot_bandswitch(bs_curves, tmp["ds_bandswitch.png"], {"commit": commit, "run": str(bs_root)},
+                    f"{bs_label} (make bandswitch)")
+    (out / ".datasheet.md.new").write_text("\n".join(L) + "\n")
+    for p, t in tmp.items():
+        os.replace(t, img / p)
+    os.replace(out / ".datasheet.md.new", out / "datasheet.md")
+    print(f"wrote {out / 'datasheet.md'} and {', '.join(str(img / p) for p in PLOTS)} "
+          f"from {run.folder} at {commit}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+* core, extracted by the project

@@ -1,0 +1,1 @@
+* the deck (made up for the test)
