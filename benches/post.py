@@ -1,6 +1,6 @@
 """Post script of chunktank's oscillator benches: prints each bench's figures.
 
-    python3 benches/post.py BENCH      (BENCH: func, tune, startup, push, stress)
+    python3 benches/post.py BENCH      (BENCH: func, tune, startup, push, stress, bandswitch)
 
 Reads what the deck wrote with wrdata in $SIGNOFF_DIR (or the current folder) and
 prints figures as 'name = number' in each row's unit. A frequency or a time is taken
@@ -223,7 +223,180 @@ def stress():
     os.remove(raw)  # waveforms are not kept
 
 
-BENCHES = {"func": func, "tune": tune, "startup": startup, "push": push, "stress": stress}
+# bandswitch: after an edge the switched run and the unswitched run in the same band (from
+# the same preset, so alike before the first edge) are read in windows of BS_WINDOW every
+# BS_STEP; each quantity has settled from the end of the first window after which every
+# window is within BS_FREQ (frequency) or BS_SWING (swing) of the unswitched run's, to the
+# end of the segment, which must hold at least BS_HOLD of such windows.
+BS_FREQ = 1e-3
+BS_SWING = 0.02
+BS_WINDOW = 20e-9
+BS_STEP = 10e-9
+BS_HOLD = 0.3e-6
+
+
+def band_gates():
+    """MOS gates on the top-level BAND net, in the core and in the bias block (from the
+    run's deck and the cells that signoff wrote beside it)."""
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "pn"))
+    import netlist
+    deck = path("run.sp")
+    net = netlist.Netlist()
+    text = open(deck).read()
+    net.read_text(text, deck, HERE)
+    top = [(i, c) for i, c in netlist.cards(text, deck) if c.startswith("xdut ")]
+    if len(top) != 1:
+        raise osc.BenchError(f"{deck}: expected one 'xdut' line, found {len(top)}")
+    env = {"vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
+    mos = netlist.flatten(net, top, env, {"sg13_lv_nmos", "sg13_lv_pmos"}, {"rppd", "cap_cmim"})
+    on_band = [m.path for m in mos if m.nodes[1] == "band"]
+    return ([p for p in on_band if p.startswith("xdut.xcore.")],
+            [p for p in on_band if p.startswith("xdut.xbias.")])
+
+
+def edge_time(t, v, t0, rising, vhigh):
+    """10-90% time of the BAND pin after t0 (s)."""
+    sel = (t >= t0) & (t <= t0 + 20e-9)
+    tt_, vv = t[sel], v[sel]
+    cross = []
+    for frac in ((0.1, 0.9) if rising else (0.9, 0.1)):
+        above = vv >= frac * vhigh
+        idx = np.nonzero(above if rising else ~above)[0]
+        if len(idx) == 0 or idx[0] == 0:
+            raise osc.BenchError(f"BAND pin: no {'rise' if rising else 'fall'} through "
+                                 f"{frac:.0%} of {vhigh:.3f} V within 20 ns of {t0 * 1e6:.3f} us")
+        cross.append(tt_[idx[0]])
+    return cross[1] - cross[0]
+
+
+def windows(t, v, starts):
+    """(frequency or nan, peak) of each window; nan where it is not live."""
+    fs, ps = [], []
+    for s in starts:
+        tw, vw = osc.window(t, v, s, s + BS_WINDOW)
+        p = osc.peak(tw, vw)
+        try:
+            f = osc.frequency(tw, vw) if p * 1e3 >= osc.LIVE_MV else float("nan")
+        except osc.BenchError:
+            f = float("nan")
+        fs.append(f)
+        ps.append(p)
+    return np.array(fs), np.array(ps)
+
+
+def settling(run, ref, a, b):
+    """Of the segment from the edge at a to b, the switched run (t, v) against the unswitched
+    one (t, v): the settle times of the frequency and of the swing (None for one that never
+    held to the end), the largest |df/f|, the least swing ratio, and f/fref - 1 and the swing
+    ratio at the end."""
+    starts = np.arange(a, b - BS_WINDOW + 1e-15, BS_STEP)
+    f, p = windows(*run, starts)
+    fr, pr = windows(*ref, starts)
+    if not np.all(np.isfinite(fr)):
+        raise osc.BenchError(f"the unswitched run is not live between {a * 1e6:.2f} and {b * 1e6:.2f} us")
+    dev, ratio = f / fr - 1, p / pr
+    ok_f = np.isfinite(dev) & (np.abs(np.nan_to_num(dev, nan=1.0)) <= BS_FREQ)
+    ok_p = np.abs(ratio - 1) <= BS_SWING
+
+    def settle(ok):
+        bad = np.nonzero(~ok)[0]
+        first = bad[-1] + 1 if len(bad) else 0
+        if first >= len(ok) or starts[-1] + BS_WINDOW - starts[first] < BS_HOLD:
+            return None
+        return starts[first] + BS_WINDOW - a
+
+    worst = np.nanmax(np.abs(dev)) if np.any(np.isfinite(dev)) else float("inf")
+    return settle(ok_f), settle(ok_p), worst, ratio.min(), dev[-1], ratio[-1], f[-1], p[-1]
+
+
+def drift(t, v, a, b):
+    """The frequency's drift over a to b (%/us of its mean), a line through its windows."""
+    starts = np.arange(a, b - BS_WINDOW + 1e-15, BS_STEP)
+    f, _ = windows(t, v, starts)
+    if not np.all(np.isfinite(f)):
+        raise osc.BenchError(f"not live between {a * 1e6:.2f} and {b * 1e6:.2f} us")
+    return np.polyfit(starts * 1e6, f / f.mean() * 100, 1)[0]
+
+
+def bandswitch():
+    words = open(path("bandsw_first")).read().split()
+    if len(words) != 1 or words[0] not in ("0", "1"):
+        raise osc.BenchError(f"{path('bandsw_first')}: expected 0 or 1, got {words!r}")
+    first = int(words[0])
+    alone = {}
+    for name, band, off in (("one", first, "bandsw_off1"), ("two", 1 - first, "bandsw_off2")):
+        f, p, d, _tail = measured(f"bandsw_{name}_vd.txt", off)
+        print(f"band {band} alone: peak {p * 1e3:.1f} mV, drift {d:.4f}, "
+              + (f"f {f / 1e9:.5f} GHz" if f else "no live, settled swing"))
+        alone[band] = (f, p)
+    for band in (0, 1):
+        osc.emit(f"swing_band{band}_mv", alone[band][1] * 1e3)
+    if any(f is None for f, _ in alone.values()):
+        print("a band has no live, settled swing alone: no settling figure")
+        return
+    for band in (0, 1):
+        osc.emit(f"f_band{band}_ghz", alone[band][0] / 1e9)
+    core, bias = band_gates()
+    print(f"BAND reaches {len(core)} MOS gates in the core ({', '.join(core)}) and "
+          f"{len(bias)} in the bias block (its BAND port is unused: spice/bias.spice)")
+    if not core:
+        raise osc.BenchError("no MOS gate of the core is on BAND")
+    edges = [float(w) for w in open(path("bandsw_edges")).read().split()]
+    if len(edges) != 2:
+        raise osc.BenchError(f"{path('bandsw_edges')}: expected two times, got {edges!r}")
+    run = osc.read_wrdata(path("bandsw_vd.txt"))
+    ctl = {first: osc.read_wrdata(path("bandsw_ctl1_vd.txt")),
+           1 - first: osc.read_wrdata(path("bandsw_ctl2_vd.txt"))}
+    tb, vb = osc.read_wrdata(path("bandsw_band.txt"))
+    vhigh = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    # before the first edge the switched run is the first band's unswitched run
+    before = settling(run, ctl[first], edges[0] - 0.1e-6, edges[0])
+    print(f"before the first edge: {before[4] * 100:+.5f}% and {(before[5] - 1) * 100:+.4f}% "
+          f"from the unswitched run")
+    if abs(before[4]) > 1e-5 or abs(before[5] - 1) > 1e-4:
+        raise osc.BenchError("the switched run differs from the unswitched one before the first edge")
+    for a, b, band in ((edges[0], edges[1], 1 - first), (edges[1], run[0][-1], first)):
+        rising = band == 1
+        word = "rise" if rising else "fall"
+        edge = edge_time(tb, vb, a, rising, vhigh)
+        f_s, p_s, dmax, rmin, dend, rend, fend, pend = settling(run, ctl[band], a, b)
+        rate = drift(*ctl[band], a, b)
+        print(f"BAND {word}s at {a * 1e6:.2f} us (10-90% {edge * 1e9:.2f} ns) to band {band}; against the "
+              f"unswitched run: frequency within {BS_FREQ:.1%} after "
+              + (f"{f_s * 1e6:.3f} us" if f_s is not None else "never to the end")
+              + f", swing within {BS_SWING:.0%} after "
+              + (f"{p_s * 1e6:.3f} us" if p_s is not None else "never to the end")
+              + f"; largest |df/f| {dmax * 100:.3f}%, least swing {rmin * 100:.1f}%; at "
+              f"{b * 1e6:.2f} us {dend * 100:+.4f}% and {(rend - 1) * 100:+.2f}%. Against band {band} "
+              f"alone: {(fend / alone[band][0] - 1) * 100:+.3f}% and {(pend / alone[band][1] - 1) * 100:+.2f}%; "
+              f"the unswitched run drifts {rate:+.4f}%/us over the segment")
+        osc.emit(f"band_{word}_ns", edge * 1e9)
+        osc.emit(f"end_{word}_pct", dend * 100)
+        osc.emit(f"alone_{word}_pct", (fend / alone[band][0] - 1) * 100)
+        osc.emit(f"drift_{word}_pct_per_us", rate)
+        if f_s is not None:
+            osc.emit(f"settle_{word}_f_us", f_s * 1e6)
+        if p_s is not None:
+            osc.emit(f"settle_{word}_swing_us", p_s * 1e6)
+        if f_s is not None and p_s is not None:
+            osc.emit(f"settle_{word}_us", max(f_s, p_s) * 1e6)
+    lines = open(path("bandsw_nodes")).read().split("\n")
+    print("slow nodes, mean over each window (mV), and their moves:")
+    print("  " + lines[0])
+    for line in lines[1:]:
+        cells = line.split()
+        if not cells:
+            continue
+        if len(cells) != 6:
+            raise osc.BenchError(f"{path('bandsw_nodes')}: expected a node and five means: {line!r}")
+        mv = [float(c) * 1e3 for c in cells[1:]]
+        print(f"  {cells[0]:24s} " + " ".join(f"{m:8.2f}" for m in mv)
+              + f"   edge 1 {mv[1] - mv[0]:+.2f}, segment {mv[2] - mv[1]:+.2f}, "
+              f"edge 2 {mv[3] - mv[2]:+.2f}, segment {mv[4] - mv[3]:+.2f}")
+
+
+BENCHES = {"func": func, "tune": tune, "startup": startup, "push": push, "stress": stress,
+           "bandswitch": bandswitch}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

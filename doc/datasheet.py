@@ -372,21 +372,30 @@ def op_iref(folder):
 
 
 def bandswitch_windows(folder, window=20e-9, step=10e-9):
-    """(t us, f GHz, peak mV) read in windows over the switched run, and the edges (s)."""
-    t, v = osc.read_wrdata(need(folder / "bandsw_vd.txt", "bandswitch's bandsw_vd.txt"))
+    """(t us, f / f_unswitched - 1, swing / swing_unswitched - 1) over the switched run, each
+    window against the unswitched run in the band of that time, and the edges (s)."""
+    run = osc.read_wrdata(need(folder / "bandsw_vd.txt", "bandswitch's bandsw_vd.txt"))
+    ctl1 = osc.read_wrdata(need(folder / "bandsw_ctl1_vd.txt", "bandswitch's unswitched run, first band"))
+    ctl2 = osc.read_wrdata(need(folder / "bandsw_ctl2_vd.txt", "bandswitch's unswitched run, second band"))
     edges = [float(w) for w in need(folder / "bandsw_edges", "bandswitch's edges").read_text().split()]
-    ts, fs, ps = [], [], []
-    for s in np.arange(t[0], t[-1] - window, step):
+    if len(edges) != 2:
+        raise Missing(f"{folder / 'bandsw_edges'}: expected two times")
+
+    def read(t, v, s):
         tw, vw = osc.window(t, v, s, s + window)
-        p = osc.peak(tw, vw)
         try:
-            f = osc.frequency(tw, vw)
+            return osc.frequency(tw, vw), osc.peak(tw, vw)
         except osc.BenchError:
-            f = np.nan
+            return np.nan, osc.peak(tw, vw)
+
+    ts, df, dp = [], [], []
+    for s in np.arange(run[0][0], run[0][-1] - window, step):
+        ref = ctl2 if edges[0] <= s + window / 2 < edges[1] else ctl1
+        (f, p), (fr, pr) = read(*run, s), read(*ref, s)
         ts.append((s + window / 2) * 1e6)
-        fs.append(f / 1e9)
-        ps.append(p * 1e3)
-    return np.array(ts), np.array(fs), np.array(ps), edges
+        df.append(f / fr - 1)
+        dp.append(p / pr - 1)
+    return np.array(ts), np.array(df), np.array(dp), edges
 
 
 # ------------------------------------------------------------------------------ plots
@@ -518,28 +527,26 @@ def plot_bandswitch(curves, path, stamp, label):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
-    for corner, (ts, fs, ps, edges, ref) in curves.items():
+    for corner, (ts, df, dp, edges) in curves.items():
         c = COLOURS.get(corner, "k")
-        seg = np.where(ts < edges[0] * 1e6, ref["first"], np.where(ts < edges[1] * 1e6, 1 - ref["first"], ref["first"]))
-        fref = np.where(seg == 1, ref["f1"], ref["f0"])
-        pref = np.where(seg == 1, ref["p1"], ref["p0"])
-        a1.semilogy(ts, np.abs(fs / fref - 1) * 100, color=c, lw=0.8, label=corner)
-        a2.plot(ts, (ps / pref - 1) * 100, color=c, lw=0.8, label=corner)
-        for e in edges:
-            a1.axvline(e * 1e6, color="0.6", lw=0.5)
-            a2.axvline(e * 1e6, color="0.6", lw=0.5)
+        a1.semilogy(ts, np.maximum(np.abs(df) * 100, 1e-5), color=c, lw=0.8, label=corner)
+        a2.plot(ts, dp * 100, color=c, lw=0.8, label=corner)
+    for e in next(iter(curves.values()))[3]:
+        a1.axvline(e * 1e6, color="0.6", lw=0.5)
+        a2.axvline(e * 1e6, color="0.6", lw=0.5)
     a1.axhline(0.1, color="k", ls="--", lw=0.6)
     a1.set_ylim(1e-4, 50)
-    a1.set_ylabel("|f / f_band - 1| (%)", fontsize=8)
-    a2.axhline(2, color="k", ls="--", lw=0.6)
-    a2.axhline(-2, color="k", ls="--", lw=0.6)
-    a2.set_ylim(-20, 20)
-    a2.set_ylabel("swing / band's - 1 (%)", fontsize=8)
-    a2.set_xlabel("time (us); BAND changes at the grey lines")
-    a1.set_title("band change while running, Vtune 0.6 V (bandswitch bench, 20 ns windows)", fontsize=9)
+    a1.set_ylabel("|f / f_unswitched - 1| (%)", fontsize=7)
+    for y in (2, -2):
+        a2.axhline(y, color="k", ls="--", lw=0.6)
+    a2.set_ylim(-10, 10)
+    a2.set_ylabel("swing / unswitched - 1 (%)", fontsize=7)
+    a2.set_xlabel("time (us); BAND changes at the grey lines; 20 ns windows")
+    a1.set_title("band change while running, Vtune 0.6 V, against the same band unswitched (bandswitch bench)",
+                 fontsize=8)
     for a in (a1, a2):
         a.grid(alpha=0.3)
-        a.legend(fontsize=7)
+        a.legend(fontsize=7, loc="upper right")
     save(plt, fig, path, stamp, label)
 
 
@@ -748,9 +755,7 @@ def write(args):
         wall = (folder / "post.log").stat().st_mtime - t0
         bandsw[corner] = (got, text, wall)
         if "f_band0_ghz" in got and "f_band1_ghz" in got:
-            ts, fs, ps, edges = bandswitch_windows(folder)
-            bs_curves[corner] = (ts, fs, ps, edges, {"first": first, "f0": got["f_band0_ghz"], "f1": got["f_band1_ghz"],
-                                                      "p0": got["swing_band0_mv"], "p1": got["swing_band1_mv"]})
+            bs_curves[corner] = bandswitch_windows(folder)
 
     if not bs_curves:
         raise Missing(f"{bs_root}: no corner of the band-switch run has both bands' settled frequencies")
@@ -933,31 +938,35 @@ def write(args):
     L.append("![band switching](img/ds_bandswitch.png)")
     L.append("")
     L.append("| Corner | High band alone (GHz) | Low band alone (GHz) | Edge | BAND 10-90% (ns) | "
-             "Swing within 2% after (us) | Frequency within 0.1% after (us) | Frequency at the segment's end | "
-             "Its drift there (%/us) | Wall time (min) |")
+             "Swing within 2% after (us) | Frequency within 0.1% after (us) | At the segment's end: against "
+             "the unswitched run, against the band alone | The unswitched run's drift (%/us) | Wall time (min) |")
     L.append("|---|---|---|---|---|---|---|---|---|---|")
 
-    def num(got, key, f):
-        return format(got[key], f) if key in got else "none"
+    def num(got, key, f, unit=""):
+        return format(got[key], f) + unit if key in got else "none"
+
+    def settle(got, key):
+        return num(got, key, ".3f") if key in got else "not by the end"
 
     for corner, (got, text, wall) in bandsw.items():
         for word, what in (("rise", "BAND rises, to the low band"), ("fall", "BAND falls, to the high band")):
             L.append(f"| {corner} | {num(got, 'f_band0_ghz', '.5f')} | {num(got, 'f_band1_ghz', '.5f')} | {what} | "
-                     f"{num(got, f'band_{word}_ns', '.2f')} | "
-                     f"{num(got, f'settle_{word}_swing_us', '.3f') if f'settle_{word}_swing_us' in got else 'not by the end'} | "
-                     f"{num(got, f'settle_{word}_f_us', '.3f') if f'settle_{word}_f_us' in got else 'not by the end'} | "
-                     f"{num(got, f'end_{word}_pct', '+.3f') + '%' * (f'end_{word}_pct' in got)} | {num(got, f'drift_{word}_pct_per_us', '+.3f')} | "
+                     f"{num(got, f'band_{word}_ns', '.2f')} | {settle(got, f'settle_{word}_swing_us')} | "
+                     f"{settle(got, f'settle_{word}_f_us')} | {num(got, f'end_{word}_pct', '+.3f', '%')}, "
+                     f"{num(got, f'alone_{word}_pct', '+.3f', '%')} | {num(got, f'drift_{word}_pct_per_us', '+.3f')} | "
                      f"{wall / 60:.1f} |")
     reach = [ln for ln in next(iter(bandsw.values()))[1].splitlines() if ln.startswith("BAND reaches")]
     L.append("")
     L.append("The bandswitch bench (benches/bandswitch.sp, `make bandswitch`): running at Vtune 0.6 V in the "
-             "high band, BAND rises at 0.2 us and falls at 2.2 us through 1 kohm with 100 ps edges. Each "
-             "band's reference is its own preset run alone (the func bench's way: 150 to 200 ns, the "
-             "varactor's bias preset). Each criterion is timed on its own: the frequency has settled from "
-             "the end of the first 20 ns window (read every 10 ns) after which every window stays within "
-             "0.1% of the band's frequency to the end of the 2 us segment, and the swing likewise within "
-             "2% of the band's swing; 'not by the end' where that never held for the segment's last 0.3 us. "
-             "Wall time: from the deck's writing to the post script's log, beside other runs. "
+             "high band, BAND rises at 0.2 us and falls at 1.2 us through 1 kohm with 100 ps edges; 2.2 us. "
+             "Each band is first preset alone (the func bench's way: the varactor's bias preset, 150 to "
+             "200 ns; the 'alone' columns) and then run on without a switch from that state: the reference, "
+             "because that state itself drifts (the last column). Each criterion is timed on its own: the "
+             "frequency has settled from the end of the first 20 ns window (read every 10 ns) after which "
+             "every window stays within 0.1% of the unswitched run's, in the same band at the same time, "
+             "to the end of the 1 us segment, and the swing likewise within 2%; 'not by the end' where "
+             "that never held for the segment's last 0.3 us. Wall time: from the deck's writing to the "
+             "post script's log, beside other runs. "
              + (reach[0] + "." if reach else ""))
     L.append("")
     L.append("## Layout")

@@ -40,7 +40,10 @@ def case(tmp_path):
     t = np.arange(0, 0.6e-6, 0.05e-9)
     f = np.where((t >= 0.2e-6) & (t < 0.4e-6), 0.8e9, 1.0e9)
     phase = 2 * np.pi * np.concatenate([[0], np.cumsum(f[:-1] * np.diff(t))])
-    write_wave(root / "bandswitch/spec/bandswitch/tt_band_0.0/bandsw_vd.txt", t, 0.53 * np.sin(phase))
+    folder = root / "bandswitch/spec/bandswitch/tt_band_0.0"
+    write_wave(folder / "bandsw_vd.txt", t, 0.53 * np.sin(phase))
+    write_wave(folder / "bandsw_ctl1_vd.txt", t, 0.53 * np.sin(2 * np.pi * 1.0e9 * t))
+    write_wave(folder / "bandsw_ctl2_vd.txt", t, 0.53 * np.sin(2 * np.pi * 0.8e9 * t))
     return root
 
 
@@ -69,10 +72,10 @@ def test_writes_the_datasheet_and_its_plots(case):
     assert "| tt | 0 | 0.6580 |" in text
     assert "| tt | 0 | 0.475 | 1.05000 | 1.05420 | 0.400 |" in text
     # band switching: the post log's settling times
-    assert ("| tt | 1.00000 | 0.80000 | BAND rises, to the low band | 1.10 | 0.060 | 0.050 | -0.020% | "
-            "-0.010 |") in text
-    assert ("| tt | 1.00000 | 0.80000 | BAND falls, to the high band | 1.20 | 0.050 | 0.040 | +0.030% | "
-            "+0.005 |") in text
+    assert ("| tt | 1.00000 | 0.80000 | BAND rises, to the low band | 1.10 | 0.060 | 0.050 | -0.020%, "
+            "-0.150% | -0.010 |") in text
+    assert ("| tt | 1.00000 | 0.80000 | BAND falls, to the high band | 1.20 | not by the end | 0.040 | "
+            "+0.030%, -0.250% | +0.005 |") in text
     for name in datasheet.PLOTS:
         png = out / "img" / name
         assert png.is_file() and png.stat().st_size < 150_000, name
@@ -154,3 +157,41 @@ def test_missing_bandswitch_run_fails(case, capsys):
     shutil.rmtree(case / "bandswitch")
     assert run(case)[0] == 1
     assert "make bandswitch" in capsys.readouterr().err
+
+
+# The band-switch post script's settling reader (benches/post.py bandswitch), whose times the
+# datasheet's table prints: against an unswitched run that drifts -0.1%/us, a switched run
+# whose frequency relaxes as 0.3% exp(-t / 0.2 us) after an edge is within 0.1% of it from
+# 0.2 ln 3 = 0.220 us on; one that stays 0.5% off never settles.
+def _post():
+    spec_ = importlib.util.spec_from_file_location("post", os.path.join(ROOT, "benches", "post.py"))
+    mod = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(mod)
+    return mod
+
+
+def _wave(t, f):
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(f[:-1] * np.diff(t))])
+    return t, 0.5 * np.sin(phase)
+
+
+T = np.arange(0, 1.2e-6, 0.02e-9)
+DRIFT = 0.8e9 * (1 - 1e3 * T)
+
+
+def test_settling_time_of_a_known_relaxation():
+    post = _post()
+    run = _wave(T, DRIFT * (1 - 0.003 * np.exp(-np.clip(T - 0.2e-6, 0, None) / 0.2e-6) * (T >= 0.2e-6)))
+    f_s, p_s, worst, least, end, ratio, _f, _p = post.settling(run, _wave(T, DRIFT), 0.2e-6, 1.2e-6)
+    assert 0.22e-6 <= f_s <= 0.25e-6
+    assert p_s == pytest.approx(post.BS_WINDOW)
+    assert end == pytest.approx(-0.003 * np.exp(-0.99 / 0.2), rel=0.1) and 0.0025 < worst < 0.003
+    assert post.drift(*_wave(T, DRIFT), 0.2e-6, 1.2e-6) == pytest.approx(-0.1, rel=0.02)
+
+
+def test_a_frequency_that_stays_off_never_settles():
+    post = _post()
+    run = _wave(T, DRIFT * (1 + 0.005 * (T >= 0.2e-6)))
+    f_s, p_s, worst, least, end, ratio, _f, _p = post.settling(run, _wave(T, DRIFT), 0.2e-6, 1.2e-6)
+    assert f_s is None and p_s is not None
+    assert end == pytest.approx(0.005, rel=1e-3)
