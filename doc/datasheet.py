@@ -45,7 +45,7 @@ import osc  # noqa: E402
 GENERATOR = "doc/datasheet.py"
 PLOTS = ["ds_tune.png", "ds_kvco.png", "ds_pn.png", "ds_startup.png", "ds_bandswitch.png"]
 COLOURS = {"tt": "C0", "ss": "C1", "ff": "C2"}
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
+NUMBER = r"(?:[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf)"
 
 
 class Missing(Exception):
@@ -956,6 +956,16 @@ def write(args):
                      f"{num(got, f'alone_{word}_pct', '+.3f', '%')} | {num(got, f'drift_{word}_pct_per_us', '+.3f')} | "
                      f"{wall / 60:.1f} |")
     reach = [ln for ln in next(iter(bandsw.values()))[1].splitlines() if ln.startswith("BAND reaches")]
+    moves = []
+    for corner, (_got, text, _wall) in bandsw.items():
+        nodes = [(m.group(1), float(m.group(2)), float(m.group(3)), float(m.group(4)), float(m.group(5)))
+                 for m in re.finditer(rf"(?m)^\s+(\S+)\s+(?:{NUMBER}\s+){{5}}\s*edge 1 ({NUMBER}), segment "
+                                      rf"({NUMBER}), edge 2 ({NUMBER}), segment ({NUMBER})\s*$", text)]
+        big = sorted(nodes, key=lambda n: -abs(n[1]))[:2]
+        if big:
+            moves.append(f"at {corner} " + " and ".join(
+                f"{n[0]} {n[1]:+.1f} mV at the rise, {n[2]:+.1f} over the low band, {n[3]:+.1f} at the fall and "
+                f"{n[4]:+.1f} after it" for n in big))
     L.append("")
     L.append("The bandswitch bench (benches/bandswitch.sp, `make bandswitch`): running at Vtune 0.6 V in the "
              "high band, BAND rises at 0.2 us and falls at 1.2 us through 1 kohm with 100 ps edges; 2.2 us. "
@@ -967,7 +977,9 @@ def write(args):
              "to the end of the 1 us segment, and the swing likewise within 2%; 'not by the end' where "
              "that never held for the segment's last 0.3 us. Wall time: from the deck's writing to the "
              "post script's log, beside other runs. "
-             + (reach[0] + "." if reach else ""))
+             + (reach[0] + ". " if reach else "")
+             + ("The slow nodes that moved most (means over 50 ns windows, post.log): " + "; ".join(moves) + "."
+                if moves else ""))
     L.append("")
     L.append("## Layout")
     L.append("")

@@ -76,6 +76,8 @@ def test_writes_the_datasheet_and_its_plots(case):
             "-0.150% | -0.010 |") in text
     assert ("| tt | 1.00000 | 0.80000 | BAND falls, to the high band | 1.20 | not by the end | 0.040 | "
             "+0.030%, -0.250% | +0.005 |") in text
+    assert ("at tt xdut.vbmid -205.3 mV at the rise, +0.8 over the low band, +53.0 at the fall and +149.9 "
+            "after it and xdut.vbv -0.0 mV") in text
     for name in datasheet.PLOTS:
         png = out / "img" / name
         assert png.is_file() and png.stat().st_size < 150_000, name
