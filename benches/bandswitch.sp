@@ -2,7 +2,7 @@ bandswitch: chunktank BAND changed while running at Vtune 0.6 V, and changed bac
 * Running start as func. Each band is preset alone (lib/preset.spice) and then run on
 * without a switch from its preset: the reference. The switched run starts from the first
 * band's preset; BAND changes at 0.2 us and changes back at 1.2 us through 1 kohm with
-* 100 ps edges; 2.2 us. The post script (benches/post.py bandswitch) prints the time from
+* 100 ps edges; 3.2 us (at ff the high band took 0.73 us to come within 0.1%). The post script (benches/post.py bandswitch) prints the time from
 * each edge until the frequency stays within 0.1% and the swing within 2% of the unswitched
 * run in the same band at the same time, and the slow nodes' means (bandsw_nodes).
 * The unswitched runs are needed: the preset state itself drifts (about -0.1%/us at tt).
@@ -51,7 +51,7 @@ reset
 tran 5p 1.2u 100n 10p
 let vd = v(outp) - v(outn)
 wrdata bandsw_ctl2_vd.txt vd
-* the first band alone, the same way; 2.2 us unswitched
+* the first band alone, the same way; 3.2 us unswitched
 alterparam bfrom = $bone
 alterparam vsp0 = 0.29
 alterparam vsn0 = 0.29
@@ -65,26 +65,26 @@ alterparam vsp0 = $lastsp
 alterparam vsn0 = $lastsn
 alterparam vbv0 = $vbvop
 reset
-tran 5p 2.2u 100n 10p
+tran 5p 3.2u 100n 10p
 let vd = v(outp) - v(outn)
 wrdata bandsw_ctl1_vd.txt vd
 * switched run from the first band's preset
 alterparam tb1 = 200n
 alterparam tb2 = 1.2u
 reset
-tran 5p 2.2u 100n 10p
+tran 5p 3.2u 100n 10p
 let vd = v(outp) - v(outn)
 wrdata bandsw_vd.txt vd
 wrdata bandsw_band.txt v(band)
 echo "200e-9 1.2e-6" > bandsw_edges
 * slow nodes: means before the first edge, after it, before and after the second, at the end
-echo "node 0.15-0.2us 0.25-0.3us 1.15-1.2us 1.25-1.3us 2.15-2.2us" > bandsw_nodes
+echo "node 0.15-0.2us 0.25-0.3us 1.15-1.2us 1.25-1.3us 3.15-3.2us" > bandsw_nodes
 foreach node xdut.vbv xdut.xcore.xvar_sp xdut.xcore.xvar_sn xdut.xcore.xtail_g xdut.vb xdut.vbt xdut.vbmid iref
 meas tran mw0 avg v($node) from=150n to=200n
 meas tran mw1 avg v($node) from=250n to=300n
 meas tran mw2 avg v($node) from=1.15u to=1.2u
 meas tran mw3 avg v($node) from=1.25u to=1.3u
-meas tran mw4 avg v($node) from=2.15u to=2.2u
+meas tran mw4 avg v($node) from=3.15u to=3.2u
 echo "$node $&mw0 $&mw1 $&mw2 $&mw3 $&mw4" >> bandsw_nodes
 end
 .endc

@@ -967,14 +967,17 @@ def write(args):
                 f"{n[0]} {n[1]:+.1f} mV at the rise, {n[2]:+.1f} over the low band, {n[3]:+.1f} at the fall and "
                 f"{n[4]:+.1f} after it" for n in big))
     L.append("")
+    e0, e1 = next(iter(bs_curves.values()))[3]
+    t_end = max(c[0][-1] for c in bs_curves.values()) + 0.01
     L.append("The bandswitch bench (benches/bandswitch.sp, `make bandswitch`): running at Vtune 0.6 V in the "
-             "high band, BAND rises at 0.2 us and falls at 1.2 us through 1 kohm with 100 ps edges; 2.2 us. "
+             f"high band, BAND rises at {e0 * 1e6:g} us and falls at {e1 * 1e6:g} us through 1 kohm with 100 ps "
+             f"edges; {t_end:.1f} us in all. "
              "Each band is first preset alone (the func bench's way: the varactor's bias preset, 150 to "
              "200 ns; the 'alone' columns) and then run on without a switch from that state: the reference, "
              "because that state itself drifts (the last column). Each criterion is timed on its own: the "
              "frequency has settled from the end of the first 20 ns window (read every 10 ns) after which "
              "every window stays within 0.1% of the unswitched run's, in the same band at the same time, "
-             "to the end of the 1 us segment, and the swing likewise within 2%; 'not by the end' where "
+             "to the end of the segment, and the swing likewise within 2%; 'not by the end' where "
              "that never held for the segment's last 0.3 us. Wall time: from the deck's writing to the "
              "post script's log, beside other runs. "
              + (reach[0] + ". " if reach else "")
