@@ -542,8 +542,8 @@ def plot_bandswitch(curves, path, stamp, label):
     a2.set_ylim(-10, 10)
     a2.set_ylabel("swing / unswitched - 1 (%)", fontsize=7)
     a2.set_xlabel("time (us); BAND changes at the grey lines; 20 ns windows")
-    a1.set_title("band change while running, Vtune 0.6 V, against the same band unswitched (bandswitch bench)",
-                 fontsize=8)
+    a1.set_title("bandswitch bench: BAND changed while running, Vtune 0.6 V, against the same band unswitched",
+                 fontsize=7.5)
     for a in (a1, a2):
         a.grid(alpha=0.3)
         a.legend(fontsize=7, loc="upper right")
@@ -649,7 +649,7 @@ def pending_file():
     return out
 
 
-def row_table(run, stamp):
+def row_table(run):
     """The rows with limit, worst and where, and a status from the run's report."""
     pending = pending_file()
     figures = run.report.get("figures", {})
@@ -750,7 +750,11 @@ def write(args):
         folder = run_folder(bs_root, "bandswitch", corner, (("band", 0),))
         got = printed(folder / "post.log")
         text = (folder / "post.log").read_text(errors="replace")
-        first = int(need(folder / "bandsw_first", "bandswitch's bandsw_first").read_text().split()[0])
+        crash = re.search(r"(?m)^bench error: .*$", text)
+        if crash:
+            raise Missing(f"{folder / 'post.log'}: {crash.group(0)}")
+        if need(folder / "bandsw_first", "bandswitch's first band").read_text().split() != ["0"]:
+            raise Missing(f"{folder}: the run did not start in the high band (make bandswitch runs band=0)")
         t0 = need(folder / "run.sp", "bandswitch's deck").stat().st_mtime
         wall = (folder / "post.log").stat().st_mtime - t0
         bandsw[corner] = (got, text, wall)
@@ -805,6 +809,14 @@ def write(args):
             L.append(f"- The {bench} bench is not in this run: its configuration had no such bench, so the "
                      "model's curves and the model agreement row are not in this datasheet, and the IREF "
                      "pin's voltage is taken from an operating point instead.")
+    rates = [got[k] for got, _t, _w in bandsw.values() for k in ("drift_rise_pct_per_us", "drift_fall_pct_per_us")
+             if k in got]
+    if rates:
+        L.append(f"- The settled frequency. func, tune, push and the model bench read the frequency 150 to 200 ns "
+                 "after a running start with the varactor's bias preset, and that state still drifts: the "
+                 f"band-switch bench's unswitched runs, from the same preset, move by {min(rates):+.3f} to "
+                 f"{max(rates):+.3f}%/us over the next microseconds (Band switching). Where the frequency ends "
+                 "after the slow bias nodes (up to about 20 us) have settled was not simulated.")
     unmeasured = [r.name for r in run.rows if not run.values.get(r.name)]
     if unmeasured:
         L.append(f"- Rows without a figure in this run: {', '.join(unmeasured)} (see Rows).")
@@ -837,7 +849,7 @@ def write(args):
              f"those transistors. Limits are the configuration's ({args.config} and its includes); the status is the run's report.json, and a row that is not "
              "met gives its reason from the pending list.")
     L.append("")
-    L += row_table(run, stamp)
+    L += row_table(run)
 
     # figures
     L.append("")
