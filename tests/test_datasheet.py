@@ -22,6 +22,7 @@ spec.loader.exec_module(datasheet)
 
 
 def write_wave(path, t, v):
+    path.parent.mkdir(parents=True, exist_ok=True)     # git keeps no empty folder
     np.savetxt(path, np.column_stack([t, v]), fmt="%.9e")
 
 
