@@ -500,10 +500,10 @@ def plot_pn(run, pn, path, stamp, limit):
             ax.text(0.05, 0.05, f"band {band}: no pn run in this configuration", transform=ax.transAxes, fontsize=7)
     axes[0].set_ylabel("L (dBc/Hz), estimate")
     kinds = {k for k, *_ in pn.values()}
-    how = ("solid: the estimate; dotted: Leeson's figure" if kinds == {"curve"} else
-           "circles: the estimate at 100 kHz, 1 and 10 MHz (command.log; this run has no l_curve.csv);\n"
-           "triangles: Leeson's figure at 1 MHz")
-    fig.suptitle(f"phase noise, estimate (pn/estimate.py); {how}; +: the limit", fontsize=7)
+    how = ("solid: the estimate; dotted: Leeson's figure; +: the limit" if kinds == {"curve"} else
+           "circles: the estimate at 100 kHz, 1 and 10 MHz (command.log: no l_curve.csv in this run);\n"
+           "triangles: Leeson's figure at 1 MHz; +: the limit")
+    fig.suptitle(f"phase noise, estimate (pn/estimate.py)\n{how}", fontsize=7)
     save(plt, fig, path, stamp, f"estimate on {run.label}")
 
 
