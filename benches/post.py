@@ -150,10 +150,9 @@ def push():
     osc.emit("mhz_per_v_step", abs(fa - fb) / abs(v2 - v1) / 1e6)
 
 
-def stress():
-    """Largest |Vg - Vs|, |Vg - Vd|, |Vg - Vb| and |Vd - Vs|, |Vd - Vb|, |Vs - Vb| over every
-    MOS device of the IP and the whole run (source and drain are interchangeable), and the
-    gate figure in each stretch of the run between the deck's edges."""
+def dut_mos():
+    """Every MOS device of the IP (xdut), flattened from the run's deck and the cells that
+    signoff wrote beside it."""
     deck = path("run.sp")
     net = netlist.Netlist()
     text = open(deck).read()
@@ -162,8 +161,15 @@ def stress():
     if len(top) != 1:
         raise osc.BenchError(f"{deck}: expected one 'xdut' line, found {len(top)}")
     env = {"vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
-    mos = netlist.flatten(net, top, env, {"sg13_lv_nmos", "sg13_lv_pmos"},
-                          {"rppd", "cap_cmim"})
+    return netlist.flatten(net, top, env, {"sg13_lv_nmos", "sg13_lv_pmos"},
+                           {"rppd", "cap_cmim"})
+
+
+def stress():
+    """Largest |Vg - Vs|, |Vg - Vd|, |Vg - Vb| and |Vd - Vs|, |Vd - Vb|, |Vs - Vb| over every
+    MOS device of the IP and the whole run (source and drain are interchangeable), and the
+    gate figure in each stretch of the run between the deck's edges."""
+    mos = dut_mos()
     if not mos:
         raise osc.BenchError("no MOS device found under xdut")
     found = netlist.top_params(net, env)
@@ -225,17 +231,7 @@ BS_HOLD = 0.3e-6
 def band_gates():
     """MOS gates on the top-level BAND net, in the core and in the bias block (from the
     run's deck and the cells that signoff wrote beside it)."""
-    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "pn"))
-    import netlist
-    deck = path("run.sp")
-    net = netlist.Netlist()
-    text = open(deck).read()
-    net.read_text(text, deck, HERE)
-    top = [(i, c) for i, c in netlist.cards(text, deck) if c.startswith("xdut ")]
-    if len(top) != 1:
-        raise osc.BenchError(f"{deck}: expected one 'xdut' line, found {len(top)}")
-    env = {"vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
-    mos = netlist.flatten(net, top, env, {"sg13_lv_nmos", "sg13_lv_pmos"}, {"rppd", "cap_cmim"})
+    mos = dut_mos()
     on_band = [m.path for m in mos if m.nodes[1] == "band"]
     return ([p for p in on_band if p.startswith("xdut.xcore.")],
             [p for p in on_band if p.startswith("xdut.xbias.")])
