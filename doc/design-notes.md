@@ -544,3 +544,26 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     bias nodes 0.11 and 0.10 mV from VBV against 0.005 (the check allows 2 mV), 70 s of
     CPU against about 115. With the model bench (48 points at the three corners) and its
     planted fault (48 more), CI would otherwise have grown by about a third.
+53. **model_agreement missed at ff, high band: 1.27%.** The first model drew Steffen's
+    cubic through 1/f^2 at the five points (the least largest error on the 21-point
+    curves at tt, 1.11% at 0.75 V). The model bench at every corner (`signoff sim
+    signoff/chunktank.toml model -j 2`, at a10aefe, extracted core): tt 0.70 / 0.34%, ss
+    0.29 / 0.08%, ff 1.27 / 0.72% (high / low band), the ff miss at 0.475 V (transistors
+    1.01870 GHz, model 1.00578). Cause: at ff the curve's steep part lies lower (its middle
+    near 0.50 V, against 0.64 at tt) and bends within less than the points' 0.25 V spacing,
+    which no cubic through five points follows. Fix: the same cubic against a warped Vtune,
+    u = tanh((V - V0) / 0.2 V), V0 the middle of the steep part as the five points show it,
+    chosen on 21-point curves at tt and ff (model/README.md: largest 0.94% on the grids,
+    against 1.35% for the first form at ff).
+54. **The band-switch run (make bandswitch) showed three things the architecture did not
+    say.** (Outside CI; tt, ss, ff, high band, BAND up at 0.2 us and down at 1.2 us, 3.2 us
+    in all.) The frequency read 150 to 200 ns after a running start still drifts: -0.10 to
+    -0.14% a microsecond at tt (0.99029 to 0.98627 GHz over 4.2 us, the varactor's bias
+    nodes -4 to -7 mV, the tail gate -1.6 mV), -0.06 at ff, -0.01 at ss; where it settles
+    after about 20 us has not been simulated (the design review's round 2 asks for one
+    func run of 10 us or more; not yet run). VBMID sags about 205 mV in the low band (the
+    bank's 50 kohm from VBMID to BP and BN, which the switch holds at 0 V) and takes about
+    1 us to come back after BAND falls, which sets the settling after that edge (0.13 to
+    0.75 us to within 0.1% of the frequency). And the tail gate moves 8 mV down when BAND
+    rises and 8 mV back up when it falls: a band change also gives charge back to the
+    filter, not only takes it. No fix yet: each stands in the datasheet as measured.
