@@ -131,7 +131,14 @@ The tests (CI runs this, after `make tables size` and the main command above):
     make test
 
 `make test` runs pytest (the phase-noise estimator's closed-form cases, the benches'
-readers, the sizing sheet) and then `signoff run` on each configuration in signoff/. Other
+readers, the sizing sheet, the model and its interpolants, the readers of ngspice's files,
+the datasheet's generator, the layout rule check and merge) and then `signoff run` on each
+configuration in signoff/. After it, `make datasheet` writes doc/datasheet.md and its
+plots (doc/img/ds_*.png) from that whole run (build/signoff/chunktank, or RUN=another
+folder) and from `make bandswitch` (the band-switch bench at tt, ss and ff, outside CI, about
+25 minutes a run, two at once); a missing input fails it. `make model-curves` (outside CI)
+runs func at 21 Vtune points in both bands at tt and ff and compares the model's candidate
+interpolants on them (model/README.md). Other
 targets: `make tables` (gm/ID tables from ngspice), `make size` (the sizing sheet; fails
 where a hand-written size falls short), `make pn BAND=1 CORNER=ff` (the phase-noise
 estimate, 7 to 10 minutes wall a run with three ngspice runs at once), `make pn-sides
@@ -182,11 +189,14 @@ specification's lumped model (spice/coil.spice), and signoff/chunktank.limits.to
 locked copy of the specification's limits. signoff/core.toml (kind analog, the locked
 signoff/core.limits.toml) holds the core's DRC, LVS and extraction and the row core_swing
 on the extracted core alone. Planted faults: a slip in the bias block's schematic (the
-func bench's swing row fails), a slip in the pair's schematic and one in the pair's
-drawing (one common-centroid unit on the other tank side), each caught by the core's LVS.
+func bench's swing row fails); the core's BAND pin wired to VTUNE at the top level (the
+model bench's row model_agreement fails: 10.9% at tt, high band, on a patched copy); a
+slip in the pair's schematic and one in the pair's drawing (one common-centroid unit on the
+other tank side), each caught by the core's LVS.
 
 It also needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk),
-KLayout (the kit's PCells and DRC), Magic and netgen (signoff's LVS), and python3 with
+KLayout (the kit's PCells and DRC), Magic and netgen (signoff's LVS), OpenVAF (the model),
+and python3 with
 numpy, pytest, matplotlib and gdstk (.ci/run installs these in a virtual environment).
 
 ## Layout of the repository
