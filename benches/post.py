@@ -151,8 +151,8 @@ def push():
 
 
 def dut_mos():
-    """Every MOS device of the IP (xdut), flattened from the run's deck and the cells that
-    signoff wrote beside it."""
+    """(the run's netlist, its parameters, every MOS device of the IP (xdut)), flattened
+    from the run's deck and the cells that signoff wrote beside it."""
     deck = path("run.sp")
     net = netlist.Netlist()
     text = open(deck).read()
@@ -161,15 +161,16 @@ def dut_mos():
     if len(top) != 1:
         raise osc.BenchError(f"{deck}: expected one 'xdut' line, found {len(top)}")
     env = {"vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
-    return netlist.flatten(net, top, env, {"sg13_lv_nmos", "sg13_lv_pmos"},
-                           {"rppd", "cap_cmim"})
+    return net, env, netlist.flatten(net, top, env, {"sg13_lv_nmos", "sg13_lv_pmos"},
+                                     {"rppd", "cap_cmim"})
 
 
 def stress():
     """Largest |Vg - Vs|, |Vg - Vd|, |Vg - Vb| and |Vd - Vs|, |Vd - Vb|, |Vs - Vb| over every
     MOS device of the IP and the whole run (source and drain are interchangeable), and the
     gate figure in each stretch of the run between the deck's edges."""
-    mos = dut_mos()
+    deck = path("run.sp")
+    net, env, mos = dut_mos()
     if not mos:
         raise osc.BenchError("no MOS device found under xdut")
     found = netlist.top_params(net, env)
@@ -231,7 +232,7 @@ BS_HOLD = 0.3e-6
 def band_gates():
     """MOS gates on the top-level BAND net, in the core and in the bias block (from the
     run's deck and the cells that signoff wrote beside it)."""
-    mos = dut_mos()
+    _, _, mos = dut_mos()
     on_band = [m.path for m in mos if m.nodes[1] == "band"]
     return ([p for p in on_band if p.startswith("xdut.xcore.")],
             [p for p in on_band if p.startswith("xdut.xbias.")])
