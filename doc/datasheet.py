@@ -587,7 +587,7 @@ bias block is a schematic."""
 NOT_MEASURED = [
     "Phase noise is an estimate, not a simulation of noise in the oscillating circuit: ngspice "
     "has no periodic steady-state noise analysis and its devices are silent in a transient. "
-    "pn/estimate.py takes the impulse sensitivity from charges injected at 32 phases of a cycle and "
+    "pn/estimate.py takes the impulse sensitivity from charges injected at 24 phases of a cycle and "
     "each device's noise from .noise with the device held at that phase's voltages (pn/README.md); "
     "Leeson's figure is printed beside it, not checked against a measurement.",
     "The coil is the specification's lumped model (two 5 nH halves, 3.14 ohm each, Q of 10 at "

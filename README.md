@@ -31,89 +31,67 @@ The core is drawn (layout/core.py; doc/img/core_layout.png) and every bench simu
 extraction: Magic's netlist through signoff, with each device's parallel fingers written as
 one instance (`make extract`, layout/merge.py), the coil and the bias block as schematic.
 The core: 380 x 518 um, the kit's DRC clean, signoff's LVS a match (signoff/core.toml).
+The datasheet (doc/datasheet.md, `make datasheet`) has every figure with its plots.
 
-Figures from the extracted core so far, each from one `signoff sim` run named beside it
-(at the commit that added this section; nominal, no mismatch samples):
+The last whole run: `.ci/run` on a clean clone of e98e2ff (2026-12-25, 67 minutes, 482
+CPU-minutes, nothing else on the machine). Corners: tt (1.2 V, 27 C), ss (1.08 V, -20 C,
+slow devices, res/cap wcs), ff (1.32 V, 85 C, fast, res/cap bcs); start-up and func over 8
+fixed-seed mismatch samples. Every figure comes from ngspice on the transistors (the core
+extracted, the bias block's schematic); the phase noise is an estimate (pn/README.md);
+model_agreement compares the Verilog-A model with the same transistors. signoff prints
+"on the schematic" for these runs because the bias block is a schematic; the core in them
+is the extraction. signoff/chunktank.toml ended SIGNOFF FAIL, for two reasons mended or
+listed after it, and make test stopped there, so signoff/core.toml did not run (its last
+run, CI at 6ec04d9 with the same core: SIGNOFF PASS, DRC, LVS, extraction, core_swing and
+its two layout-caught faults):
 
-| figure | high band | low band | run |
-|---|---|---|---|
-| frequency at Vtune 0.6 V, tt | 0.99029 GHz | 0.81517 GHz | func, tt, extracted |
-| differential peak at the divider input, tt | 531.8 mV | 528.2 mV | func, tt, extracted |
-| phase noise at 1 MHz, tt (estimate) | -122.78 dBc/Hz | | pn, tt, extracted (18.7 min wall) |
-| phase noise at 1 MHz, ff (estimate) | -115.70 dBc/Hz | | pn, ff, extracted (the schematic: -115.24) |
-| largest gate / drain voltage, ff, Vtune 0.1 to 1.1 V | 1.350 / 1.734 V | | stress, ff, extracted |
-| supply pushing, ff | 21.5 MHz/V | | push, ff, extracted |
-| frequency shift 1 us after a 60 mV supply step, ff | 402 MHz/V (missed, signoff/pending) | | push, ff, extracted |
+- stress's post script stopped on a NameError (a shared reader of the IP's devices had
+  dropped its netlist), so stress_gate and stress_drain printed nothing. Mended in e190cac;
+  `signoff sim signoff/chunktank.toml stress` on a clean clone of e190cac: gate 1.389 V
+  (at most 1.5), drain 1.740 V (at most 2), ff, low band, Vtune 0.1 V.
+- the planted fault band_switch_on_vtune made model_agreement fail at tt and ff (10.1 and
+  7.6%) but stopped the ss runs with a dead point (the bank's switch half on at Vtune
+  0.6 V, 117 mV of swing), which signoff counts as no catch. It stands in signoff/pending
+  (chunktank:faults:band_switch_on_vtune) until a slip is found that moves the curve
+  without stopping the tank at any corner.
 
-The whole table below is from the last whole run on the schematic, before the core was
-drawn; the whole run on the extracted core is CI's (`signoff run signoff/chunktank.toml`
-and `signoff/core.toml`, in `make test`), and its table replaces this one once recorded.
-The drawing moved the frequency by 3.8 to 9.7% before the retune (design notes, items 44
-to 49): the varactors' strap pattern, a double count of their shared diffusion between
-Magic and the kit's model, and the fixed cap XCFIX, now 17.2 um where the schematic had 22.
+CI's time: 67 minutes for .ci/run at e98e2ff up to its stop (about 8 before signoff,
+pytest included, 54 for signoff/chunktank.toml's spec with its six phase-noise runs the
+longest, 10 for its faults); signoff/core.toml adds about 5 (3 minutes of checks at
+6ec04d9). Within the 120-minute limit, over the 30 aimed at. The run at 6ec04d9 (before the model bench) took 115 minutes with other work on
+the machine; the one before it, without KLU, was stopped at 120 (design notes 50 and 52).
 
-From `signoff run signoff/chunktank.toml` at commit b8bd0df, on the schematic: every figure
-comes from ngspice on the transistor netlists, with estimated wire loads, none from a model
-or an extracted layout. Corners: tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow devices, res/cap
-wcs), ff (1.32 V, 85 C, fast, res/cap bcs); start-up and func over 8 fixed-seed mismatch
-samples. The phase noise is an estimate (pn/README.md). That run ended SIGNOFF FAIL: the
-lock check ran before the core's locked limits were copied in, the planted fault's func run
-stopped on a dead output that the preset could not measure (both mended since), and the
-phase-noise run at ff, high band, was refused by the estimate's log check, which read an
-ngspice warning printed after an OSDI note on one line as an error. That point was rerun
-after the fix with `make pn BAND=0 CORNER=ff` (same circuit): -115.24 dBc/Hz, Leeson -125.1,
-1/f^3 corner 3.8 kHz, 8.1 minutes wall alone; its figures are in the table below.
+The rows of that run (table from doc/datasheet.md, generated by doc/datasheet.py):
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| oscillation frequency, high band, Vtune 0.6 V | at least 0.97, at most 1.03 | 0.99435 | GHz | tt band=0 | 0.99435 | 0.99435 | met on the schematic |
-| oscillation frequency, low band, Vtune 0.6 V | at least 0.776, at most 0.824 | 0.81063 | GHz | tt band=1 | 0.81063 | 0.81063 | met on the schematic |
-| differential peak at the transistor divide-by-two input, Vtune 0.6 V, each band | at least 250 | 528.4 | mV | tt band=1 | 528.4 | 541.55 | met on the schematic |
-| least differential peak at the divide-by-two input over Vtune 0.1 to 1.1 V, each band, every corner | at least 250 | 372.54 | mV | ff band=0 | 372.54 | 518.94 | met on the schematic |
-| phase noise at 1 MHz offset, Vtune 0.6 V, each band, extracted (estimate) | at most -115 | -115.24 | dBc/Hz | ff band=0 | -127.66 | -115.24 | met on the schematic (ff band=0 from `make pn`, see below) |
-| high band reaches down to 0.97 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted | at most 0.97 | 0.86891 | GHz | ff band=0 | 0.83753 | 0.86891 | met on the schematic |
-| high band reaches up to 1.03 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted | at least 1.03 | 1.1375 | GHz | ss band=0 | 1.1375 | 1.1805 | met on the schematic |
-| low band reaches down to 0.776 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted | at most 0.776 | 0.74333 | GHz | ff band=1 | 0.7007 | 0.74333 | met on the schematic |
-| low band reaches up to 0.824 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted | at least 0.824 | 0.84439 | GHz | ss band=1 | 0.84439 | 0.91295 | met on the schematic |
-| differential swing within 90% of its final value after EN rises, tail-filter settling included | at most 3 | 0.32925 | us | ss band=1 sample 8 | 0.32008 | 0.32925 | met on the schematic |
-| largest gate voltage from source, drain or bulk, any MOS device, extracted | at most 1.5 | 1.4039 | V | ff band=1 vtune=0.1 | 1.3381 | 1.4039 | met on the schematic |
-| largest drain voltage from source or bulk, any MOS device, extracted | at most 2 | 1.7597 | V | ff band=1 vtune=0.1 | 1.5472 | 1.7597 | met on the schematic |
-| supply pushing \|df/dVDD\| at Vtune 0.6 V, each band, transistors | at most 40 | 25.03 | MHz/V | ff band=0 | 3.7763 | 25.03 | met on the schematic |
-| power of core, buffer and mirror, bench current included, transistors | at most 6.2 | 4.3285 | mW | tt band=1 | 2.999 | 4.3285 | met on the schematic |
-| model frequency at Vtune 0.225, 0.475, 0.975 V against the extracted transistors | at most 1 |  | % |  |  |  | not measured |
-| phase noise at 1 MHz offset at typical (estimate) | at most -122 | -122.19 | dBc/Hz | tt band=0 | -124.36 | -122.19 | met on the schematic (stretch) |
-| 1/f^3 corner of the phase noise (estimate) | at most 100 | 5.36 | kHz | ss band=0 | 3.64 | 5.36 | met on the schematic (stretch; ff band=0 from `make pn`) |
-| frequency shift 1 us after a 60 mV supply step while running, Vtune 0.6 V (second review, case 2) | at most 40 | 604.91 | MHz/V | tt band=0 | 175.95 | 604.91 | missed on the schematic |
-| supply current with EN = 0, IREF included, the divide-by-two load on its own supply, from a transient (second review, R10) | at most 0.3 | 0.2431 | mA | ff band=1 | 0.23819 | 0.2431 | met on the schematic |
-| largest differential peak after EN rises over the final one (design review R6) | at most 1.05 | 1 | x | ss band=1 sample 3 | 0.99991 | 1 | met on the schematic |
-| oscillation frequency, high band, Vtune 0.6 V, each of 8 mismatch samples | at least 0.97, at most 1.03 | 0.99171 | GHz | tt band=0 sample 7 | 0.99171 | 0.9963 | met on the schematic |
-| oscillation frequency, low band, Vtune 0.6 V, each of 8 mismatch samples | at least 0.776, at most 0.824 | 0.8117 | GHz | tt band=1 sample 3 | 0.80908 | 0.8117 | met on the schematic |
-| differential peak at the divide-by-two input, Vtune 0.6 V, each band, each of 8 mismatch samples | at least 250 | 518.99 | mV | tt band=1 sample 6 | 518.99 | 559.35 | met on the schematic |
+| Row | Limit | Worst | Where | Values (count, least to greatest) | From | Status |
+|---|---|---|---|---|---|---|
+| oscillation frequency, high band, Vtune 0.6 V (`function_freq_hi`, func) | at least 0.97, at most 1.03 | 0.99021 GHz | tt band=0 | 1 | transistors | met |
+| oscillation frequency, low band, Vtune 0.6 V (`function_freq_lo`, func) | at least 0.776, at most 0.824 | 0.81506 GHz | tt band=1 | 1 | transistors | met |
+| differential peak at the transistor divide-by-two input, Vtune 0.6 V, each band (`function_swing_tt`, func) | at least 250 | 528.19 mV | tt band=1 | 2, 528.19 to 531.76 | transistors | met |
+| least differential peak at the divide-by-two input over Vtune 0.1 to 1.1 V, each band, every corner (`swing`, tune) | at least 250 | 351.8 mV | ff band=0 | 6, 351.8 to 517.4 | transistors | met |
+| phase noise at 1 MHz offset, Vtune 0.6 V, each band, extracted (estimate) (`pn_1m`, pn) | at most -115 | -115.75 dBc/Hz | ff band=0 | 6, -128.78 to -115.75 | estimate on the transistors | met |
+| high band reaches down to 0.97 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted (`cover_hi_bottom`, tune) | at most 0.97 | 0.87413 GHz | ff band=0 | 3, 0.84796 to 0.87413 | transistors | met |
+| high band reaches up to 1.03 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted (`cover_hi_top`, tune) | at least 1.03 | 1.1213 GHz | ss band=0 | 3, 1.1213 to 1.1537 | transistors | met |
+| low band reaches down to 0.776 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted (`cover_lo_bottom`, tune) | at most 0.776 | 0.75221 GHz | ff band=1 | 3, 0.71262 to 0.75221 | transistors | met |
+| low band reaches up to 0.824 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted (`cover_lo_top`, tune) | at least 0.824 | 0.85177 GHz | ss band=1 | 3, 0.85177 to 0.91089 | transistors | met |
+| differential swing within 90% of its final value after EN rises, tail-filter settling included (`startup`, startup) | at most 3 | 0.41021 us | ss band=1 sample 5 | 8, 0.40313 to 0.41021 | transistors | met |
+| largest gate voltage from source, drain or bulk, any MOS device, extracted (`stress_gate`, stress) | at most 1.5 |  |  | 0 | transistors | not measured: 6 of 6 runs gave no value: at ff band=0 vtune=0.1, the post of bench stress exited with 1: NameError: name 'net' is not defined. Did you mean: 'next'?; see build/signoff/chunktank/spec/stress/ff_band_0_vtune_0.1/post.log; not on the pending list |
+| largest drain voltage from source or bulk, any MOS device, extracted (`stress_drain`, stress) | at most 2 |  |  | 0 | transistors | not measured: 6 of 6 runs gave no value: at ff band=0 vtune=0.1, the post of bench stress exited with 1: NameError: name 'net' is not defined. Did you mean: 'next'?; see build/signoff/chunktank/spec/stress/ff_band_0_vtune_0.1/post.log; not on the pending list |
+| supply pushing \|df/dVDD\| at Vtune 0.6 V, each band, transistors (`pushing`, push) | at most 40 | 21.43 MHz/V | ff band=0 | 6, 2.0076 to 21.43 | transistors | met |
+| power of core, buffer and mirror, bench current included, transistors (`power`, func) | at most 6.2 | 4.3115 mW | tt band=1 | 2, 2.9966 to 4.3115 | transistors | met |
+| model frequency at Vtune 0.225, 0.475, 0.975 V against the extracted transistors (`model_agreement`, model) | at most 1 | 0.9103 % | ff band=0 | 6, 0.12693 to 0.9103 | model against the transistors | met |
+| phase noise at 1 MHz offset at typical (estimate) (`pn_1m_stretch`, pn) | at most -122 | -122.97 dBc/Hz | tt band=0 | 2, -125.17 to -122.97 | estimate on the transistors | met (stretch, gates nothing) |
+| 1/f^3 corner of the phase noise (estimate) (`flicker_corner_stretch`, pn) | at most 100 | 5.49 kHz | ss band=0 | 6, 3.81 to 5.49 | estimate on the transistors | met (stretch, gates nothing) |
+| frequency shift 1 us after a 60 mV supply step while running, Vtune 0.6 V (second review, case 2) (`pushing_step`, push) | at most 40 | 519.95 MHz/V | tt band=0 | 6, 177.97 to 519.95 | transistors | missed; pending: second review, case 2: 178 to 520 MHz/V 1 us after a 60 mV supply step (push on the extracted core, worst at tt, high band; CI at 6ec04d9), against 40; on the schematic 176 to 605 MHz/V. Three recorded attempts (design notes: "A 60 mV supply step moves the frequency", "Supply-step pushing, attempt 2", "attempt 3"): 1, cause found, the varactor's 1 Mohm bias takes about 20 us to pull back what its coupling capacitors carry (608 MHz/V); 2, bias 200 kohm: 511 MHz/V, and 40 would need 19 kohm, -117.5 dBc/Hz a resistor; 3, varactor gates on a node that follows the tank's common mode: 82.6 MHz/V (best figure), with a 4.5 kHz pole in the tuning path and 12% less swing, reverted. Not met with the tap at VDD and Vtune referred to ground as the specification fixes them |
+| supply current with EN = 0, IREF included, the divide-by-two load on its own supply, from a transient (second review, R10) (`standby_current`, standby) | at most 0.3 | 0.24311 mA | ff band=1 | 6, 0.2382 to 0.24311 | transistors | met |
+| largest differential peak after EN rises over the final one (design review R6) (`startup_overshoot`, startup) | at most 1.05 | 1 x | ss band=1 sample 4 | 8, 0.99991 to 1 | transistors | met |
+| oscillation frequency, high band, Vtune 0.6 V, each of 8 mismatch samples (`function_freq_hi_mc`, func) | at least 0.97, at most 1.03 | 0.98901 GHz | tt band=0 sample 3 | 8, 0.98901 to 0.99384 | transistors | met |
+| oscillation frequency, low band, Vtune 0.6 V, each of 8 mismatch samples (`function_freq_lo_mc`, func) | at least 0.776, at most 0.824 | 0.81729 GHz | tt band=1 sample 1 | 8, 0.81434 to 0.81729 | transistors | met |
+| differential peak at the divide-by-two input, Vtune 0.6 V, each band, each of 8 mismatch samples (`function_swing_mc`, func) | at least 250 | 518.71 mV | tt band=1 sample 8 | 16, 518.71 to 543.14 | transistors | met |
 
-Phase noise at 1 MHz, each corner and band (estimate; Leeson's figure with F = 3 beside):
-tt -122.2 / -124.4 (Leeson -126.0 / -128.3), ss -123.3 / -127.7 (-126.7 / -128.8), ff
--115.2 / -119.4 (-125.1 / -128.1) dBc/Hz (high / low band). ff, high band meets -115 by
-0.24 dB: the tail filter's rppd gives 42% of it through the tail gate (K 421 MHz/V, the
-swing moving the varactor's capacitance where its C-V midpoint sits at 0.49 V; by hand
-K^2 S_v / (2 df^2) with the filtered 4kTR of 11.3 kohm gives -119.0 dBc/Hz, the estimate
--119.03). The bench's 1 kohm VTUNE source would add -116.4 dBc/Hz there (printed beside
-the estimate, not in it; |KVCO| 715 MHz/V at Vtune 0.6 V). In the whole run each pn run took
-12.8 to 15.5 minutes wall beside the other benches (three ngspice runs a pn run, eight
-cores for all); alone, 8.1 minutes (tt, low band and ff, high band).
-
-Margins: gate stress 1.404 V against 1.5 (ff, low band, Vtune 0.1 V, after the band
-change), pushing 25.0 MHz/V against 40 (ff, high band), the low band's top at ss
-0.8444 GHz against 0.824, standby 0.243 mA against 0.3. Missed: pushing_step, 605 MHz/V
-1 us after a supply step (three attempts recorded, signoff/pending).
-
-CI on a clean clone of 7c3f719 (the extracted core) did not end green: in its whole
-signoff run the six phase-noise runs ran at once on eight cores, each at about twice the
-schematic's cost, and two of them (tt and ss, low band) were stopped at the bench's
-40-minute time-out; the four that ended gave, extracted, tt -123.12, ss -123.51 and ff
--115.70 dBc/Hz (high band) and ff -119.72 (low band). The time-out is now 90 minutes, not
-yet run through CI. Before it, up to make test took 17 minutes (make layout and make
-extract 4, make tune 4, pytest 1); the whole signoff run was still going after 58. The last
-green CI (86b2183, the schematic) took 1978 s, 33 minutes.
+Phase noise at 1 MHz (estimate, extracted): tt -122.97 / -125.17, ss -123.48 / -128.78,
+ff -115.75 / -119.71 dBc/Hz (high / low band). pushing_step stays
+missed (three attempts in the design notes; signoff/pending).
 
 ## Commands
 
@@ -190,7 +168,8 @@ locked copy of the specification's limits. signoff/core.toml (kind analog, the l
 signoff/core.limits.toml) holds the core's DRC, LVS and extraction and the row core_swing
 on the extracted core alone. Planted faults: a slip in the bias block's schematic (the
 func bench's swing row fails); the core's BAND pin wired to VTUNE at the top level (the
-model bench's row model_agreement fails: 10.9% at tt, high band, on a patched copy); a
+model bench's row model_agreement fails at tt and ff, 10.1 and 7.6%, but at ss the tank
+stops at Vtune 0.6 V, so signoff counts no catch: listed in signoff/pending); a
 slip in the pair's schematic and one in the pair's drawing (one common-centroid unit on the
 other tank side), each caught by the core's LVS.
 

@@ -567,3 +567,17 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     0.75 us to within 0.1% of the frequency). And the tail gate moves 8 mV down when BAND
     rises and 8 mV back up when it falls: a band change also gives charge back to the
     filter, not only takes it. No fix yet: each stands in the datasheet as measured.
+55. **The model's planted fault stopped the tank at ss.** band_switch_on_vtune (the core's
+    BAND pin on VTUNE) made model_agreement fail at tt and ff (10.1 and 7.6%, CI at
+    e98e2ff), but at ss the bank's switch is half on at the fit point 0.6 V and the tank
+    stops (117 mV at the divider input): the model bench has no fit there and exits with
+    an error, which signoff's fault check counts as no catch. A second slip tried on the
+    top level, the core's VBV pin on VBMID, moved nothing (0.990123 against 0.990215 GHz at
+    tt, high band; the core's VBV does not set the varactor's bias), and was dropped. Not
+    mended: the fault stands in signoff/pending.
+56. **A shared reader broke stress's post script.** Folding stress's and the band-switch
+    post's device readers into one function (benches/post.py dut_mos) returned only the
+    devices, while stress also used the netlist and its parameters: CI at e98e2ff printed
+    no stress figure (NameError). No test runs stress's post on a real run's files; the
+    mend (e190cac) was checked by `signoff sim signoff/chunktank.toml stress` on a clean
+    clone: gate 1.389 V, drain 1.740 V at ff, low band, Vtune 0.1 V.
