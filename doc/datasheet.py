@@ -441,9 +441,15 @@ def plot_tune(run, tune, model, path, stamp):
         ax.plot([], [], "k-", lw=1, label="model (model/chunktank.va)")
     else:
         ax.text(0.02, 0.02, "model: not in this run", transform=ax.transAxes, fontsize=8)
+    finish_vtune(plt, fig, ax, "frequency (GHz)",
+                 "frequency against Vtune; grey: the coverage windows", run, model, path, stamp)
+
+
+def finish_vtune(plt, fig, ax, ylabel, title, run, model, path, stamp):
+    """Labels, grid and legend of a plot against Vtune, saved with its run's stamp."""
     ax.set_xlabel("Vtune (V)")
-    ax.set_ylabel("frequency (GHz)")
-    ax.set_title("frequency against Vtune; grey: the coverage windows", fontsize=9)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, ncol=2)
     save(plt, fig, path, stamp, f"transistors: {run.label}" + "; and the model" * bool(model))
@@ -468,12 +474,9 @@ def plot_kvco(run, tune, model, path, stamp):
         ax.plot([], [], "k-", lw=1, label="model (derivative of its curve)")
     else:
         ax.text(0.02, 0.95, "model: not in this run", transform=ax.transAxes, fontsize=8, va="top")
-    ax.set_xlabel("Vtune (V)")
-    ax.set_ylabel("|KVCO| (MHz/V)")
-    ax.set_title("|KVCO|: transistors, slope between the tune bench's points (at each midpoint)", fontsize=9)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, ncol=2)
-    save(plt, fig, path, stamp, f"transistors: {run.label}" + "; and the model" * bool(model))
+    finish_vtune(plt, fig, ax, "|KVCO| (MHz/V)",
+                 "|KVCO|: transistors, slope between the tune bench's points (at each midpoint)",
+                 run, model, path, stamp)
 
 
 def plot_pn(run, pn, path, stamp, limit):

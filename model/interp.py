@@ -175,27 +175,21 @@ def _to_c(y):
     return 1.0 / y**2
 
 
-def pchip_c_slopes(x, y):
-    """pchip_slopes of c = 1 / y^2 (slopes of c, not of y)."""
-    x, y = _check(x, y)
-    return pchip_slopes(x, _to_c(y))
+def _on_c(slopes):
+    """The cubic of `slopes` drawn through c = 1 / y^2, then y = 1 / sqrt(c): the pair
+    (slopes of c, not of y; value)."""
+    def c_slopes(x, y):
+        x, y = _check(x, y)
+        return slopes(x, _to_c(y))
+
+    def c_value(x, y, mc, xq):
+        x, y = _check(x, y)
+        return 1.0 / np.sqrt(hermite(x, _to_c(y), mc, xq))
+    return c_slopes, c_value
 
 
-def pchip_c_value(x, y, mc, xq):
-    """y = 1 / sqrt(c), c the Hermite piece through c_k = 1 / y_k^2 with slopes mc."""
-    x, y = _check(x, y)
-    return 1.0 / np.sqrt(hermite(x, _to_c(y), mc, xq))
-
-
-def steffen_c_slopes(x, y):
-    """steffen_slopes of c = 1 / y^2 (slopes of c, not of y)."""
-    x, y = _check(x, y)
-    return steffen_slopes(x, _to_c(y))
-
-
-def steffen_c_value(x, y, mc, xq):
-    x, y = _check(x, y)
-    return 1.0 / np.sqrt(hermite(x, _to_c(y), mc, xq))
+pchip_c_slopes, pchip_c_value = _on_c(pchip_slopes)
+steffen_c_slopes, steffen_c_value = _on_c(steffen_slopes)
 
 
 # --- steffen on c against a warped Vtune: u = tanh((V - V0) / w) ------------------------
