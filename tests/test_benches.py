@@ -1,6 +1,8 @@
 """The benches' readers (benches/lib/osc.py, benches/post.py) on waveforms with a known
-answer, and the stress bench's generated save list (benches/lib/gen_stress_save.py)."""
+answer, stress's post script on a small run simulated here, and the stress bench's
+generated save list (benches/lib/gen_stress_save.py)."""
 import os
+import shutil
 import subprocess
 import sys
 
@@ -171,3 +173,39 @@ def test_settled_file_with_nan_fails(tmp_path):
     (tmp_path / "func_off").write_text("nan 0.1 0.02\n")
     out = post("func", tmp_path)
     assert out.returncode != 0 and "not a number" in out.stdout
+
+
+def test_stress_post_reads_a_run(tmp_path):
+    """post.py stress on a run folder as signoff leaves it: a deck whose xdut is one kit
+    NMOS with its drain driven as a known waveform, the deck's edges as .params, and the
+    raw file that ngspice wrote. The largest drain-to-source voltage is the source's
+    1.7 V peak, the gate's largest difference 1.2 V (gate to source)."""
+    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    shutil.copy(os.path.join(pdk, "libs.tech", "ngspice", ".spiceinit"), tmp_path)
+    (tmp_path / "cells.spice").write_text(
+        ".subckt dut d g s\nxm1 d g s s sg13_lv_nmos w=1u l=0.13u ng=1\n.ends dut\n")
+    (tmp_path / "run.sp").write_text(f"""* run at tt
+.lib {pdk}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include cells.spice
+.param tb1=1n tb2=2n ten_off=3n
+vd d 0 pwl(0 0 1.5n 1.7 4n 0.2)
+vg g 0 1.2
+xdut d g 0 dut
+.control
+set num_threads=1
+set filetype=binary
+tran 10p 4n
+write stress.raw v(d) v(g)
+.endc
+.end
+""")
+    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert r.returncode == 0 and (tmp_path / "stress.raw").is_file(), r.stdout + r.stderr
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "stress"],
+                       capture_output=True, text=True, timeout=120,
+                       env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2"))
+    assert r.returncode == 0, r.stdout + r.stderr
+    got = dict(ln.split(" = ") for ln in r.stdout.splitlines() if " = " in ln)
+    assert float(got["vd_max_v"]) == pytest.approx(1.7, abs=1e-3), r.stdout
+    assert float(got["vg_max_v"]) == pytest.approx(1.2, abs=1e-3), r.stdout

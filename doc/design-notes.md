@@ -578,6 +578,8 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
 56. **A shared reader broke stress's post script.** Folding stress's and the band-switch
     post's device readers into one function (benches/post.py dut_mos) returned only the
     devices, while stress also used the netlist and its parameters: CI at e98e2ff printed
-    no stress figure (NameError). No test runs stress's post on a real run's files; the
-    mend (e190cac) was checked by `signoff sim signoff/chunktank.toml stress` on a clean
-    clone: gate 1.389 V, drain 1.740 V at ff, low band, Vtune 0.1 V.
+    no stress figure (NameError). No test ran stress's post on a run's files. The mend
+    (e190cac) was checked by `signoff sim signoff/chunktank.toml stress` on a clean clone:
+    gate 1.389 V, drain 1.740 V at ff, low band, Vtune 0.1 V. tests/test_benches.py now
+    runs the post on a one-device run simulated in the test (1.7 V drain, 1.2 V gate), and
+    fails on the e98e2ff post with the same NameError.
