@@ -160,8 +160,10 @@ band (the other band repeats its points). One band at one corner:
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`). Its last
 line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed stands in signoff/pending with its reason, which CI prints; this landing ends
-SIGNOFF OPEN. signoff/chunktank.toml is of kind models: every locked row is judged on the
+that failed stands in signoff/pending with its reason, which CI prints. This landing is
+expected to end SIGNOFF OPEN on signoff/chunktank.toml (pushing_step and the model's fault
+pending) and SIGNOFF PASS on signoff/core.toml; its last whole run (Results) ended FAIL on
+two items mended or listed since, and no whole run has been made on this commit. signoff/chunktank.toml is of kind models: every locked row is judged on the
 transistors (the drawn core's extraction and the bias block's schematic), the coil is the
 specification's lumped model (spice/coil.spice), and signoff/chunktank.limits.toml is the
 locked copy of the specification's limits. signoff/core.toml (kind analog, the locked
