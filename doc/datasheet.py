@@ -45,7 +45,7 @@ import osc  # noqa: E402
 GENERATOR = "doc/datasheet.py"
 PLOTS = ["ds_tune.png", "ds_kvco.png", "ds_pn.png", "ds_startup.png", "ds_bandswitch.png"]
 COLOURS = {"tt": "C0", "ss": "C1", "ff": "C2"}
-NUMBER = r"(?:[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf)"
+NUMBER = osc.NUMBER
 
 
 class Missing(Exception):
@@ -63,12 +63,7 @@ def need(path, what):
 
 def printed(path):
     """Figures printed as 'name = number', one a line (the way signoff reads them)."""
-    out = {}
-    for line in need(path, "a bench's log").read_text(errors="replace").splitlines():
-        m = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
+    return osc.printed(need(path, "a bench's log").read_text(errors="replace"))
 
 
 def load_config(path):

@@ -103,18 +103,6 @@ def transistor_deck(vtune, header, netlist):
     return "\n".join(out) + "\n"
 
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-def figures(text):
-    got = {}
-    for line in text.splitlines():
-        m = FIGURE.match(line)
-        if m:
-            got[m.group(1)] = float(m.group(2))
-    return got
-
-
 def transistor_point(vtune, header, netlist, work):
     folder = os.path.join(work, f"t_{vtune:g}")
     os.makedirs(folder, exist_ok=True)
@@ -126,10 +114,10 @@ def transistor_point(vtune, header, netlist, work):
     open(os.path.join(folder, "post.log"), "w").write(post.stdout + post.stderr)
     if post.returncode != 0:
         raise Fail(f"{folder}/post.log: the func post script exited {post.returncode}")
-    got = figures(open(log, errors="replace").read())
-    got.update(figures(post.stdout))
+    got = osc.printed(open(log, errors="replace").read())
+    got.update(osc.printed(post.stdout))
     for key in ("freq_ghz", "swing_mv", "power_mw", "out_cm_v", "viref_v"):
-        if key not in got:
+        if key not in got or not np.isfinite(got[key]):
             raise Fail(f"{folder}: no {key} (a dead or unsettled point has no frequency; "
                        f"see post.log)")
     return got

@@ -6,6 +6,7 @@ No bench takes a frequency or a time from a dead or unsettled oscillator (design
 R7): live means a differential peak of at least LIVE_MV; settled means the peak changes
 by less than SETTLED over the window's two halves.
 """
+import re
 import sys
 
 import numpy as np
@@ -79,6 +80,21 @@ def envelope(t, v, cycle):
             mids.append(0.5 * (t[a] + t[b - 1]))
             peaks.append(peak(t[a:b], v[a:b]))
     return np.array(mids), np.array(peaks)
+
+
+# a number as a bench prints it (nan and inf included, so that a reader can refuse them)
+NUMBER = r"(?:[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf)"
+
+
+def printed(text):
+    """Figures printed as 'name = number', one a line (the way signoff reads them, and
+    emit writes them): {name: float}, the last of a name kept."""
+    out = {}
+    for line in text.splitlines():
+        m = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
 
 
 def emit(name, value):
