@@ -104,16 +104,19 @@ def test_missing_curve_fails_naming_it(case, capsys):
     assert not (out / "datasheet.md").exists()
 
 
-def test_missing_run_folder_of_a_point_fails(case, capsys):
-    shutil.rmtree(case / "run/spec/startup/tt_band_1_sample_2")
+@pytest.mark.parametrize("gone, says", [
+    ("run/spec/startup/tt_band_1_sample_2", "startup/tt_band_1_sample_2"),  # a point's folder
+    ("run/spec/model/tt_band_0/model_curve.csv", "model_curve.csv"),      # a bench's curve
+    ("bandswitch", "make bandswitch"),                                     # make bandswitch's run
+])
+def test_a_missing_input_fails(case, capsys, gone, says):
+    path = case / gone
+    if path.is_dir():
+        shutil.rmtree(path)
+    else:
+        os.remove(path)
     assert run(case)[0] == 1
-    assert "startup/tt_band_1_sample_2" in capsys.readouterr().err
-
-
-def test_a_bench_that_ran_without_its_curve_fails(case, capsys):
-    os.remove(case / "run/spec/model/tt_band_0/model_curve.csv")
-    assert run(case)[0] == 1
-    assert "model_curve.csv" in capsys.readouterr().err
+    assert says in capsys.readouterr().err
 
 
 def test_a_bench_the_run_did_not_have_is_printed_as_not_in_this_run(case):
@@ -155,11 +158,6 @@ def test_a_partial_run_is_refused(case, capsys):
     assert run(case)[0] == 1
     assert "not a whole run" in capsys.readouterr().err
 
-
-def test_missing_bandswitch_run_fails(case, capsys):
-    shutil.rmtree(case / "bandswitch")
-    assert run(case)[0] == 1
-    assert "make bandswitch" in capsys.readouterr().err
 
 
 # The band-switch post script's settling reader (benches/post.py bandswitch), whose times the
