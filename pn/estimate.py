@@ -1088,7 +1088,7 @@ def write_curve(path, f, ltot, leeson):
         out.write(f"# L(df) {TAG} and Leeson's figure, written by pn/estimate.py\n")
         out.write("offset_hz,l_dbc,leeson_dbc\n")
         for x, lv in zip(f, ltot):
-            out.write(f"{x:.6g},{10 * np.log10(lv):.3f},{10 * np.log10(leeson(x)):.3f}\n")
+            out.write(f"{x:.6g},{db(lv):.3f},{db(leeson(x)):.3f}\n")
 
 
 def draw(setup, f, rows, ltot, leeson, corner):
