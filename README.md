@@ -95,16 +95,17 @@ missed (three attempts in the design notes; signoff/pending).
 
 ## Commands
 
-Once, from a fresh clone: the Python packages in a virtual environment that the Makefile
-then uses (what .ci/run does too):
-
-    python3 -m venv build/venv && build/venv/bin/pip install numpy pytest matplotlib gdstk
+Every make target that runs Python first makes build/venv, a virtual environment with the
+pinned packages of requirements.txt (`make venv`; made again when that file changes), and
+runs its Python there, signoff's benches included: on a fresh clone the two commands below
+need nothing else from the user.
 
 The main job, frequency against Vtune from 0.1 to 1.1 V (here at typical, high band):
 
     make tune BAND=0 CORNER=tt
 
-The tests (CI runs this, after `make tables size` and the main command above):
+The tests (CI runs this, after `make tables size`, `make layout-check`, `make model` and
+the main command above, which it fails on):
 
     make test
 
@@ -177,8 +178,8 @@ other tank side), each caught by the core's LVS.
 
 It also needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk),
 KLayout (the kit's PCells and DRC), Magic and netgen (signoff's LVS), OpenVAF (the model),
-and python3 with
-numpy, pytest, matplotlib and gdstk (.ci/run installs these in a virtual environment).
+and python3 with venv (make puts numpy, pytest, matplotlib and gdstk, pinned in
+requirements.txt, into build/venv).
 
 ## Layout of the repository
 

@@ -5,7 +5,7 @@ that gave them; up to item 43 all come from the schematic, before any block was 
 unless a line says the model or the sizing sheet; from item 44 each says schematic or
 extracted.
 
-## First circuit (issue 2)
+## First circuit
 
 1. **The oscillator did not start: the tail had no current.** First `func` run, tt, high
    band: power 1.1 mW, no swing. Cause: the bias block's VBT port was never tied to the
@@ -69,7 +69,7 @@ reads `$var.txt` as one variable name; ngspice has no wildcard in `save`, and `s
 keeps every model-internal node (450 MB for 3.2 us of stress), hence the generated save
 list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
 
-## Corners and the second review (issue 2, with the second review's cases)
+## Corners and the second review
 
 12. **The low band's top missed at ss by 0.06 MHz.** `tune` at ss, low band: 0.8234 GHz
     against 0.824. Fix: the bank's capacitor from 3.1 to 3.0 pF a side: 0.8298 GHz.
@@ -129,7 +129,7 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     of the varactor nodes' mean partly cancelled the rest of the pushing, by chance; the
     preset figure is the settled one.
 
-## A true standby and the review's repairs (issue 6)
+## A true standby and the review's repairs
 
 19. **Standby drew 74% of the running current** (design review R10). The standby dummy kept
     the tail current flowing from VDD: 2.63 mA at tt with EN = 0. Fix: an NMOS switch below
@@ -335,7 +335,7 @@ list; rppd has about 67 ohm um of end resistance on top of 260 ohm/sq.
     -122.1; with real injections on both sides the mirrored devices agree within 0.9 dB
     (`make pn-sides`). Item 17's rise with degeneration was this reading.
 
-## The corner crossings (issue 6, item 7)
+## The corner crossings
 
 `make crossings` once, at commit fc021a4 (schematic, estimated wire loads): func in both
 bands (Vtune 0.6 V, running start) and stress in the high band (standby start, EN and
@@ -355,7 +355,7 @@ The issue names res and cap only for the first two crossings; the last two take 
 typical resistor and capacitor corners. The worst stress is below the locked ff corner's
 (1.402 V gate, 1.759 V drain at ff, 1.32 V, 85 C, res and cap bcs).
 
-## Found by the whole run (issue 6)
+## Found by the whole run
 
 30. **The planted fault stopped the func deck instead of failing its row.** `signoff run`
     at b8bd0df: with the pair's gates coupled from their own drains (the planted fault
@@ -379,7 +379,7 @@ typical resistor and capacitor corners. The worst stress is below the locked ff 
     band's reach (f_lowest_ghz and f_highest_ghz). Rerun by hand in that clone: the table
     printed and the target ended 0.
 
-## The layout rule check (issue 6, item 11)
+## The layout rule check
 
 33. **The rule check failed two lines at exactly the limit.** First `pytest
     tests/test_rules.py`: m1e_ok (0.22 um beside a 0.5 um line) gave one M1.e violation,
@@ -393,7 +393,7 @@ typical resistor and capacitor corners. The worst stress is below the locked ff 
     Fix: the metal edges are filed in grid cells of 20 spaces, and each wide edge meets
     only the edges filed in its own cells: 2.4 s for the same array, same counts.
 
-## Drawing the core's blocks (issue 6, item 10)
+## Drawing the core's blocks
 
 The first drawn block is the pair (layout/pair.py, doc/img/pair_layout.png). Each failure
 below is from the kit's DRC (run_drc.py, one thread) or signoff's LVS (`make layout-check`)
@@ -457,7 +457,7 @@ on build/gds/pair.gds, in the order met; the block then passed both and the rule
     waits for the core's extraction (signoff/pending: layout). The same run took about 17
     minutes wall for func's nine runs, against under 2 on the schematic.
 
-## The drawn core (issue 6, items 10 to 14)
+## The drawn core
 
 The core (layout/core.py) places the five drawn blocks on one axis, top to bottom:
 varactor, band bank, buffer, pair, tail. LP and LN are two mirrored TopMetal2 trunks, 4 um
@@ -515,7 +515,7 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     extracted core (merged as item 48 says): high band 0.99029 GHz, 531.8 mV; low band
     0.81517 GHz, 528.2 mV (the schematic at 22 um: 0.99435 and 0.81063 GHz).
 
-## CI time and the model (issue 7)
+## CI time and the model
 
 50. **CI did not end within 120 minutes on the extracted core.** The submission of
     04dda0f ran `.ci/run` past its 7200 s: every step had passed, signoff/core.toml too,

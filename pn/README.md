@@ -111,7 +111,7 @@ reference run for the phases and node voltages); (2) each
 charge's step is read at the start of the window after it, less the drift that the
 window before it showed, carried over the gap at that slope; (3) a device between two
 fast nodes whose h nearly cancel (the bank's switch) is read by its own charge pair;
-(4) the tail's source nodes are fast nodes. For (2) the brief's alternative, one single-charge run a slow node whose remainder is
+(4) the tail's source nodes are fast nodes. For (2) the other way, one single-charge run a slow node whose remainder is
 subtracted from the train, was not taken: it costs a run a node and assumes that the
 remainder is the same at every phase, where the drift each window shows is read in
 the same run for every charge. The drift left at the train's end is printed for each
