@@ -25,7 +25,7 @@ venv: $(VENV)/installed
 $(VENV)/installed: requirements.txt
 	@test -n "$(SYSTEM_PYTHON)" || { echo "make venv: no python3 on PATH"; exit 1; }
 	$(SYSTEM_PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	@touch $@
 
 # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss -20 C, ff 85 C

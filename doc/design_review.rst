@@ -1,8 +1,8 @@
 chunktank: the design review table
 ==================================
 
-Each finding of the design review (round 1, R1 to R7; round 2, R8 to R12) and each case of
-the second review of the plan (cases 1 to 4), with its severity, the fix or the reason for
+Each finding of the design review (round 1, R1 to R7; round 2, R8 to R12; round 3, R13 to
+R27) and each case of the second review of the plan (cases 1 to 4), with its severity, the fix or the reason for
 none, and the test or run that covers it. Runs are named by bench, corner and conditions;
 every figure comes from the schematic (the runs before the core was drawn), unless a line says the
 sizing sheet or the estimate. Severity: *binding* where the finding breaks a binding row of
@@ -153,3 +153,96 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - When EN falls, ENT falls within a nanosecond and the tail current stops; VB falls
        over about 0.2 us, after the tank has decayed.
      - ``stress`` at ff: the disable stretch (hand-read stretches at f362f02: at most 1.401 V gate over the 0.4 us after EN falls).
+   * - R13
+     - The headline row holds by 0.75 dB at the worst corner: pn_1m -115.75 dBc/Hz at ff,
+       high band, extracted, the tail filter's rppd 40% of it.
+     - binding
+     - Open: the tuning path's margin (a quarter of the filter's R at the same true pole
+       with the varactor bias's share halved, the architecture's third revision) is not
+       built yet. pn_1m is met at -115 at every corner meanwhile.
+     - ``pn`` at every corner and band in ``signoff run`` (the share tables).
+   * - R14
+     - The phase-noise estimate costs close to half of CI (24 to 28 minutes wall a run).
+     - project
+     - Open: the estimate's rework (one settled start for all its runs, the extraction's
+       long resistors as one instance, CPU time in its cost line) is not built yet.
+       .ci/run now prints its CPU time (user plus system) beside its wall time.
+     - CI's log: wall time and CPU-minutes on its last line.
+   * - R15
+     - ``make tune BAND=0 CORNER=tt`` exits 2 on a fresh clone (no gdstk) unless the
+       virtual environment was made by hand; .ci/run skipped the main command.
+     - project
+     - The Makefile makes build/venv from the pinned requirements.txt before any target
+       that runs Python, and puts its bin/ first on PATH for signoff's scripts; .ci/run
+       runs ``make tune BAND=0 CORNER=tt`` and stops if it fails.
+     - .ci/run, which starts from a fresh clone with an empty HOME; ``make tune BAND=0
+       CORNER=tt`` run in a fresh clone with an empty HOME before the landing.
+   * - R16
+     - The benches' frequency is neither settled (0.5% high against 30 us) nor converged
+       in the time step (0.13% low against 2.5 ps).
+     - project
+     - Open: the slow node's cause is not found yet and no long run or step check is a
+       make target yet; the datasheet's section on what was not measured names the drift.
+     - None yet.
+   * - R17
+     - Halving the tuning path does not reach -118 dBc/Hz at ff, high band.
+     - project
+     - Open, with R13: the budget source by source is the architecture's third revision;
+       no circuit change is built yet.
+     - None yet.
+   * - R18
+     - The sizing sheet's filter pole leaves out the IREF diode's node (223 kHz printed,
+       195 kHz true).
+     - project
+     - Open: the sheet still prints 1 / (2 pi R C).
+     - None yet.
+   * - R19
+     - The CI budget cannot be reached by the levers first named (399 CPU-minutes).
+     - project
+     - Open: .ci/run prints its CPU time; the estimate's and the model bench's savings are
+       not built yet.
+     - CI's log.
+   * - R20
+     - The estimate injects at 24 phases; the specification says 32.
+     - binding
+     - Open: pn/chunktank.toml still has 24 phases; 32 comes with the estimate's rework,
+       whose cost makes 32 affordable.
+     - None yet.
+   * - R21
+     - The model's five points are func's, not make tune's reading.
+     - project
+     - Open: model/bench.py still runs benches/func.sp at each point.
+     - None yet.
+   * - R22
+     - The tail filter's term reads about 0.5 dB low at ff, high band.
+     - binding
+     - Open, with R13: the tuning ports' transfer with the tank running is not a make
+       target yet.
+     - None yet.
+   * - R23
+     - The budget used the K ratio, not the measured excess.
+     - project
+     - Withdrawn by the review itself: neither figure stands once the bands are compared
+       bin by bin.
+     - Nothing to cover.
+   * - R24
+     - No known means halves the tail gate's transfer.
+     - project
+     - Open, with R13: the lever pair that does not need it is the budget's; not built.
+     - None yet.
+   * - R25
+     - A transfer check at 1 and 4 MHz alone passes a wrong correction.
+     - project
+     - Open, with R22: the transfer check at 0.3, 1, 4 and 8 MHz is not built yet.
+     - None yet.
+   * - R26
+     - One sine run reads the bias network's drift as modulation.
+     - project
+     - Open, with R22: the paired runs with the sine's sign reversed are not built yet.
+     - None yet.
+   * - R27
+     - The filter's pole window excluded the filter as it stands.
+     - project
+     - Open, with R18: the window 170 to 230 kHz taken with Z is not in the sizing sheet
+       yet.
+     - None yet.
