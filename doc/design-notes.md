@@ -583,21 +583,32 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     gate 1.389 V, drain 1.740 V at ff, low band, Vtune 0.1 V. tests/test_benches.py now
     runs the post on a one-device run simulated in the test (1.7 V drain, 1.2 V gate), and
     fails on the e98e2ff post with the same NameError.
-57. **A third slip for the model's fault moved the curve too smoothly.** The core's VBMID
-    pin wired to VTUNE at the top level (the bank's off-state level then follows Vtune in
-    the high band), on a copy of 4236d6a with the extracted core, `signoff sim
-    signoff/chunktank.toml model --corner ss --at band=0` and the same at ff: err_pct
-    0.27% at ss and 0.99% at ff, against 0.19 and 0.91% for the product (CI at e98e2ff);
-    every point live (352 to 596 mV). The bank's off-state junctions move the frequency
-    by about 0.2% at the ends of the range, smoothly, and the five points follow it: no
-    catch. Why no slip at the top level serves: Vtune reaches only the varactor's gates.
-    Given to another pin of the core it either stops the tank over part of the range
-    (BAND: the bank's switch half on at ss; VB, VBT, VBBUF, ENT: the pair, the tail or the
-    buffer off at low Vtune), moves a level that the benches' preset holds (VBV: the
-    varactor's bias nodes start at the bias block's VBV), or bends the curve smoothly
-    (VBMID). A step that five points miss needs a threshold device that switches a small
-    capacitance: about 0.3 pF a side gives a 3% step, and half on it adds at most
-    w C / 2 = 0.94 mS a side, about 30% of the coil's 3.2 mS at 1 GHz, which the start-up
-    gain of 2 x covers. No such slip exists without new wiring inside the core, where the
-    fault must redraw and re-extract the core (signoff's fault build). Not mended: the
-    fault stays in signoff/pending.
+57. **Three more slips for the model's fault: none both alive and caught.** Each on a copy
+    of 4236d6a with the extracted core, `signoff sim signoff/chunktank.toml model` at one
+    corner and band; for the two inside the core the extracted netlist and the schematic
+    were edited alike (signoff refuses an extraction whose ports differ from the
+    schematic), so a landed fault of that kind would also redraw the core (a fault's
+    build, `make extract`).
+    - The core's VBMID pin on VTUNE at the top level (the bank's off-state level follows
+      Vtune in the high band): err_pct 0.27% at ss and 0.99% at ff, high band, against 0.19
+      and 0.91% for the product (CI at e98e2ff); every point live (352 to 596 mV). The
+      bank's off-state junctions move the frequency by about 0.2% at the ends, smoothly,
+      and the five points follow it.
+    - The tail's BAND pin on VTUNE inside the core (the low band's extra 1.1 mA then
+      follows Vtune): 0.33% at ss and 0.42% at ff, low band; at ff, high band, the point
+      at 0.6 V has its tail gate still moving 0.22 mV across the window (the check allows
+      0.2), so no frequency and an error.
+    - The bank's pull-downs on VTUNE inside the bank: 0.27% at ss, high band; at tt and ff
+      the pull-downs hold BP and BN at 0 V above the threshold, the off switch conducts
+      on the swing's negative peaks, and the swing falls to 226 mV at tt, 1.1 V and
+      137 mV at ff: dead or unsettled points, errors.
+    Why no slip at the top level serves: Vtune reaches only the varactor's gates. Given to
+    another pin of the core it either stops the tank over part of the range (BAND: the
+    bank's switch half on at ss; VB, VBT, VBBUF, ENT: the pair, the tail or the buffer off
+    at low Vtune), moves a level that the benches' preset holds (VBV: the varactor's bias
+    nodes start at the bias block's VBV), or bends the curve smoothly (VBMID). A step that
+    five points miss needs a threshold device that switches a small capacitance: about
+    0.3 pF a side gives a 3% step, and half on it adds at most w C / 2 = 0.94 mS a side,
+    about 30% of the coil's 3.2 mS at 1 GHz, within the start-up gain of 2 x; the circuit
+    has no such device that one slip could give to Vtune. Not mended: the fault stays in
+    signoff/pending.
