@@ -523,9 +523,30 @@ def main(argv=None):
     try:
         rf, cf = dev("tail", "XRF"), dev("tail", "XCF")
         mt, mt2 = dev("tail", "XMT"), dev("tail", "XMT2")
+        rs1, rs2 = dev("tail", "XRS1"), dev("tail", "XRS2")
+        se1, sb2, se2 = dev("tail", "XMSE1"), dev("tail", "XMSB2"), dev("tail", "XMSE2")
+        mi, rsi, mui = dev("bias", "XMI"), dev("bias", "XRSI"), dev("bias", "XMUI")
+
+        def ron(t, sw, vg):
+            """A closed switch's resistance: 40 mV across it (the table's least VDS)."""
+            return 0.04 / t.at_vgs(vg, sw.w * sw.m, sw.l, 0.04)["id"]
+
+        def c_gate(t, d, i, rsrc, vds):
+            """The filter's load from one tail device carrying i over a source network of
+            rsrc: Cgd and Cgb as they are, Cgs divided by 1 + (gm + gmb) rsrc, since the
+            degenerated source follows the gate."""
+            p = t.at_current(i, d.w * d.m, d.l, vds, min(i * rsrc, 0.3))
+            return p["cgd"] + p["cgb"] + p["cgs"] / (1 + (p["gm"] + p["gmb"]) * rsrc)
+
         for c in ("tt", "ss", "ff"):
             R = rppd(rf, c)
             t = tables[c]
+            vdd = VDD[c]
+            # Z: the IREF diode's node, which feeds R: 1 / gm plus its source network (the
+            # 1 kohm unit and its always-on switch) raised by the body effect (R18)
+            rs_i = rppd(rsi, c) + ron(t, mui, vdd)
+            pi = t.at_current(IREF, mi.w * mi.m, mi.l, 0.5, min(IREF * rs_i, 0.3))
+            Z = 1 / pi["gm"] + rs_i * (1 + pi["gmb"] / pi["gm"])
             res = []
             for band in ("high", "low"):
                 o = op(c, band)
@@ -539,17 +560,32 @@ def main(argv=None):
                 cg += t.at_vgs(vgs2, mt2.w * mt2.m, mt2.l, vds)["cgg"]
                 C = cmim(cf, c) + cg
                 fc = 1 / (2 * math.pi * R * C)
-                res.append((band, cg, C, fc))
+                # the pole that R's own noise sees: R + Z into XCF and the tail's gates,
+                # each device's Cgs lessened by its degeneration
+                ce = c_gate(t, mt, o["imt"], rppd(rs1, c) + ron(t, se1, vdd), vds)
+                if band == "low":
+                    ce += c_gate(t, mt2, o["imt2"], rppd(rs2, c) + ron(t, sb2, vdd)
+                                 + ron(t, se2, vdd), vds)
+                else:
+                    ce += t.at_vgs(0.3, mt2.w * mt2.m, mt2.l, vds)["cgg"]
+                ce += cmim(cf, c)
+                fz = 1 / (2 * math.pi * (R + Z) * ce)
+                res.append((band, cg, C, fc, ce, fz))
             gate = c == "tt"
             sh.add(S4, f"XRF at {c}", fmt(R, "ohm"), "10 to 15 kohm",
                    (10e3 <= R <= 15e3) if gate else None, "Filter (R4)")
-            for band, cg, C, fc in res:
+            sh.add(S4, f"  Z, the IREF diode's node, at {c}", fmt(Z, "ohm"), "", None,
+                   "R18: 1/gm + source network x (1 + gmb/gm)")
+            for band, cg, C, fc, ce, fz in res:
                 sh.add(S4, f"  C = XCF + tail gate at {c}, {band}",
                        f"{fmt(C, 'F')} (gate {fmt(cg, 'F')})", "50 to 60 pF",
                        (50e-12 <= C <= 60e-12) if gate else None, "Filter (R4)")
-                sh.add(S4, f"  corner 1/(2 pi R C) at {c}, {band}", fmt(fc, "Hz"),
-                       "200 to 230 kHz", (200e3 <= fc <= 230e3) if gate else None,
-                       "Filter (R4)")
+                sh.add(S4, f"  1/(2 pi R C) at {c}, {band}", fmt(fc, "Hz"), "without Z",
+                       None, "R18: not the pole that R's noise sees")
+                sh.add(S4, f"  pole 1/(2 pi (R + Z) C') at {c}, {band}",
+                       f"{fmt(fz, 'Hz')} (C' {fmt(ce, 'F')})", "170 to 230 kHz",
+                       (170e3 <= fz <= 230e3) if gate else None,
+                       "Filter (R18, R27); C': Cgs over 1 + (gm + gmb) Rs")
                 if c == "tt":
                     sh.add(S4, f"  tail gate at {c}, {band}", fmt(cg, "F"), "10 to 20 pF",
                            10e-12 <= cg <= 20e-12, "Headroom: its gate 10 to 20 pF")
