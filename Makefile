@@ -157,7 +157,7 @@ filter: extract
 # run (RUN=its folder) and make bandswitch's runs; a missing input fails it
 RUN ?= build/signoff/chunktank
 datasheet: venv
-	$(PYTHON) doc/datasheet.py --run $(RUN) --bandswitch build/bandswitch
+	$(PYTHON) doc/datasheet.py --run $(RUN) --bandswitch build/bandswitch --settle build/settle --steps build/steps
 
 # the project's tests: pytest, then signoff run on each configuration in signoff/
 test: extract model

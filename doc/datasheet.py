@@ -66,6 +66,41 @@ def printed(path):
     return osc.printed(need(path, "a bench's log").read_text(errors="replace"))
 
 
+SETTLE_RE = re.compile(rf"(?m)^window from (\S+): f ({NUMBER}) GHz, VBV ({NUMBER}) mV, SP-VBV ({NUMBER}) uV, "
+                       rf"SN-VBV ({NUMBER}) uV, tail gate ({NUMBER}) mV, varactor gate current ({NUMBER}) nA$")
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_time(word):
+    """A time as ngspice's foreach prints it (150n, 2u) in seconds."""
+    m = re.fullmatch(r"([0-9.]+)([fpnum]?)", word)
+    if not m:
+        raise Missing(f"{word!r}: not a time")
+    return float(m.group(1)) * SPICE_SCALE.get(m.group(2), 1.0)
+
+
+def read_settle(folder):
+    """`make settle`'s windows of one run (benches/settle.sp): [(start s, f GHz, VBV mV,
+    SP-VBV uV, SN-VBV uV, tail gate mV, varactor gate current nA)], from 150 ns to 28 us."""
+    text = need(Path(folder) / "run.log", "make settle's run log").read_text(errors="replace")
+    rows = [(spice_time(m.group(1)), *(float(m.group(k)) for k in range(2, 8)))
+            for m in SETTLE_RE.finditer(text)]
+    starts = [r[0] for r in rows]
+    if len(rows) < 3 or abs(starts[0] - 150e-9) > 1e-12 or starts[-1] < 20e-6:
+        raise Missing(f"{folder}/run.log: expected windows from 150 ns to at least 20 us, got {starts}")
+    return rows
+
+
+def read_steps(folder):
+    """`make steps`' frequency of func's window at each maximum step: {step in ps: GHz}."""
+    text = need(Path(folder) / "run.log", "make steps' run log").read_text(errors="replace")
+    steps = {float(m.group(1)): float(m.group(2))
+             for m in re.finditer(rf"(?m)^f_ghz_step_([0-9.]+)p = ({NUMBER})\s*$", text)}
+    if sorted(steps) != [2.5, 5.0, 10.0, 20.0]:
+        raise Missing(f"{folder}/run.log: expected the frequency at 20, 10, 5 and 2.5 ps, got {sorted(steps)}")
+    return steps
+
+
 def load_config(path):
     """[[corner]], [[spec]] and [[bench]] of a configuration and its includes."""
     path = Path(path)
@@ -710,6 +745,10 @@ def main(argv=None):
     ap.add_argument("--run", default="build/signoff/chunktank", help="a whole signoff run's folder")
     ap.add_argument("--bandswitch", default="build/bandswitch",
                     help="the --out folder of `make bandswitch` (signoff sim of benches/bandswitch.toml)")
+    ap.add_argument("--settle", default="build/settle",
+                    help="the --out folder of `make settle` (signoff sim of benches/settle.toml)")
+    ap.add_argument("--steps", default="build/steps",
+                    help="the --out folder of `make steps` (signoff sim of benches/settle.toml)")
     ap.add_argument("--config", default="signoff/chunktank.toml", help="the configuration the run used")
     ap.add_argument("--out", default="doc", help="where datasheet.md and img/ go")
     args = ap.parse_args(argv)
@@ -778,6 +817,12 @@ def write(args):
     if not bs_curves:
         raise Missing(f"{bs_root}: no corner of the band-switch run has both bands' settled frequencies")
 
+    # --- the settled state and the time step (make settle, make steps)
+    st_root, sp_root = Path(args.settle), Path(args.steps)
+    settled = {(c, b): read_settle(run_folder(st_root, "settle", c, (("band", b),)))
+               for c in ("tt", "ff") for b in (0, 1)}
+    steps = {c: read_steps(run_folder(sp_root, "steps", c, (("band", 0),))) for c in ("tt", "ff")}
+
     # --- the text
     equal, differ, absent = run.inputs_against_tree()
     L = []
@@ -822,14 +867,9 @@ def write(args):
             L.append(f"- The {bench} bench is not in this run: its configuration had no such bench, so the "
                      "model's curves and the model agreement row are not in this datasheet, and the IREF "
                      "pin's voltage is taken from an operating point instead.")
-    rates = [got[k] for got, _t, _w in bandsw.values() for k in ("drift_rise_pct_per_us", "drift_fall_pct_per_us")
-             if k in got]
-    if rates:
-        L.append(f"- The settled frequency. func, tune, push and the model bench read the frequency 150 to 200 ns "
-                 "after a running start with the varactor's bias preset, and that state still drifts: the "
-                 f"band-switch bench's unswitched runs, from the same preset, move by {min(rates):+.3f} to "
-                 f"{max(rates):+.3f}%/us over the next microseconds (Band switching). Where the frequency ends "
-                 "after the slow bias nodes (up to about 20 us) have settled was not simulated.")
+    L.append("- Model agreement and static pushing against the settled state: both rows compare two "
+             "readings of one bench, which share the settling and time-step errors of the section 'The "
+             "settled state and the time step'; neither row has been rerun at the settled state.")
     unmeasured = [r.name for r in run.rows if not run.values.get(r.name)]
     if unmeasured:
         L.append(f"- Rows without a figure in this run: {', '.join(unmeasured)} (see Rows).")
@@ -1008,6 +1048,54 @@ def write(args):
              + (reach[0] + ". " if reach else "")
              + ("The slow nodes that moved most (means over 50 ns windows, post.log): " + "; ".join(moves) + "."
                 if moves else ""))
+    L.append("")
+    L.append("## The settled state and the time step")
+    L.append("")
+    L.append("func, tune, push and the model bench read the frequency over 150 to 200 ns after a running "
+             "start, with the varactor's bias nodes preset (no mean current in their resistors), at 10 ps "
+             f"steps. Two runs outside CI measure what that reading leaves out: `make settle` ({named(st_root)}) "
+             "runs func's circuit on from the same preset to 30 us at 20 ps steps (compare its windows with "
+             f"each other, not with func's figure), and `make steps` ({named(sp_root)}) runs func's window "
+             "again at four maximum steps. Each window: 200 rising crossings from its start; the slow nodes' "
+             "means over the same cycles; the varactor gate current is the mean current that VTUNE's source "
+             "gives the varactor's gates.")
+    L.append("")
+    L.append("| Corner | Band | f from 0.15 us (GHz) | f from 28 us (GHz) | Change | Drift, 24 to 28 us (%/us) | "
+             "VBV, 0.15 us to 28 us (mV) | SP - VBV at 28 us (uV) | Gate current, 0.15 us / 28 us (nA) |")
+    L.append("|---|---|---|---|---|---|---|---|---|")
+    changes = []
+    for (c, b), rows in settled.items():
+        first, last = rows[0], rows[-1]
+        prev = rows[-2]
+        change = (last[1] / first[1] - 1) * 100
+        changes.append(change)
+        drift = (last[1] / prev[1] - 1) * 100 / ((last[0] - prev[0]) * 1e6)
+        L.append(f"| {c} | {b} | {first[1]:.5f} | {last[1]:.5f} | {change:+.3f}% | {drift:+.4f} | "
+                 f"{first[2]:.2f} to {last[2]:.2f} | {last[3]:+.0f} | {first[6]:.2f} / {last[6]:.2f} |")
+    L.append("")
+    L.append("| Corner | Band | 20 ps (GHz) | 10 ps | 5 ps | 2.5 ps | 10 ps against 2.5 ps |")
+    L.append("|---|---|---|---|---|---|---|")
+    errs = []
+    for c, st in steps.items():
+        e = (st[10.0] / st[2.5] - 1) * 100
+        errs.append(e)
+        L.append(f"| {c} | 0 | {st[20.0]:.5f} | {st[10.0]:.5f} | {st[5.0]:.5f} | {st[2.5]:.5f} | {e:+.3f}% |")
+    L.append("")
+    margins = []
+    for r in run.rows:
+        vals = [v for v, _w in run.values.get(r.name, [])]
+        if r.name.startswith("cover_") and vals:
+            worst = max(vals) if r.max is not None else min(vals)
+            limit = r.max if r.max is not None else r.min
+            margins.append((abs(limit / worst - 1) * 100, r.name))
+    both = max(abs(x) for x in changes) + max(abs(x) for x in errs)
+    L.append(f"So every absolute frequency of the benches lies {min(changes):+.2f} to {max(changes):+.2f}% from "
+             f"the state 28 us on, and {min(errs):+.2f} to {max(errs):+.2f}% from the converged step, "
+             f"{both:.2f}% at most together"
+             + (f"; the coverage rows' least margin in this run is {min(margins)[0]:.1f}% ({min(margins)[1]})"
+                if margins else "")
+             + ". The rows that compare two readings of one bench (model agreement, pushing) are under "
+             "'What was not measured'.")
     L.append("")
     L.append("## Layout")
     L.append("")
