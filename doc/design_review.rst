@@ -194,8 +194,12 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - The sizing sheet's filter pole leaves out the IREF diode's node (223 kHz printed,
        195 kHz true).
      - project
-     - Open: the sheet still prints 1 / (2 pi R C).
-     - None yet.
+     - The sheet prints Z and the pole 1 / (2 pi (R + Z) C'), each tail device's Cgs in C'
+       seen over 1 + (gm + gmb) Rs, since its degenerated source follows the gate (design
+       notes: "The tail filter's pole"); the review's 195 kHz kept the whole Cgg. The
+       filter's new sizes (the tuning path's budget) are not built yet.
+     - ``make size``: 212 and 223 kHz at tt (high and low band); ``make filter``, an AC run
+       of the extracted core at 753211d: 221 and 217 kHz at tt, R + Z 14.34 kohm.
    * - R19
      - The CI budget cannot be reached by the levers first named (399 CPU-minutes).
      - project
@@ -243,6 +247,5 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
    * - R27
      - The filter's pole window excluded the filter as it stands.
      - project
-     - Open, with R18: the window 170 to 230 kHz taken with Z is not in the sizing sheet
-       yet.
-     - None yet.
+     - The sheet gates the pole with Z at tt within 170 to 230 kHz.
+     - ``make size``: 212 and 223 kHz at tt.

@@ -612,3 +612,19 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     about 30% of the coil's 3.2 mS at 1 GHz, within the start-up gain of 2 x; the circuit
     has no such device that one slip could give to Vtune. Not mended: the fault stays in
     signoff/pending.
+58. **The tail filter's pole: the sheet left out Z, and the review's figure left in all of
+    the tail's Cgs.** The sizing sheet printed 1 / (2 pi R C) with C = XCF + the tail's
+    Cgg (226 kHz at tt, high band), but the filter resistor's noise sees R + Z, Z being
+    the IREF diode's node it is fed from (design review R18), and the design review's
+    1 / (2 pi (R + Z) C) = 195 kHz kept the tail's whole Cgg in C. An AC current into the
+    tail gate of the extracted core at the running bias (`make filter`, benches/filter.sp,
+    at 753211d) gives R + Z = 14.34 kohm at tt (Z about 1.9 kohm beside R's 12.4) and a
+    pole of 221 kHz in the high band and 217 in the low (ss 188 and 185, ff 261 and 254):
+    C is about 50 pF, not 57, since each tail device's source sits on its degeneration
+    (84 ohm and its switch) and follows the gate, so its Cgs is seen over
+    1 + (gm + gmb) Rs, about 2.9. The sheet now prints Z (1.86 kohm at tt from the
+    tables: 1 / gm of the diode plus its source network raised by the body effect) and
+    the pole with Z and that C' (212 and 223 kHz at tt, 188 and 190 at ss, 244 and 262 at
+    ff, within 4 to 7% of the AC run), gated 170 to 230 kHz at tt (design review R27),
+    with 1 / (2 pi R C) printed beside it. For the tuning path's budget: a quarter of R
+    (3.1 kohm) with Z kept needs C' of about 160 pF for 200 kHz.
