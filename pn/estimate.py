@@ -407,6 +407,30 @@ def partial_k(nodes, runs, rtf, di):
     return dict(zip(nodes, np.linalg.solve(D, df))), cond
 
 
+def submit_k(setup, pool, slow, rdc, rtf, ic0, save):
+    """One perturbed settled run a slow node: a DC current sized for dv_mv from the node's
+    DC resistance, started from the preset shifted by the current's DC effect on the
+    preset nodes. Returns the futures (by node) and the currents."""
+    dv = float(setup.cfg.get("slow", {}).get("dv_mv", 10)) * 1e-3
+    futs, di = {}, {}
+    for j, n in enumerate(slow):
+        di[n] = dv / rdc[n]
+        ick = {m: v + rtf[(m, n)] * di[n] for m, v in ic0.items()}
+        futs[n] = pool.submit(run_settled, setup, f"k{j}", f"ipk 0 {n} dc {di[n]:.6e}", save,
+                              0.0, ick)
+    return futs, di
+
+
+def solve_k(setup, plot0, futs, slow, rtf, di):
+    """K_m (partial_k) and the total df/dV_m beside it, from the perturbed runs against
+    run0."""
+    runs = {n: k_of(setup, plot0, futs[n].result(), n, slow, f"k{j} ({n})")
+            for j, n in enumerate(slow)}
+    K, _cond = partial_k(slow, runs, rtf, di) if slow else ({}, 0.0)
+    Ktot = {n: runs[n][0] / runs[n][1][j] for j, n in enumerate(slow)}
+    return K, Ktot
+
+
 # --------------------------------------------------------------------------- ISF runs
 
 def isf_span(setup):
@@ -613,14 +637,21 @@ def owner(gen, devices):
     return re.split(r"[_ ]", g)[0]
 
 
-def step_tune(setup, devices, K):
-    """Frequency noise of the tuning ports at the DC operating point: one .noise of
-    sum_m K_m v(m), per generator, and one .noise per node for the table."""
-    nodes = slow_nodes(setup)
+def k_chain(nodes, K):
+    """The tuning-port sum sum_m K_m v(m) as a chain of noiseless VCVS: the lines and the
+    chain's output node."""
     chain, prev = [], "0"
     for j, n in enumerate(nodes):
         chain.append(f"efm{j} fm{j} {prev} {n} 0 {K[n]:.9e}")
         prev = f"fm{j}"
+    return chain, prev
+
+
+def step_tune(setup, devices, K):
+    """Frequency noise of the tuning ports at the DC operating point: one .noise of
+    sum_m K_m v(m), per generator, and one .noise per node for the table."""
+    nodes = slow_nodes(setup)
+    chain, prev = k_chain(nodes, K)
     body = "\n".join(chain + ["vnin nin 0 dc 0 ac 1"])
     ctl = ["op", "set filetype=binary", noise_cmd(f"v({prev})", "vnin", setup),
            "setplot noise1", "write tune_fm.raw"]
@@ -803,20 +834,14 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
     ic0 = {}
     if pnodes:   # the preset's first two runs, in turn, before anything else
         ic0, _ = step_preset(setup, vop, basic)
-    dv = float(cfg.get("slow", {}).get("dv_mv", 10)) * 1e-3
     # run0 runs as long as the ISF runs and is their reference: the phases met and the
     # node voltages at each charge are read from it (it carries no pulse sources, so its
     # time steps differ a little from theirs; the h are read between +dq and -dq runs)
     save_ref = sorted(set(basic + allfast + [n for d in isfdev for n in d.nodes]) - NL.GROUND)
     futs = {"run0": pool.submit(run_settled, setup, "run0", "", save_ref, isf_span(setup), ic0)}
-    # tuning ports: one perturbed run a slow node, from the preset shifted by the
-    # perturbation's DC effect on the preset nodes (beside run0)
-    di = {}
-    for j, n in enumerate(slow):
-        di[n] = dv / rdc[n]
-        ick = {m: v + rtf[(m, n)] * di[n] for m, v in ic0.items()}
-        futs[n] = pool.submit(run_settled, setup, f"k{j}", f"ipk 0 {n} dc {di[n]:.6e}", basic,
-                              0.0, ick)
+    # tuning ports: one perturbed run a slow node (beside run0)
+    futk, di = submit_k(setup, pool, slow, rdc, rtf, ic0, basic)
+    futs.update(futk)
     # ISF runs, planned on run0's cycles; every injection node carries a pulse train,
     # only the charged ones move
     times, step, w = isf_plan(setup, futs["run0"].result())
@@ -847,10 +872,7 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
             raise Fail(f"run0: the preset leaves " + ", ".join(
                 f"{n} {v*1e3:+.2f} mV" for n, v in bad.items()) +
                 f" from {pref} on average (over {tol*1e3:g} mV)")
-    runs = {n: k_of(setup, plot0, futs[n].result(), n, slow, f"k{j} ({n})")
-            for j, n in enumerate(slow)}
-    K, _cond = partial_k(slow, runs, rtf, di) if slow else ({}, 0.0)
-    Ktot = {n: runs[n][0] / runs[n][1][j] for j, n in enumerate(slow)}
+    K, Ktot = solve_k(setup, plot0, futs, slow, rtf, di)
     fut_tune = pool.submit(step_tune, setup, devices_all, K) if slow else None
     ref = plot0
     ph = phases_at(setup, ref, times)
