@@ -136,6 +136,15 @@ build/model/chunktank.osdi: model/chunktank.va
 bandswitch: extract
 	signoff sim benches/bandswitch.toml bandswitch --corner tt,ss,ff --at band=0 -j 2 --out build/bandswitch
 
+# the tuning ports' transfer with the tank running against the estimate's tuning-port term
+# (outside CI, design review R22, R25, R26; benches/transfer.toml, pn/README.md): at ff, high
+# band and at tt, low band, one after the other, three ngspice runs at once (about 250
+# CPU-minutes and 90 minutes wall a run)
+.PHONY: transfer
+transfer: extract
+	signoff sim benches/transfer.toml transfer --corner ff --at band=0 --out build/transfer/ff_band0
+	signoff sim benches/transfer.toml transfer --corner tt --at band=1 --out build/transfer/tt_band1
+
 # the settled state (outside CI, design review R16; benches/settle.toml): func's circuit run
 # on to 30 us from the benches' preset state, at tt and ff in both bands, two at once (about
 # 50 CPU-minutes a run); and func's window at maximum steps of 20, 10, 5 and 2.5 ps at tt

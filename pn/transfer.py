@@ -200,11 +200,12 @@ def fit_fm(tm, y, fm, ts, ta, tb, what):
 
 
 def read_run(setup, plot, port, fm, what):
-    """D of the frequency and of the port node's swing (node less the 'from' node)."""
+    """D of the frequency and of the port node's swing (the node the current goes into,
+    as sized)."""
     ts, ta, tb, _ = plan(setup, fm)
     E.live_window(setup, plot, ta, tb, what)
     tm, f, up = inst_freq(setup, plot)
-    vm = cycle_means(plot, port.into, up) - cycle_means(plot, port.frm, up)
+    vm = cycle_means(plot, port.into, up)
     return fit_fm(tm, f, fm, ts, ta, tb, what), fit_fm(tm, vm, fm, ts, ta, tb, what)
 
 

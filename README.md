@@ -124,7 +124,9 @@ estimate, 7 to 10 minutes wall a run with three ngspice runs at once), `make pn-
 BAND=1 CORNER=tt` (the same with real injections on both sides of the tank, no mirror;
 fails where mirrored devices differ by more than 1 dB; outside CI), `make crossings` (func
 in both bands and stress in the high band at four corner crossings; outside CI, about 20
-ngspice runs). Each target runs into its own folder under build/. `make layout` draws the
+ngspice runs), `make transfer` (the tuning ports' transfer with the tank running against
+the estimate's tuning-port term, at ff, high band and tt, low band; outside CI, about 90
+minutes wall a run, pn/README.md). Each target runs into its own folder under build/. `make layout` draws the
 core into build/gds/core.gds: the five blocks (layout/pair.py, varactor.py, bandbank.py,
 tail.py, cmlbuf.py, each device the kit's own KLayout PCell placed and wired with gdstk)
 placed and joined by layout/core.py; never committed. `make extract` writes the netlist

@@ -288,6 +288,91 @@ longest 1.2 min). The h read on each side: LP 2.119e11 / LN 2.116e11, GP 2.18e11
 8%: their slow response (about -130 Hz a fC of drift left, see Limits) is read less
 evenly than the others'; their devices are 0.3% each.
 
+## The tuning ports with the tank running (make transfer)
+
+The tuning-port term (step 4) takes the slow nodes at the DC operating point, with each
+K_m from settled runs. `pn/transfer.py` holds that term to the running tank (design review
+R22, R25, R26): for each port of `[transfer]` in the description and each modulation
+frequency fm (0.3, 1, 4 and 8 MHz for the product) it measures the frequency deviation per
+current injected at the port, and prints it beside what the estimate's network predicts.
+
+    python3 pn/transfer.py pn/chunktank.toml --corner ff --band 0 [--port tail_gate] [--fm 1]
+    make transfer            # through signoff: ff, high band, then tt, low band (outside CI)
+
+- **Ports.** A current into the tail gate; the filter's chain (a current from VBT into
+  the tail gate, where the filter resistor's noise enters, its segments lumped); VBV; the
+  varactor's bias nodes SP and SN.
+- **Measured.** A pair of transients from one preset (the estimate's own: `pre1`, `pre2`,
+  checked on `run0`), one with I0 cos(2 pi fm (t - ts)) at the port from ts = 5 ns and one
+  with its negative. The instantaneous frequency is one sample a period, from the output
+  pair's rising zero crossings (interpolated), at the period's midpoint; over whole cycles
+  of fm, after a lead (2.4 us at 0.3 MHz, 1.6 us at 1 MHz, 1 us above) that lets the tail
+  filter's ring from the start fall, it is fitted by c0 + c1 t + Re{D exp(j 2 pi fm
+  (t - ts))}, and half the difference of the two runs' D over I0 is the transfer. What the
+  runs share (the bias network's own drift, about 125 kHz/us early in a run, and the
+  integration's error) cancels; the table prints beside it what the + run alone would have
+  read. The sine starts at its peak, so its charge has no mean and the slow nodes take no
+  step.
+- **Sized.** I0 gives the port node 2 mV at fm from its impedance at the DC operating
+  point (.ac); the node's swing that the pair itself shows (the same fit on the node's mean
+  over each period) must lie within 1 to 3 mV. One point (the tail gate at 1 MHz) is run
+  again at a third of I0; the two must agree within 0.2 dB. Either miss fails the run.
+- **Predicted.** One .ac at the DC operating point a port and fm, a unit AC current at the
+  port and the output sum_m K_m v(m), the estimate's own chain of VCVS (`k_chain`), K_m
+  from the estimate's own runs and solution (`step_dc`, `step_preset`, `run0`,
+  `submit_k`, `solve_k`: imported, not copied).
+- **Printed.** A table a port: I0, the node's swing, measured and predicted Hz/uA with
+  their phases, the ratio in dB and degrees, the + run alone against the pair in dB; the
+  repeat; `largest_ratio_db` (the largest |ratio| over every point run), one
+  `largest_ratio_db_PORT` a port and `repeat_db`; the cost in wall minutes and in the user
+  + system CPU minutes of its ngspice runs. A failed or missing run, a dead or unsettled
+  tank, the preset's offset, a swing out of 1 to 3 mV or a repeat over 0.2 dB exits
+  non-zero.
+- **Cost.** 42 transients a run (5 ports, 4 fm, a pair each, and the repeat's pair), 2 to
+  6 us each at 20 ps steps, and the estimate's 9 settled runs: about 145 us of the
+  extracted core, about 250 CPU-minutes at 1.7 a microsecond, at most three ngspice runs
+  at once. One pair a point is the least the method allows: a run alone reads the drift.
+
+### Known answers (tests/test_transfer.py)
+
+Ideal 100 MHz tanks whose capacitance follows a control node (tests/cases/transfer/
+tanks.spice, K = -20 MHz/V); each reading (and each prediction) against the closed form,
+`pytest -rP tests/test_transfer.py` at commit aeed3ad, 8 s for the file on 2 cores:
+
+| case | closed form | fm | measured | predicted |
+|---|---|---|---|---|
+| current into vc, R 10 kohm with C 10 pF (1.59 MHz) | K R / (1 + j f / fc) | 0.5 MHz | -0.09 dB, +0.0 deg | -0.11 dB |
+| | | 5 MHz | -0.12 dB, -0.1 deg | -0.11 dB |
+| current into x (R1 10 kohm, C1 1 pF, 15.9 MHz), reaching vc through a buffer and R2 10 kohm with C2 16 pF (0.995 MHz) | K R1 / ((1 + j f / f1) (1 + j f / f2)) | 0.3 MHz | -0.09 dB, -0.0 deg | -0.11 dB |
+| | | 4 MHz | -0.12 dB, +0.0 deg | -0.11 dB |
+| the first with the frequency drifting 1 MHz over 2 us (curved) | the same | 0.5 MHz | +0.01 dB (+ run alone +2.55 dB) | +0.12 dB |
+| | | 5 MHz | +0.01 dB | +0.12 dB |
+
+The repeat at a third of the current (first case, 0.5 MHz) read -0.007 dB. The common
+-0.1 dB is K as the settled runs read it (-19.75 MHz/V against -20: the tank runs at
+99.89 MHz). A run whose output is removed, and a run that ngspice cannot run, each fail
+the tool; under signoff every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+
+### Product (make transfer)
+
+Not yet run: the table below is what `make transfer` is to fill, measured against
+predicted, ratio in dB (phase in degrees).
+
+| corner, band | port | 0.3 MHz | 1 MHz | 4 MHz | 8 MHz |
+|---|---|---|---|---|---|
+| ff, 0 | tail gate | | | | |
+| | filter's chain (VBT to the tail gate) | | | | |
+| | VBV | | | | |
+| | SP | | | | |
+| | SN | | | | |
+| tt, 1 | tail gate | | | | |
+| | filter's chain (VBT to the tail gate) | | | | |
+| | VBV | | | | |
+| | SP | | | | |
+| | SN | | | | |
+
+Repeat at a third of the current (tail gate, 1 MHz): ff, 0: ; tt, 1: .
+
 ## Limits
 
 - It is an estimate. The ISF is read 12 to 20 ns after each charge: slower
