@@ -171,7 +171,7 @@ def draw_core():
 
     # --- tail, centred on the axis; TAIL on Metal5 at the axis from the pair
     xt, yt = -180.86, -293.0
-    tail, tlines, _ = draw_tail()
+    tail, tlines, toutline = draw_tail()
     draw.place(cell, tail, xt, yt)
     tl = {k: _at(v, xt, yt) for k, v in tlines.items()}
     _drop(cell, -2.0, 2.0, _r(-2.0, pl["TAIL"][1], 2.0, pl["TAIL"][3]), _r(-2.0, tl["TAIL"][1], 2.0, tl["TAIL"][3]))
@@ -188,7 +188,7 @@ def draw_core():
     vss_lines.append(vss_t)
 
     # --- the substrate ring (ptap) with Metal2 over it, and each VSS line down onto it
-    top, bottom = 22.0, round(yt - 195.61 - 3.0, 3)
+    top, bottom = 22.0, round(yt + toutline[1] - 3.0, 3)
     strips = [("core_ring_t", -RING_X, top, RING_X, top + RING_W),
               ("core_ring_b", -RING_X, bottom - RING_W, RING_X, bottom),
               ("core_ring_l", -RING_X, bottom, -RING_X + RING_W, top),

@@ -6,7 +6,7 @@
 # line above; the sources and gates fall to the S1, S2 and G lines below. Beside the row on
 # the right: the degeneration resistors XRS1, XRS2 with the standby switches above them
 # (XMSE1 over XRS1, XMSB2 over XRS2 with XMSE2 beside it, in series), and the gate filter
-# resistor XRF. Below: the filter capacitor XCF as 3 x 3 units (m=9 in the schematic) and
+# resistor XRF. Below: the filter capacitor XCF as 4 x 5 units (m=20 in the schematic) and
 # the drain shunt XCD. TAIL leaves at the left edge, VSS, ENT, BAND and VBT at the right,
 # all on Metal4.
 import gdstk
@@ -16,7 +16,9 @@ from draw import metal, via, strap, label
 
 UNIT_GAP = 1.2      # between units' actives, as in the pair
 STRAP_W = 0.5       # Metal3 straps
-CAP = 57.67         # XCF unit: 9 x 57.67^2 um^2 = 173^2 um^2 (the PCell refuses over 8 pF)
+CAP = 69.0          # XCF unit: 20 x 69^2 um^2 = 95,220 um^2, 143 pF (the PCell refuses over 8 pF)
+NX, NY = 4, 5       # XCF's units: 4 columns, 5 rows (m=20 in the schematic)
+RF_L = 12           # XRF: 1 x 12 um, 3.1 kohm
 CAP_GAP = 4.0       # between MIMs: Metal5 plates 2.8 apart, TopMetal1 plates 4.97
 
 
@@ -125,47 +127,44 @@ def draw_tail():
     tv = (round(hi[2] - 1.2, 3), hi[1] + 0.1, round(hi[2] - 0.3, 3), hi[3] - 0.1)
     via(cell, 1, 2, tv)
     strap(cell, tv[0], 0.9, [(tv, 2), (lines["VSS"], 4)])
-    # gate filter resistor XRF (column D): 3 straight segments of 1 x 16 um in series, joined
-    # on Metal1 at alternate ends; the first's lower head to G, the last's upper head to VBT
-    rf = draw.pcell("rppd", "tail_rf", w="1u", l="16u")
+    # gate filter resistor XRF (column D): one straight 1 x 12 um segment; its lower head to
+    # G, its upper head to VBT
+    rf = draw.pcell("rppd", "tail_rf", w="1u", l=f"{RF_L}u")
     ry = -2.0
-    segs = [round(colD + 2.4 * k, 3) for k in range(3)]
-    for sx in segs:
-        draw.place(cell, rf, sx, ry)
-    metal(cell, 1, _r(segs[0] + 0.02, ry + 16.13, segs[1] + 0.98, ry + 16.43))
-    metal(cell, 1, _r(segs[1] + 0.02, ry - 0.43, segs[2] + 0.98, ry - 0.13))
-    pg = _r(segs[0] + 0.02, ry - 0.53, segs[0] + 0.98, ry - 0.13)
+    sx = colD
+    draw.place(cell, rf, sx, ry)
+    pg = _r(sx + 0.02, ry - 0.53, sx + 0.98, ry - 0.13)
     via(cell, 1, 2, pg)
     strap(cell, pg[0], 0.96, [(pg, 2), (lines["G"], 4)])
-    pv = _r(segs[2] + 0.02, ry + 16.13, segs[2] + 0.98, ry + 16.53)
+    pv = _r(sx + 0.02, ry + RF_L + 0.13, sx + 0.98, ry + RF_L + 0.53)
     via(cell, 1, 2, pv)
     strap(cell, pv[0], 0.96, [(pv, 2), (lines["VBT"], 4)])
-    # capacitors below: XCF 3 x 3 units (top plate G), XCD to their right (top plate TAIL)
+    # capacitors below: XCF 4 x 5 units (top plate G), XCD to their right (top plate TAIL)
     cf = draw.pcell("cmim", "tail_cf", w=f"{CAP}u", l=f"{CAP}u")
     cd = draw.pcell("cmim", "tail_cd", w="60u", l="60u")
     pitch = CAP + CAP_GAP
     ytop = -14.0
     tm = {c: draw.shapes(c, draw.METAL[6])[0] for c in (cf, cd)}   # each PCell's top plate
     origins = {}
-    for i in range(3):
-        for j in range(3):
+    for i in range(NX):
+        for j in range(NY):
             cx, cy = round(i * pitch, 3), round(ytop - CAP - j * pitch, 3)
             draw.place(cell, cf, cx, cy)
             origins[(i, j)] = (cx, cy)
-    dx, dy = round(3 * pitch, 3), round(ytop - 60, 3)
+    dx, dy = round(NX * pitch, 3), round(ytop - 60, 3)
     draw.place(cell, cd, dx, dy)
     t = tm[cf]
     # XCF's top plates joined on TopMetal1 (4 um bridges), bottom plates on Metal5 (3 um)
     for (i, j), (cx, cy) in origins.items():
         mid_x, mid_y = cx + CAP / 2, cy + CAP / 2
-        if i < 2:
+        if i < NX - 1:
             metal(cell, 6, _r(cx + t[2] - 1, mid_y - 2, cx + pitch + t[0] + 1, mid_y + 2))
             metal(cell, 5, _r(cx + CAP, cy + 10, cx + pitch, cy + 13))
-        if j < 2:
+        if j < NY - 1:
             metal(cell, 6, _r(mid_x - 2, cy - pitch + t[3] - 1, mid_x + 2, cy + t[1] + 1))
             metal(cell, 5, _r(cx + 10, cy - CAP_GAP, cx + 13, cy))
     # XCD's bottom plate joined to XCF's (top right unit)
-    cx, cy = origins[(2, 0)]
+    cx, cy = origins[(NX - 1, 0)]
     metal(cell, 5, _r(cx + CAP, cy + 10, dx, cy + 13))
     # G: a TopMetal1 tab from the top-left unit up to a TopVia1 and Via4 on the G line
     cx, cy = origins[(0, 0)]
@@ -173,12 +172,16 @@ def draw_tail():
     gl = lines["G"]
     metal(cell, 6, _r(gx0, cy + t[3] - 1, gx0 + 2, gl[3] + 0.5))
     via(cell, 4, 6, _r(gx0, gl[1] - 0.5, gx0 + 2, gl[3] + 0.5))
-    # TAIL: a TopMetal1 run from XCD's top plate up over the row to the TAIL line
+    # TAIL: a TopMetal1 run from XCD's top plate up past the S and G lines, then left to
+    # where the TAIL line ends (XCD stands right of it), up onto the line
     td = tm[cd]
     tx0 = round(dx + 30 - 1, 3)
     tl = lines["TAIL"]
-    metal(cell, 6, _r(tx0, dy + td[3] - 1, tx0 + 2, tl[3]))
-    via(cell, 4, 6, _r(tx0, tl[1], tx0 + 2, tl[3]))
+    jx = round(tl[2] - 8, 3)
+    metal(cell, 6, _r(tx0, dy + td[3] - 1, tx0 + 2, 11.0))
+    metal(cell, 6, _r(jx, 9.0, tx0 + 2, 11.0))
+    metal(cell, 6, _r(jx, 9.0, jx + 2, tl[3]))
+    via(cell, 4, 6, _r(jx, tl[1], jx + 2, tl[3]))
     # VSS to the bottom plates: the Metal4 spine from the tie bar down, a Metal5 tab left
     cx, cy = origins[(0, 0)]
     spine = (bar[0], round(cy + 40, 3), bar[2], lo[3])
@@ -195,7 +198,7 @@ def draw_tail():
     metal(cell, 5, _r(dx + 60, dy + 40, xr + 6, dy + 46))
     metal(cell, 5, _r(xr, dy + 40, xr + 6, vl[3]))
     draw._cuts(cell, 4, xr, vl[1], xr + 6, vl[3])
-    return cell, lines, (left, round(ytop - CAP - 2 * pitch - 0.6, 3), right, lines["VBT"][3])
+    return cell, lines, (left, round(ytop - CAP - (NY - 1) * pitch - 0.6, 3), right, lines["VBT"][3])
 
 
 if __name__ == "__main__":

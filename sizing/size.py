@@ -572,14 +572,17 @@ def main(argv=None):
                 fz = 1 / (2 * math.pi * (R + Z) * ce)
                 res.append((band, cg, C, fc, ce, fz))
             gate = c == "tt"
-            sh.add(S4, f"XRF at {c}", fmt(R, "ohm"), "10 to 15 kohm",
-                   (10e3 <= R <= 15e3) if gate else None, "Filter (R4)")
+            # the third revision's budget: a quarter of the first plan's 12.4 kohm, so that
+            # R's noise on the gate falls to a quarter at the same pole (R4's first bounds
+            # were 10 to 15 kohm and 50 to 60 pF)
+            sh.add(S4, f"XRF at {c}", fmt(R, "ohm"), "2.5 to 3.5 kohm",
+                   (2.5e3 <= R <= 3.5e3) if gate else None, "Filter (third revision)")
             sh.add(S4, f"  Z, the IREF diode's node, at {c}", fmt(Z, "ohm"), "", None,
                    "R18: 1/gm + source network x (1 + gmb/gm)")
             for band, cg, C, fc, ce, fz in res:
                 sh.add(S4, f"  C = XCF + tail gate at {c}, {band}",
-                       f"{fmt(C, 'F')} (gate {fmt(cg, 'F')})", "50 to 60 pF",
-                       (50e-12 <= C <= 60e-12) if gate else None, "Filter (R4)")
+                       f"{fmt(C, 'F')} (gate {fmt(cg, 'F')})", "140 to 175 pF",
+                       (140e-12 <= C <= 175e-12) if gate else None, "Filter (third revision)")
                 sh.add(S4, f"  1/(2 pi R C) at {c}, {band}", fmt(fc, "Hz"), "without Z",
                        None, "R18: not the pole that R's noise sees")
                 sh.add(S4, f"  pole 1/(2 pi (R + Z) C') at {c}, {band}",

@@ -1,5 +1,5 @@
 * tail: NMOS tail with tail-noise filtering, the design's technique.
-*  - gate low-pass: rppd + cap_cmim near 220 kHz blocks the mirror's noise;
+*  - gate low-pass: rppd + cap_cmim near 200 kHz blocks the mirror's noise;
 *  - drain shunt: cap_cmim on TAIL shunts the pair's noise near 2 f0;
 *  - the tail's own flicker is set by its area (1770 um^2 in all).
 * Standby (architecture: Second revision; R10, R11): an NMOS switch below each device's
@@ -29,13 +29,14 @@ XRS2 S2 E2 VSS rppd w=11u l=3.6u
 * Its switches, BAND over ENT, each 22 units (176 um) so that the two in series copy 11 units.
 XMSB2 E2 BAND E3 VSS sg13_lv_nmos w=176u l=0.13u ng=44
 XMSE2 E3 ENT VSS VSS sg13_lv_nmos w=176u l=0.13u ng=44
-* Gate filter: 12.4 kohm (1 um x 48 um rppd) with 44.9 pF of MIM (173 x 173 um) and 12 to
-* 13.5 pF of tail gate (XMT2's channel only in the low band): 220 to 226 kHz at tt (R4:
-* 200-230 kHz, R 10-15 kohm, C 50-60 pF). 170 um gave 232 kHz in the high band.
-XRF VBT G VSS rppd w=1u l=48u
-* Drawn as 9 equal units of 57.67 x 57.67 um (the PCell stops at 8 pF): the same 29930 um^2,
-* so the same 44.9 pF; the model's edge term (CJSW) adds 55 fF over the nine edges, +0.13%.
-XCF G VSS cap_cmim w=57.67u l=57.67u m=9
+* Gate filter (architecture: Third revision): 3.1 kohm (1 um x 12 um rppd), a quarter of the
+* first plan's 12.4 kohm, so that its noise on the gate above the pole, 4kT R / (w (R + Z) C)^2,
+* falls to a quarter at the same pole; R + Z is then 5 kohm (Z, the IREF diode's node,
+* 1.86 kohm), and 143 pF of MIM with the tail's degenerated gate (5 to 8 pF) puts the pole
+* at about 215 kHz at tt (sizing sheet: 170 to 230 kHz, with Z).
+XRF VBT G VSS rppd w=1u l=12u
+* Drawn as 20 equal units of 69 x 69 um (the PCell stops at 8 pF), 95,220 um^2.
+XCF G VSS cap_cmim w=69u l=69u m=20
 * Drain shunt 5.4 pF (60 x 60 um): 15 ohm at 2 GHz.
 XCD TAIL VSS cap_cmim w=60u l=60u
 .ends tail
