@@ -6,7 +6,7 @@
 # the SP and SN lines above, the gates fall to the VTUNE line below. SP and SN go down on
 # Metal4 risers at the array's sides to their coupling caps' bottom plates (XCV1 on the
 # left, XCV2 on the right, two 63.64 um units each, top plates LP and LN) and to their bias
-# resistors (XRV1, XRV2: 25 straight rppd of 80 um in series, mirrored under the array).
+# resistors (XRV1, XRV2: 49 straight rppd of 80 um in series, mirrored under the array).
 # LP and LN leave at the top edge on TopMetal1; VTUNE, VBV and VSS at the bottom on Metal4.
 import gdstk
 
@@ -19,7 +19,8 @@ LINE_H = 2.0        # Metal4 lines: each carries one side's varactor current (ab
 RISER_W = 2.0       # the SP and SN risers on Metal4
 CAP_W = 63.64       # two cmim units a side: 2 x 63.64^2 = 8100 um^2, the schematic's 90 x 90
 CAP_GAP = 4.0       # between the two units' MIM: TopMetal1 3.92 apart (TM1.b 1.64)
-SEG_L, SEG_N, SEG_P = 80.0, 25, 1.5   # rppd 0.5 x 80 um, 25 in series (2000 um), pitch 1.5:
+SEG_L, SEG_N, SEG_P = 80.0, 49, 1.5   # rppd 0.5 x 80 um, 49 in series (3920 um; odd, so the last
+                                      # segment's free head is at the bottom, VBV), pitch 1.5:
                                       # SalBlock 0.5 apart (Sal.b 0.42)
 
 

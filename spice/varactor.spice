@@ -12,10 +12,11 @@ XMV2 SN VTUNE SN VSS sg13_lv_nmos w=1000u l=0.5u ng=200
 * but for 6 fF more edge (0.05%).
 XCV1 LP SP cap_cmim w=63.64u l=63.64u m=2
 XCV2 LN SN cap_cmim w=63.64u l=63.64u m=2
-* Bias 1.02 Mohm a side at typical (0.5 um x 2000 um rppd; the model widens w by 12 nm):
-* node corner about 8 kHz with 19 pF. Above the corner its noise falls as 1 / (R (w C)^2), so
-* doubling R takes 3 dB off: 508 kohm gave -125.9 dBc/Hz a resistor at 1 MHz (pn, tt, high
-* band), over the -127 of each tuning-path term (R4).
-XRV1 SP VBV VSS rppd w=0.5u l=2000u
-XRV2 SN VBV VSS rppd w=0.5u l=2000u
+* Bias 2.0 Mohm a side at typical (0.5 um x 3920 um rppd; the model widens w by 12 nm):
+* node corner about 4 kHz with 19 pF. Above the corner its noise falls as 1 / (R (w C)^2):
+* 1.02 Mohm was 20% of pn_1m at ff, high band, so doubling R takes it to about 10%
+* (architecture: Third revision), against a slower bias node (supply-step pushing, the
+* settled state).
+XRV1 SP VBV VSS rppd w=0.5u l=3920u
+XRV2 SN VBV VSS rppd w=0.5u l=3920u
 .ends varactor
