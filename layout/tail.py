@@ -6,7 +6,7 @@
 # line above; the sources and gates fall to the S1, S2 and G lines below. Beside the row on
 # the right: the degeneration resistors XRS1, XRS2 with the standby switches above them
 # (XMSE1 over XRS1, XMSB2 over XRS2 with XMSE2 beside it, in series), and the gate filter
-# resistor XRF. Below: the filter capacitor XCF as 4 x 5 units (m=20 in the schematic) and
+# resistor XRF. Below: the filter capacitor XCF as 4 x 6 units (m=24 in the schematic) and
 # the drain shunt XCD. TAIL leaves at the left edge, VSS, ENT, BAND and VBT at the right,
 # all on Metal4.
 import gdstk
@@ -16,8 +16,8 @@ from draw import metal, via, strap, label
 
 UNIT_GAP = 1.2      # between units' actives, as in the pair
 STRAP_W = 0.5       # Metal3 straps
-CAP = 69.0          # XCF unit: 20 x 69^2 um^2 = 95,220 um^2, 143 pF (the PCell refuses over 8 pF)
-NX, NY = 4, 5       # XCF's units: 4 columns, 5 rows (m=20 in the schematic)
+CAP = 69.0          # XCF unit: 24 x 69^2 um^2 = 114,264 um^2, 172 pF (the PCell refuses over 8 pF)
+NX, NY = 4, 6       # XCF's units: 4 columns, 6 rows (m=24 in the schematic)
 RF_L = 12           # XRF: 1 x 12 um, 3.1 kohm
 CAP_GAP = 4.0       # between MIMs: Metal5 plates 2.8 apart, TopMetal1 plates 4.97
 
@@ -139,7 +139,7 @@ def draw_tail():
     pv = _r(sx + 0.02, ry + RF_L + 0.13, sx + 0.98, ry + RF_L + 0.53)
     via(cell, 1, 2, pv)
     strap(cell, pv[0], 0.96, [(pv, 2), (lines["VBT"], 4)])
-    # capacitors below: XCF 4 x 5 units (top plate G), XCD to their right (top plate TAIL)
+    # capacitors below: XCF 4 x 6 units (top plate G), XCD to their right (top plate TAIL)
     cf = draw.pcell("cmim", "tail_cf", w=f"{CAP}u", l=f"{CAP}u")
     cd = draw.pcell("cmim", "tail_cd", w="60u", l="60u")
     pitch = CAP + CAP_GAP

@@ -581,8 +581,8 @@ def main(argv=None):
                    "R18: 1/gm + source network x (1 + gmb/gm)")
             for band, cg, C, fc, ce, fz in res:
                 sh.add(S4, f"  C = XCF + tail gate at {c}, {band}",
-                       f"{fmt(C, 'F')} (gate {fmt(cg, 'F')})", "140 to 175 pF",
-                       (140e-12 <= C <= 175e-12) if gate else None, "Filter (third revision)")
+                       f"{fmt(C, 'F')} (gate {fmt(cg, 'F')})", "150 to 200 pF",
+                       (150e-12 <= C <= 200e-12) if gate else None, "Filter (third revision)")
                 sh.add(S4, f"  1/(2 pi R C) at {c}, {band}", fmt(fc, "Hz"), "without Z",
                        None, "R18: not the pole that R's noise sees")
                 sh.add(S4, f"  pole 1/(2 pi (R + Z) C') at {c}, {band}",

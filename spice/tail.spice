@@ -32,11 +32,13 @@ XMSE2 E3 ENT VSS VSS sg13_lv_nmos w=176u l=0.13u ng=44
 * Gate filter (architecture: Third revision): 3.1 kohm (1 um x 12 um rppd), a quarter of the
 * first plan's 12.4 kohm, so that its noise on the gate above the pole, 4kT R / (w (R + Z) C)^2,
 * falls to a quarter at the same pole; R + Z is then 5 kohm (Z, the IREF diode's node,
-* 1.86 kohm), and 143 pF of MIM with the tail's degenerated gate (5 to 8 pF) puts the pole
-* at about 215 kHz at tt (sizing sheet: 170 to 230 kHz, with Z).
+* 1.86 kohm). 172 pF of MIM with the tail's degenerated gate (5 to 8 pF) puts the pole at
+* about 178 kHz at tt, near the window's foot (sizing sheet: 170 to 230 kHz, with Z), so that
+* both this resistor's noise and the IREF leg's, which passes the filter as it is, fall as
+* the pole squared above it.
 XRF VBT G VSS rppd w=1u l=12u
-* Drawn as 20 equal units of 69 x 69 um (the PCell stops at 8 pF), 95,220 um^2.
-XCF G VSS cap_cmim w=69u l=69u m=20
+* Drawn as 24 equal units of 69 x 69 um (the PCell stops at 8 pF), 114,264 um^2.
+XCF G VSS cap_cmim w=69u l=69u m=24
 * Drain shunt 5.4 pF (60 x 60 um): 15 ohm at 2 GHz.
 XCD TAIL VSS cap_cmim w=60u l=60u
 .ends tail
