@@ -13,10 +13,12 @@ XMV2 SN VTUNE SN VSS sg13_lv_nmos w=1000u l=0.5u ng=200
 XCV1 LP SP cap_cmim w=63.64u l=63.64u m=2
 XCV2 LN SN cap_cmim w=63.64u l=63.64u m=2
 * Bias 2.0 Mohm a side at typical (0.5 um x 3920 um rppd; the model widens w by 12 nm):
-* node corner about 4 kHz with 19 pF. Above the corner its noise falls as 1 / (R (w C)^2):
-* 1.02 Mohm was 20% of pn_1m at ff, high band, so doubling R takes it to about 10%
-* (architecture: Third revision), against a slower bias node (supply-step pushing, the
-* settled state).
+* node corner about 4 kHz with 19 pF. Above the corner a lumped R's noise on the node falls
+* as 1 / (R (w C)^2), but this line's own capacitance to the substrate (about 0.3 pF a
+* 1 Mohm) makes it an RC line near 1 MHz, whose noise falls more slowly: doubling R from
+* 1.02 Mohm took its share of pn_1m at ff, high band, from 16.0% to 13.4% of a total that
+* fell 0.17 dB, about 1 dB on the term, not 3 (design notes: "The tuning path's margin").
+* The cost: a slower bias node (supply-step pushing, the settled state).
 XRV1 SP VBV VSS rppd w=0.5u l=3920u
 XRV2 SN VBV VSS rppd w=0.5u l=3920u
 .ends varactor
