@@ -14,8 +14,9 @@ XCV1 LP SP cap_cmim w=63.64u l=63.64u m=2
 XCV2 LN SN cap_cmim w=63.64u l=63.64u m=2
 * Bias 2.0 Mohm a side at typical (0.5 um x 3920 um rppd; the model widens w by 12 nm):
 * node corner about 4 kHz with 19 pF. Above the corner a lumped R's noise on the node falls
-* as 1 / (R (w C)^2), but this line's own capacitance to the substrate (about 0.3 pF a
-* 1 Mohm) makes it an RC line near 1 MHz, whose noise falls more slowly: doubling R from
+* as 1 / (R (w C)^2), but this line's own capacitance to the substrate (in the kit's model
+* 90 aF/um^2 and 25 aF/um, about 0.19 pF a Mohm) makes it an RC line near 1 MHz (w R C 1.2 at
+* 1 Mohm, 4.8 at 2), whose noise falls more slowly than 1 / R: doubling R from
 * 1.02 Mohm took its share of pn_1m at ff, high band, from 16.0% to 13.4% of a total that
 * fell 0.17 dB, about 1 dB on the term, not 3 (design notes: "The tuning path's margin").
 * The cost: a slower bias node (supply-step pushing, the settled state).
