@@ -628,3 +628,54 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     ff, within 4 to 7% of the AC run), gated 170 to 230 kHz at tt (design review R27),
     with 1 / (2 pi R C) printed beside it. For the tuning path's budget: a quarter of R
     (3.1 kohm) with Z kept needs C' of about 160 pF for 200 kHz.
+
+## The tuning path's margin
+
+59. **pn_1m toward -118 dBc/Hz at ff, high band: three attempts.** The aim is 3 dB inside
+    the limit at every corner (architecture: Third revision). Before: -115.75 dBc/Hz at ff,
+    high band, Vtune 0.6 V (CI at e98e2ff, extracted), the tail filter's rppd 40%, the
+    varactor's bias 20%, the IREF leg 7%, the coil, pair and degeneration 32%. Each attempt
+    below is one `make pn CORNER=ff BAND=0` on the extracted core at the commit named
+    (estimate, 24 phases, as the estimate stands), with its hand estimate beside it.
+    - Attempt 1 (4cb56f7): the filter's R a quarter (1 x 12 um rppd, 3.1 kohm at tt,
+      2.87 kohm at ff) and XCF 143 pF (20 units of 69 x 69 um), so that the pole with Z
+      stays near 200 kHz (sizing sheet: 211 and 214 kHz at tt, 243 and 249 at ff). Above
+      the pole the resistor's noise on the gate is 4kT R / (w (R + Z) C')^2: at ff, R + Z
+      4.74 kohm, C' 138 pF, w (R + Z) C' = 4.1, S_v = (1.78 nV)^2/Hz; with the tail gate's
+      transfer with the tank running, 400 MHz/V (design review R22), L = K^2 S_v /
+      (2 df^2) = -126.0 dBc/Hz by hand, -126.12 in the estimate (the old R: -120.0 by
+      hand, -119.73 estimated). The budget's sum: -117.3. Estimate: -117.48 dBc/Hz.
+    - Attempt 2 (5838550, on attempt 1): the varactor's bias 2.0 Mohm a side (49 rppd
+      segments of 0.5 x 80 um), to halve its share (the budget's -118.0). Estimate:
+      -117.65 dBc/Hz. Its share went from 16.0% to 13.4%: about 1 dB on the term, not 3.
+      Cause: the bias rppd is a line with its own capacitance (the kit's model: 90 aF/um^2
+      and 25 aF/um, 7.6 fF a segment, about 0.19 pF a Mohm), so at 1 MHz w R C_line is 1.2
+      at 1 Mohm and 4.8 at 2 Mohm. The noise it puts on the varactor's node above the
+      node's pole goes as the real part of the line's input admittance, (1 / R) Re(g coth g)
+      with g = sqrt(j w R C_line), which is 1.03 / R and 1.42 / R: -1.6 dB for doubling R by
+      hand, -0.9 dB in the estimate. A lumped R would have given 3 dB; a longer line gives
+      less and less. The specification names rppd for this bias, so a higher-resistance
+      poly is not an option.
+    - Attempt 3 (2617de5, on attempt 2): the pole moved to the window's foot, XCF 172 pF
+      (24 units; 177 and 180 kHz at tt, 205 and 209 at ff with Z), so that both the
+      filter resistor's noise and the IREF leg's, which passes the filter as it is, fall
+      as the pole squared above it: (205 / 243)^2 = -1.48 dB by hand; the estimate moved
+      the filter's term from -126.12 to -127.52 and the IREF leg's degeneration from
+      -129.82 to -131.26 dBc/Hz. Estimate: -118.02 dBc/Hz. The shares at 1 MHz: coil
+      29% (two resistors), tail degeneration 12.7%, pair 14.2%, the tail devices 6.4%,
+      the filter's rppd 11.2%, the IREF leg 7.9%, the varactor's bias 14.0%.
+    Cost: the core's area grows from 380 x 518 um to 380 x 771 um (the filter's MIM from
+    29,930 to 114,264 um^2; the bias lines from 25 to 49 segments a side). Attempt 3 is
+    the design; the other corners and every other row are judged in the whole CI run
+    (README, datasheet).
+    What is left at ff, high band is mostly the tank's own ISF: the coil's resistors,
+    the pair and the tail's degeneration are 63% of it. At this point the tank node's h
+    reads 5.03e11 rad/C against 2.42e11 in the LC form 1 / (sqrt 2 C_se A_diff) (C_se
+    5.80 pF, A_diff 0.503 V): +6.4 dB, where tt, high band reads +1.1 dB, ss, high band
+    +1.8 dB and ff, low band +5.2 dB (the CI run at 24730d6). So at ff the coil's term is
+    6.3 dB above kT / (Rp C^2 A^2 (2 pi df)^2) with the coil's own Rp (-132.7 dBc/Hz a
+    resistor by hand, -126.4 estimated), and the excess is in h itself: a charge that
+    moves the amplitude also moves the frequency (the varactor's and the pair's mean
+    capacitance against the swing) until the amplitude recovers. That AM-to-FM
+    conversion at ff is the next lever, the one the architecture's third revision named
+    as still to be found; it is not built.
