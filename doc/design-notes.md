@@ -663,7 +663,9 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
       the filter's term from -126.12 to -127.52 and the IREF leg's degeneration from
       -129.82 to -131.26 dBc/Hz. Estimate: -118.02 dBc/Hz. The shares at 1 MHz: coil
       29% (two resistors), tail degeneration 12.7%, pair 14.2%, the tail devices 6.4%,
-      the filter's rppd 11.2%, the IREF leg 7.9%, the varactor's bias 14.0%.
+      the filter's rppd 11.2%, the IREF leg 7.9%, the varactor's bias 14.0%. The same
+      pole with attempt 1's 1.02 Mohm bias (2617de5's tail on 4cb56f7, a branch that did
+      not land): -117.80 dBc/Hz, so attempt 2's bias gives 0.22 dB here.
     Cost: the core's area grows from 380 x 518 um to 380 x 771 um (the filter's MIM from
     29,930 to 114,264 um^2; the bias lines from 25 to 49 segments a side). Attempt 3 is
     the design; the other corners and every other row are judged in the whole CI run
