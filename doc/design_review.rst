@@ -157,9 +157,12 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - The headline row holds by 0.75 dB at the worst corner: pn_1m -115.75 dBc/Hz at ff,
        high band, extracted, the tail filter's rppd 40% of it.
      - binding
-     - Open: the tuning path's margin (a quarter of the filter's R at the same true pole
-       with the varactor bias's share halved, the architecture's third revision) is not
-       built yet. pn_1m is met at -115 at every corner meanwhile.
+     - Three attempts (design notes: "pn_1m toward -118 dBc/Hz at ff, high band"): the
+       filter's R a quarter (3.1 kohm) with 143 pF, -117.48; the varactor's bias doubled
+       (2.0 Mohm), -117.65; the pole at the window's foot (172 pF, 177 kHz at tt with Z),
+       -118.02 dBc/Hz at ff, high band (``make pn CORNER=ff BAND=0`` at 2617de5,
+       extracted, estimate). What is left there is mostly the tank's own ISF, which reads
+       6.4 dB above the LC form at ff (AM-to-FM conversion): the next lever, not built.
      - ``pn`` at every corner and band in ``signoff run`` (the share tables).
    * - R14
      - The phase-noise estimate costs close to half of CI (24 to 28 minutes wall a run).
@@ -187,9 +190,12 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
    * - R17
      - Halving the tuning path does not reach -118 dBc/Hz at ff, high band.
      - project
-     - Open, with R13: the budget source by source is the architecture's third revision;
-       no circuit change is built yet.
-     - None yet.
+     - The budget's levers built one at a time, each with its hand estimate beside the
+       estimate's (design notes: "pn_1m toward -118 dBc/Hz at ff, high band"): the
+       filter's quarter R, -117.3 by the budget and -117.48 estimated; the varactor's bias
+       doubled gave 1 dB on its term, not 3 (its rppd is an RC line at 1 MHz: 1.6 dB by
+       hand); the pole lowered to 177 kHz at tt took the rest: -118.02.
+     - ``make pn CORNER=ff BAND=0`` at 4cb56f7, 5838550 and 2617de5 (extracted).
    * - R18
      - The sizing sheet's filter pole leaves out the IREF diode's node (223 kHz printed,
        195 kHz true).
@@ -197,9 +203,10 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - The sheet prints Z and the pole 1 / (2 pi (R + Z) C'), each tail device's Cgs in C'
        seen over 1 + (gm + gmb) Rs, since its degenerated source follows the gate (design
        notes: "The tail filter's pole"); the review's 195 kHz kept the whole Cgg. The
-       filter's new sizes (the tuning path's budget) are not built yet.
-     - ``make size``: 212 and 223 kHz at tt (high and low band); ``make filter``, an AC run
-       of the extracted core at 753211d: 221 and 217 kHz at tt, R + Z 14.34 kohm.
+       filter's new sizes (3.1 kohm, 172 pF) are sized to the pole with Z.
+     - ``make size``: 177 and 180 kHz at tt (high and low band); ``make filter``, an AC run
+       of the extracted core at 2ed0850: 182 and 181 kHz at tt (ss 156 and 155, ff 213
+       and 211), R + Z 4.95 kohm.
    * - R19
      - The CI budget cannot be reached by the levers first named (399 CPU-minutes).
      - project
@@ -232,8 +239,10 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
    * - R24
      - No known means halves the tail gate's transfer.
      - project
-     - Open, with R13: the lever pair that does not need it is the budget's; not built.
-     - None yet.
+     - Not halved: the budget's other levers were built instead (R13, R17), and the tail
+       gate's transfer is unchanged; the tail's degeneration and gm/ID stand as the
+       sizing sheet gates them.
+     - ``make size``.
    * - R25
      - A transfer check at 1 and 4 MHz alone passes a wrong correction.
      - project
@@ -248,4 +257,5 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - The filter's pole window excluded the filter as it stands.
      - project
      - The sheet gates the pole with Z at tt within 170 to 230 kHz.
-     - ``make size``: 212 and 223 kHz at tt.
+     - ``make size``: 177 and 180 kHz at tt; ``make filter`` at 2ed0850: 182 and 181
+       kHz.
