@@ -355,23 +355,39 @@ the tool; under signoff every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 
 ### Product (make transfer)
 
-Not yet run: the table below is what `make transfer` is to fill, measured against
-predicted, ratio in dB (phase in degrees).
+`signoff sim benches/transfer.toml transfer --corner ff --at band=0` on the extracted core
+of 24730d6 (the filter of 12.4 kohm and 57 pF and the 1 Mohm varactor bias, before the
+tuning path's attempts; design notes: "pn_1m toward -118 dBc/Hz at ff, high band"):
+measured against predicted, ratio in dB (phase in degrees), each node swinging 2.0 to
+2.1 mV. 181 minutes wall and 222 CPU-minutes (user + system) of 54 ngspice runs, on a
+machine busy with other runs.
 
 | corner, band | port | 0.3 MHz | 1 MHz | 4 MHz | 8 MHz |
 |---|---|---|---|---|---|
-| ff, 0 | tail gate | | | | |
-| | filter's chain (VBT to the tail gate) | | | | |
-| | VBV | | | | |
-| | SP | | | | |
-| | SN | | | | |
-| tt, 1 | tail gate | | | | |
-| | filter's chain (VBT to the tail gate) | | | | |
-| | VBV | | | | |
-| | SP | | | | |
-| | SN | | | | |
+| ff, 0 | tail gate | +0.66 (+1.2) | +0.71 (-0.4) | +0.79 (-3.8) | +0.99 (-9.7) |
+| | filter's chain (VBT to the tail gate) | +0.66 (+1.2) | +0.74 (-0.3) | **+1.13** (-5.5) | **+1.03** (-17.5) |
+| | VBV | -0.76 (-26.8) | **-4.29** (-66.3) | **-16.32** (-129.1) | **-26.11** (-176.1) |
+| | SP | -0.06 (+0.3) | +0.01 (+0.1) | +0.06 (+0.5) | +0.17 (+0.3) |
+| | SN | -0.12 (+1.1) | -0.03 (+0.4) | +0.04 (+0.9) | +0.14 (+1.1) |
+| tt, 1 | every port | not run | | | |
 
-Repeat at a third of the current (tail gate, 1 MHz): ff, 0: ; tt, 1: .
+Repeat at a third of the current (tail gate, 1 MHz): ff, 0: +0.077 dB. tt, 1: not run
+(started, and stopped so that CI's runs had the machine; `make transfer` runs it).
+
+What it shows, with the misses in bold:
+- The varactor's bias nodes agree within 0.17 dB at every fm.
+- The tail gate and the filter's chain read 0.7 to 1.1 dB above the estimate, as R22's
+  long transients and sine runs had it (about 0.5 dB): the estimate's tuning term through
+  the tail gate is low by that much at ff, high band, over 1 dB at 4 and 8 MHz on the
+  filter's chain. Not mended yet. On the design as it stands (the filter's rppd and the
+  IREF leg 19% of pn_1m at ff, high band), 1 dB on those terms is about 0.2 dB on the
+  total.
+- VBV's transfer falls far faster than the estimate's: the estimate's partial K of VBV
+  (12.7 MHz/V, with SP and SN held) predicts 1.3e4 Hz/uA at 8 MHz where the running
+  tank gives 662 Hz/uA, about 0.6 MHz/V of direct effect. The estimate over-reads this
+  port, so its VBV terms are pessimistic; they are under 0.1% of pn_1m (the bias block's
+  VBV filter). Why the settled K run reads VBV's direct effect 20 times too large is not
+  found yet.
 
 ## Limits
 
