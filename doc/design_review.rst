@@ -227,9 +227,12 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
    * - R22
      - The tail filter's term reads about 0.5 dB low at ff, high band.
      - binding
-     - Open, with R13: the tuning ports' transfer with the tank running is not a make
-       target yet.
-     - None yet.
+     - Open: ``make transfer`` (pn/transfer.py, benches/transfer.toml) measures the
+       tuning ports with the tank running; at ff, high band (24730d6) the tail gate and
+       the filter's chain read 0.7 to 1.1 dB above the estimate (over 1 dB at 4 and 8 MHz
+       on the chain), VBV far below it (pessimistic, under 0.1% of pn_1m), the varactor's
+       bias nodes within 0.17 dB. The estimate is not mended yet; tt, low band not run.
+     - The transfer table in pn/README.md; tests/test_transfer.py (known answers).
    * - R23
      - The budget used the K ratio, not the measured excess.
      - project
@@ -246,13 +249,17 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
    * - R25
      - A transfer check at 1 and 4 MHz alone passes a wrong correction.
      - project
-     - Open, with R22: the transfer check at 0.3, 1, 4 and 8 MHz is not built yet.
-     - None yet.
+     - The transfer check runs at 0.3, 1, 4 and 8 MHz; its known answers cover one and
+       two poles below and above their corners.
+     - ``make transfer`` at ff, high band (pn/README.md); tests/test_transfer.py.
    * - R26
      - One sine run reads the bias network's drift as modulation.
      - project
-     - Open, with R22: the paired runs with the sine's sign reversed are not built yet.
-     - None yet.
+     - A pair of runs from one preset with the sine's sign reversed, half their
+       difference, whole cycles, 2 mV on the node, and a repeat at a third of the current.
+     - ``make transfer`` at ff, high band: repeat +0.077 dB; the + run alone beside the
+       pair (up to 1.6 dB apart on VBV); tests/test_transfer.py (a drift the pair
+       cancels).
    * - R27
      - The filter's pole window excluded the filter as it stands.
      - project

@@ -666,6 +666,13 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
       the filter's rppd 11.2%, the IREF leg 7.9%, the varactor's bias 14.0%. The same
       pole with attempt 1's 1.02 Mohm bias (2617de5's tail on 4cb56f7, a branch that did
       not land): -117.80 dBc/Hz, so attempt 2's bias gives 0.22 dB here.
+    The transfer check with the tank running (pn/README.md, at 24730d6, ff, high band)
+    puts the tail gate's and the filter's chain's terms 0.7 to 1.1 dB above the
+    estimate's; with those terms (the filter's rppd and the IREF leg, 19% at attempt 3)
+    1 dB higher, attempt 3 would read about -117.8 dBc/Hz. So -118 is reached by the
+    estimate as it stands and missed by about 0.2 dB once the estimate's known low
+    reading is taken out: the row's best figure is -118.02 as estimated, about -117.8
+    corrected.
     Cost: the core's area grows from 380 x 518 um to 380 x 771 um (the filter's MIM from
     29,930 to 114,264 um^2; the bias lines from 25 to 49 segments a side). Attempt 3 is
     the design; the other corners and every other row are judged in the whole CI run
