@@ -688,3 +688,32 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     capacitance against the swing) until the amplitude recovers. That AM-to-FM
     conversion at ff is the next lever, the one the architecture's third revision named
     as still to be found; it is not built.
+60. **The settled state (design review R16): the step check, and long runs that did not
+    finish.** `make steps` at 2ed0850 (the design of note 59, extracted): func's window at
+    tt, high band reads 0.987113, 0.990177, 0.991321 and 0.991491 GHz at maximum steps of
+    20, 10, 5 and 2.5 ps, so func's 10 ps reads 0.132% low against 2.5 ps; at ff, high
+    band 0.934590, 0.938062, 0.939051 and 0.939201 GHz, 0.120% low. The same figures as
+    before the tuning path's change within 0.001% (0.987162 to 0.991532 at 9a7ba5f): the
+    time-step error belongs to the tank, not to the slow networks. `make settle`'s 30 us
+    runs did not finish in this work, for three reasons, each mended or listed:
+    - Memory: at 9a7ba5f a run held about 9 GB at 25 CPU-minutes and the machine's memory
+      stopped one (tt, low band); the others were stopped by hand. Keeping the output at
+      5 ps points (option interp) did not cure it: a run of 2ed0850's deck held 6.8 GB
+      at 26 CPU-minutes. The output vectors (nine, at 5 ps) are about 0.4 GB, so the
+      growth is elsewhere in ngspice; not found. Until it is, one long run at a time fits
+      this machine (23 GB), about an hour each.
+    - Two of 2ed0850's runs at ff were stopped as they started, and one at tt while
+      running, by commands meant for the earlier runs of the same bench in another
+      checkout (a process pattern without its checkout's folder). Stopping runs now names
+      the whole folder.
+    - make bandswitch's runs were stopped at signoff's default of 30 minutes wall while
+      CI ran beside them; its configuration now allows 60.
+    So R16 stays open: the benches read func at 10 ps (0.12 to 0.13% low against a
+    converged step), and how far the settled state lies from func's window is measured
+    only at 9a7ba5f's earlier run (0.98716 GHz at 150 to 200 ns, 0.98357 GHz at 28 us,
+    tt, high band), not on this design.
+61. **CI printed 0.0 CPU-minutes.** .ci/run read bash's times builtin inside $( ), which
+    runs it in a subshell that has waited for no children, so CI at 24730d6 printed
+    "7811 s wall, 0.0 CPU-minutes". Mended: times writes to a file from the script's own
+    shell, and a CPU time of zero fails CI. The run of 0aee0f7 predates the mend; its CPU
+    time was read from /proc (the CI shell's waited-for children) while it ran.
