@@ -697,15 +697,14 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     time-step error belongs to the tank, not to the slow networks. `make settle`'s 30 us
     runs did not finish in this work, for three reasons, each mended or listed:
     - Memory: at 9a7ba5f a run held about 9 GB at 25 CPU-minutes and the machine's memory
-      stopped one (tt, low band); the others were stopped by hand. Keeping the output at
+      stopped one (tt, low band); the others were stopped to free it. Keeping the output at
       5 ps points (option interp) did not cure it: a run of 2ed0850's deck held 6.8 GB
       at 26 CPU-minutes. The output vectors (nine, at 5 ps) are about 0.4 GB, so the
       growth is elsewhere in ngspice; not found. Until it is, one long run at a time fits
       this machine (23 GB), about an hour each.
     - Two of 2ed0850's runs at ff were stopped as they started, and one at tt while
-      running, by commands meant for the earlier runs of the same bench in another
-      checkout (a process pattern without its checkout's folder). Stopping runs now names
-      the whole folder.
+      running, by a process pattern meant for the earlier runs of the same bench in
+      another checkout: the pattern left out the checkout's folder.
     - make bandswitch's runs were stopped at signoff's default of 30 minutes wall while
       CI ran beside them; its configuration now allows 60.
     So R16 stays open: the benches read func at 10 ps (0.12 to 0.13% low against a
