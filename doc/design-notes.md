@@ -666,6 +666,16 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
       the filter's rppd 11.2%, the IREF leg 7.9%, the varactor's bias 14.0%. The same
       pole with attempt 1's 1.02 Mohm bias (2617de5's tail on 4cb56f7, a branch that did
       not land): -117.80 dBc/Hz, so attempt 2's bias gives 0.22 dB here.
+    In CI at 0aee0f7 (the design of attempt 3, extracted, estimate) pn_1m is -118.02
+    (ff, high band), -122.18 (ff, low), -123.67 (tt, high), -126.37 (tt, low), -124.91
+    (ss, high) and -129.28 dBc/Hz (ss, low): every corner and band at -118 or better, the
+    tt figures 0.7 and 1.2 dB better than before. The filter's term by hand, K^2 S_v /
+    (2 df^2) with the estimate's K of the tail gate and S_v of R through R + Z and C' from
+    make filter (4.95 kohm and 182 and 181 kHz at tt, 4.68 kohm and 213 kHz at ff): tt,
+    high band, K 88.8 MHz/V, -141.9 by hand, -141.22 estimated; tt, low band, K 109.4
+    MHz/V, -140.0 by hand, -140.87 estimated; ff, high band, K 390.8 MHz/V, -127.3 by
+    hand, -127.52 estimated. At tt, high band the varactor's bias (98 segments) is now the
+    largest share, 35%, and the filter 1.8%.
     The transfer check with the tank running (pn/README.md, at 24730d6, ff, high band)
     puts the tail gate's and the filter's chain's terms 0.7 to 1.1 dB above the
     estimate's; with those terms (the filter's rppd and the IREF leg, 19% at attempt 3)
