@@ -619,7 +619,7 @@ and BAND also switches in a second tail device there, because the tank's loss gr
 frequency falls.
 
 The design's technique is tail-noise filtering. The tail's gate is fed from its mirror
-through an rppd and cap_cmim low-pass near 220 kHz, which blocks the mirror's noise, and a
+through an rppd and cap_cmim low-pass near 180 kHz, which blocks the mirror's noise, and a
 cap_cmim on the tail's drain shunts the pair's noise near twice the oscillation frequency.
 The tail is degenerated, which lowers the share of phase noise that the filter's own
 resistor gives through the tail gate.
@@ -650,7 +650,7 @@ NOT_MEASURED = [
     "not in it.",
     "Not simulated: the output's spectrum, harmonics and duty cycle, supply noise other than "
     "a 60 mV step, ESD, pads and package, ageing, and the long-term drift of the varactor's "
-    "1 Mohm bias after a disturbance (tens of microseconds; the benches preset it).",
+    "2 Mohm bias after a disturbance (tens of microseconds; the benches preset it).",
     "Band switching and start-up are shown at the corners named beside them, nominal, without "
     "mismatch; band switching is no row of the specification and gates nothing.",
 ]

@@ -5,7 +5,7 @@ IHP SG13G2 (sg13_lv devices, 1.2 V supply, 1.08 to 1.32 V, -20 to 85 C). It cloc
 pixel-data serializer and column counters of an image sensor: BAND = 0 selects about
 1.0 GHz (full-resolution readout), BAND = 1 about 0.8 GHz (binned readout). The aim is
 -115 dBc/Hz or better at 1 MHz offset. The design's technique is tail-noise filtering:
-an rppd and cap_cmim low-pass near 220 kHz on the tail's gate, and a cap_cmim on its drain
+an rppd and cap_cmim low-pass near 180 kHz on the tail's gate, and a cap_cmim on its drain
 that shunts the pair's noise near twice the oscillation frequency.
 
 ```
@@ -15,7 +15,7 @@ that shunts the pair's noise near twice the oscillation frequency.
                   │  varactor    │ bandbank │   pair (x-coupled through cap_cmim,
        VTUNE ─────┤  (gates at   │  2 MIM + │    gates at VB via rppd)
                   │  VTUNE, S/D  │  NMOS sw │        │ TAIL ── Cd (2f0 shunt)
-                  │  via MIM)    │  BAND    │   tail NMOS ── gate: rppd + cap_cmim, 220 kHz ── VBT
+                  │  via MIM)    │  BAND    │   tail NMOS ── gate: rppd + cap_cmim, 180 kHz ── VBT
                   │              │          │   (+ low-band tail; each with a standby switch
                   │              │          │    below its degeneration, gated by ENT, BAND)
                   └──── cmlbuf (AC-coupled) ── OUTP/OUTN ── divide-by-two input (bench load)

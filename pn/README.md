@@ -12,7 +12,7 @@ architecture's ("The estimate (R5)").
 ## Method
 
 1. **Preset and settled runs.** The nodes listed under `[preset]` (the varactor's bias
-   nodes, 1 Mohm with 19 pF, about 20 us) are preset as the benches do
+   nodes, 2 Mohm with 19 pF, about 40 us) are preset as the benches do
    (benches/func.sp): `pre1` starts them and VBV at VBV's operating point (`.ic`),
    `pre2` starts them corrected by the mean offset from VBV that `pre1` measured over
    the window, and `run0` starts corrected once more; `run0` fails the estimate when an
