@@ -169,8 +169,11 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - project
      - Open: the estimate's rework (one settled start for all its runs, the extraction's
        long resistors as one instance, CPU time in its cost line) is not built yet.
-       .ci/run now prints its CPU time (user plus system) beside its wall time.
-     - CI's log: wall time and CPU-minutes on its last line.
+       .ci/run prints its CPU time (user plus system) beside its wall time; until after
+       0aee0f7 it read bash's times in a subshell and printed 0.0 (design notes 61), and
+       a zero now fails CI.
+     - CI's log: wall time and CPU-minutes on its last line (at 0aee0f7: 7581 s wall with
+       other runs on the machine, CPU not read).
    * - R15
      - ``make tune BAND=0 CORNER=tt`` exits 2 on a fresh clone (no gdstk) unless the
        virtual environment was made by hand; .ci/run skipped the main command.
