@@ -189,8 +189,9 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - project
      - Open: ``make steps`` and ``make settle`` are the make targets (outside CI); the
        step check stands (func's 10 ps reads 0.12 to 0.13% low against 2.5 ps), the long
-       runs did not finish on this design (ngspice's memory grows to about 14 GB a run;
-       design notes: "The settled state"), so the slow node's cause is not found and the
+       runs did not finish on this design (ngspice's memory grew past 10 GB and the
+       machine stopped them; design notes: "The settled state"), so the slow node's
+       cause is not found and the
        benches do not read the settled state.
      - ``make steps`` at 2ed0850: tt 0.987113 to 0.991491 GHz, ff 0.934590 to 0.939201 GHz
        from 20 to 2.5 ps.

@@ -708,10 +708,12 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     runs did not finish in this work, for three reasons, each mended or listed:
     - Memory: at 9a7ba5f a run held about 9 GB at 25 CPU-minutes and the machine's memory
       stopped one (tt, low band); the others were stopped to free it. Keeping the output at
-      5 ps points (option interp) did not cure it: a run of 2ed0850's deck held 6.8 GB
-      at 26 CPU-minutes. The output vectors (nine, at 5 ps) are about 0.4 GB, so the
-      growth is elsewhere in ngspice; not found. Until it is, one long run at a time fits
-      this machine (23 GB), about an hour each.
+      5 ps points (option interp) did not cure it: a run of 2ed0850's deck (tt, low
+      band) held 6.8 GB at 26 CPU-minutes and was stopped by the machine's memory at
+      10.8 GB, short of its end. The output vectors (nine, at 5 ps) are about 0.4 GB, so
+      the growth is elsewhere in ngspice; not found. A 30 us run does not fit this
+      machine (23 GB) beside anything else; the long run wants splitting into runs that
+      each start from the last one's state, or the growth found.
     - Two of 2ed0850's runs at ff were stopped as they started, and one at tt while
       running, by a process pattern meant for the earlier runs of the same bench in
       another checkout: the pattern left out the checkout's folder.
