@@ -84,10 +84,13 @@ but two by a hair: standby_current 0.2432 mA against 0.24311, model_agreement 0.
 against 0.910%. pushing_step stays missed (three attempts in the design notes;
 signoff/pending), a little worse with the 2 Mohm varactor bias (534 MHz/V against 520).
 
-The datasheet (doc/datasheet.md, `make datasheet`) was not regenerated from this run: it
-needs `make settle`'s four 30 us runs, which did not finish (design notes: "The settled
-state"), so it still describes the run of e98e2ff and the design before the tuning path's
-change (a 12.4 kohm, 57 pF filter and a 1 Mohm varactor bias).
+The datasheet (doc/datasheet.md and doc/img/ds_*.png, written by `make datasheet`) is not
+in this tree: the one generated from the run of e98e2ff described the design before the
+tuning path's change (a 12.4 kohm, 57 pF filter and a 1 Mohm varactor bias) and named that
+run by a folder of the machine it ran on, so it was removed; it is in the history at
+e216f25. `make datasheet` cannot write it for this design until `make settle`'s four 30 us
+runs exist (they did not finish: design notes, "The settled state") and `make bandswitch`
+has run on it.
 
 CI's time: 7581 s (126 minutes) wall for .ci/run at 0aee0f7 while the machine also ran the
 transfer check, long settling runs and phase-noise attempts (8 cores, load 13 to 30); its
@@ -119,7 +122,7 @@ the datasheet's generator, the layout rule check and merge) and then `signoff ru
 configuration in signoff/. After it, `make datasheet` writes doc/datasheet.md and its
 plots (doc/img/ds_*.png) from that whole run (build/signoff/chunktank, or RUN=another
 folder) and from `make bandswitch` (the band-switch bench at tt, ss and ff, outside CI, about
-25 minutes a run, two at once); a missing input fails it. `make model-curves` (outside CI)
+25 minutes a run, two at once), `make settle` and `make steps`; a missing input fails it. `make model-curves` (outside CI)
 runs func at 21 Vtune points in both bands at tt and ff and compares the model's candidate
 interpolants on them (model/README.md). Other
 targets: `make tables` (gm/ID tables from ngspice), `make size` (the sizing sheet; fails
