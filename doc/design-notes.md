@@ -703,7 +703,7 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     tt, high band reads 0.987113, 0.990177, 0.991321 and 0.991491 GHz at maximum steps of
     20, 10, 5 and 2.5 ps, so func's 10 ps reads 0.132% low against 2.5 ps; at ff, high
     band 0.934590, 0.938062, 0.939051 and 0.939201 GHz, 0.120% low. The same figures as
-    before the tuning path's change within 0.001% (0.987162 to 0.991532 at 9a7ba5f): the
+    before the tuning path's change within 0.005% (0.987162 to 0.991532 at 9a7ba5f): the
     time-step error belongs to the tank, not to the slow networks. `make settle`'s 30 us
     runs did not finish in this work, for three reasons, each mended or listed:
     - Memory: at 9a7ba5f a run held about 9 GB at 25 CPU-minutes and the machine's memory
