@@ -663,7 +663,7 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
       the filter's term from -126.12 to -127.52 and the IREF leg's degeneration from
       -129.82 to -131.26 dBc/Hz. Estimate: -118.02 dBc/Hz. The shares at 1 MHz: coil
       29% (two resistors), tail degeneration 12.7%, pair 14.2%, the tail devices 6.4%,
-      the filter's rppd 11.2%, the IREF leg 7.9%, the varactor's bias 14.0%. The same
+      the filter's rppd 11.2%, the IREF leg about 8%, the varactor's bias 14.0%. The same
       pole with attempt 1's 1.02 Mohm bias (2617de5's tail on 4cb56f7, a branch that did
       not land): -117.80 dBc/Hz, so attempt 2's bias gives 0.22 dB here.
     In CI at 0aee0f7 (the design of attempt 3, extracted, estimate) pn_1m is -118.02
@@ -688,7 +688,7 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     the design; the other corners and every other row are judged in the whole CI run
     (README, datasheet).
     What is left at ff, high band is mostly the tank's own ISF: the coil's resistors,
-    the pair and the tail's degeneration are 63% of it. At this point the tank node's h
+    the pair, the tail's devices and its degeneration are 62% of it. At this point the tank node's h
     reads 5.03e11 rad/C against 2.42e11 in the LC form 1 / (sqrt 2 C_se A_diff) (C_se
     5.80 pF, A_diff 0.503 V): +6.4 dB, where tt, high band reads +1.1 dB, ss, high band
     +1.8 dB and ff, low band +5.2 dB (the CI run at 24730d6). So at ff the coil's term is
