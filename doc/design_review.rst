@@ -162,7 +162,8 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
        (2.0 Mohm), -117.65; the pole at the window's foot (172 pF, 177 kHz at tt with Z),
        -118.02 dBc/Hz at ff, high band (``make pn CORNER=ff BAND=0`` at 2617de5,
        extracted, estimate). What is left there is mostly the tank's own ISF, which reads
-       6.4 dB above the LC form at ff (AM-to-FM conversion): the next lever, not built.
+       6.4 dB above the LC form at ff (AM-to-FM conversion, likely, not yet shown): the
+       next lever, not built.
      - ``pn`` at every corner and band in ``signoff run`` (the share tables).
    * - R14
      - The phase-noise estimate costs close to half of CI (24 to 28 minutes wall a run).

@@ -693,11 +693,12 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     5.80 pF, A_diff 0.503 V): +6.4 dB, where tt, high band reads +1.1 dB, ss, high band
     +1.8 dB and ff, low band +5.2 dB (the CI run at 24730d6). So at ff the coil's term is
     6.3 dB above kT / (Rp C^2 A^2 (2 pi df)^2) with the coil's own Rp (-132.7 dBc/Hz a
-    resistor by hand, -126.4 estimated), and the excess is in h itself: a charge that
-    moves the amplitude also moves the frequency (the varactor's and the pair's mean
-    capacitance against the swing) until the amplitude recovers. That AM-to-FM
-    conversion at ff is the next lever, the one the architecture's third revision named
-    as still to be found; it is not built.
+    resistor by hand, -126.4 estimated), and the excess is in h itself. The likely
+    cause, not yet shown by a run: a charge that moves the amplitude also moves the
+    frequency (the varactor's and the pair's mean capacitance against the swing) until
+    the amplitude recovers. If so, that AM-to-FM conversion at ff is the next lever, the
+    one the architecture's third revision named as still to be found; nothing is built
+    for it.
 60. **The settled state (design review R16): the step check, and long runs that did not
     finish.** `make steps` at 2ed0850 (the design of note 59, extracted): func's window at
     tt, high band reads 0.987113, 0.990177, 0.991321 and 0.991491 GHz at maximum steps of
