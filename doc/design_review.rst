@@ -171,7 +171,7 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - Open: the estimate's rework (one settled start for all its runs, the extraction's
        long resistors as one instance, CPU time in its cost line) is not built yet.
        .ci/run prints its CPU time (user plus system) beside its wall time; until after
-       0aee0f7 it read bash's times in a subshell and printed 0.0 (design notes 61), and
+       0aee0f7 it read bash's times in a subshell and printed 0.0 (design notes: "CI printed 0.0 CPU-minutes"), and
        a zero now fails CI.
      - CI's log: wall time and CPU-minutes on its last line (at 0aee0f7: 7581 s wall with
        other runs on the machine, CPU not read).

@@ -95,7 +95,7 @@ has run on it.
 CI's time: 7581 s (126 minutes) wall for .ci/run at 0aee0f7 while the machine also ran the
 transfer check, long settling runs and phase-noise attempts (8 cores, load 13 to 30); its
 CPU time was not read (.ci/run read bash's times in a subshell and printed 0.0; mended
-after this run, design notes 61). What dominates: signoff/chunktank.toml's spec, 4880 s,
+after this run; design notes: "CI printed 0.0 CPU-minutes"). What dominates: signoff/chunktank.toml's spec, 4880 s,
 with its six phase-noise estimates (33 to 44 minutes wall each, three ngspice runs at once);
 then its faults, 606 s; pytest 153 s. The last run with nothing else on the machine (670f89e)
 took 67 minutes and 399 CPU-minutes, within the 120-minute limit and over the 30 aimed at.
