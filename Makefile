@@ -146,13 +146,12 @@ transfer: extract
 	signoff sim benches/transfer.toml transfer --corner tt --at band=1 --out build/transfer/tt_band1
 
 # the settled state (outside CI, design review R16; benches/settle.toml): func's circuit run
-# on to 30 us from the benches' preset state, at tt and ff in both bands, one at a time (an
-# hour or more a run; ngspice's memory grows past 10 GB in one: design notes, "The settled
-# state"); and func's window at maximum steps of 20, 10, 5 and 2.5 ps at tt and ff, high
-# band. The design notes hold what they gave.
+# on to 30 us from the benches' preset state, at tt and ff in both bands, four at once (about
+# 150 minutes and under 1 GB a run); and func's window at maximum steps of 20, 10, 5 and
+# 2.5 ps at tt and ff, high band. The design notes hold what they gave.
 .PHONY: settle steps
 settle: extract
-	signoff sim benches/settle.toml settle --corner tt,ff --at band=0,1 -j 1 --out build/settle
+	signoff sim benches/settle.toml settle --corner tt,ff --at band=0,1 -j 4 --out build/settle
 
 steps: extract
 	signoff sim benches/settle.toml steps --corner tt,ff --at band=0 -j 2 --out build/steps

@@ -3,8 +3,7 @@ settle: chunktank at Vtune 0.6 V, one band, run on to 30 us from the benches' pr
 * one transient of 30 us from the preset's start at 20 ps steps (the preset's placing runs'
 * step; compare windows of this run with each other, not with func's 10 ps figure). Each
 * window: 200 rising crossings of the differential output from its start; its frequency,
-* and the slow nodes' means over the same whole cycles. Over 40 CPU-minutes a run (no run
-* has ended yet: see the hazard below).
+* and the slow nodes' means over the same whole cycles. About 150 minutes a run.
 .include ../spice/chunktank.spice
 .include lib/div2_load.spice
 .include lib/drive.spice
@@ -30,10 +29,9 @@ set settled = settle_off
 echo "preset_sp_v = $lastsp"
 echo "preset_sn_v = $lastsn"
 reset
-* Hazard: ngspice's memory grows through the long run, past 10 GB, and the machine has
-* stopped it there. Keeping the output at 5 ps points (interpolated) did not cure that; the
-* growth is elsewhere, not found.
-option interp
+* ngspice's reset drops the save list, and a long run that saves every node grows by
+* about 300 MB a minute: the list is given again after it
+save v(outp) v(outn) v(xdut.xcore.xvar_sp) v(xdut.xcore.xvar_sn) v(xdut.vbv) v(xdut.xcore.xtail_g) v(xdut.vbmid) v.xdrv.vvt#branch
 tran 5p 30u 0 20p
 foreach ts 150n 500n 1u 2u 4u 8u 12u 16u 20u 24u 28u
   let wa = -1

@@ -383,23 +383,50 @@ def k_of(setup, plot0, plotk, node, nodes, what):
     ta = settle(setup) + 5e-9
     tb = settle(setup) + float(setup.cfg.get("window_ns", 60)) * 1e-9
     f0, _, a, b = live_window(setup, plot0, ta, tb, "run0")
-    fk, _, _, _ = live_window(setup, plotk, ta, tb, what)
-    dvs = np.array([mean_over(plotk, m, a, b) - mean_over(plot0, m, a, b) for m in nodes])
+    fk, _, ak, bk = live_window(setup, plotk, ta, tb, what)
+    # each run's mean over its own whole cycles: the varactor's bias nodes swing by about
+    # half a volt, so a window that ends a fraction of a cycle off (run0's, in a run some
+    # MHz away) moves their mean by up to a millivolt
+    dvs = np.array([mean_over(plotk, m, ak, bk) - mean_over(plot0, m, a, b) for m in nodes])
     if abs(dvs[nodes.index(node)]) < 1e-5:
         raise Fail(f"{what}: the perturbation moved {node} by only "
                    f"{dvs[nodes.index(node)]*1e3:.4f} mV")
     return fk - f0, dvs
 
 
-def partial_k(nodes, runs, rtf, di):
+def held(setup, m, j):
+    """True where the perturbed run of node j holds node m at its preset: the preset's
+    nodes (the varactor's bias nodes, 1 to 2 Mohm with about 19 pF, tens of microseconds)
+    in the run of the node they are held to (ref, VBV). Shifted by their DC coupling to it
+    (0.94 V a volt), they made VBV's K the small difference of two large terms, 20 times
+    what the running tank shows (make transfer); held, their DC coupling is left to the
+    .noise network, which carries it with its frequency dependence, and what they drift
+    by in the run is measured and taken out (coupling). Every other run shifts them by
+    their DC coupling, which is weak, so that the shift the swing gives them at once (a
+    tail-gate step moves their mean) stays in that node's own K."""
+    nodes, ref = preset_cfg(setup)
+    return j == ref and m in nodes
+
+
+def coupling(setup, nodes, runs, rtf, di):
+    """dV_jm: the shift of node m in the perturbed run of node j. A node that the run
+    starts shifted holds its DC coupling over the window (the .ic and the current put it
+    there); a held node's shift is what it drifted by, measured over the run's whole
+    cycles (about 0.1 mV as VBV's step leaks through the bias resistor)."""
+    return np.array([[runs[j][1][i] if held(setup, m, j) else rtf[(m, j)] * di[j]
+                      for i, m in enumerate(nodes)] for j in nodes])
+
+
+def partial_k(setup, nodes, runs, rtf, di):
     """K_m for the tuning-port sum: solve df_j = sum_m K_m dV_jm over the perturbed runs j,
     where dV_jm is the DC shift of node m that the current into node j makes at the DC
-    operating point (linear, from tf). That linear coupling among the slow nodes is also in
-    the .noise of sum_m K_m v(m), with its frequency dependence (VBV reaches the varactor's
-    bias nodes through a 17 kHz RC), so a total derivative df/dV_j would count it twice.
-    What a perturbation does only while the tank runs (a tail-gate step moves the swing,
-    and with it the varactor nodes' mean at once) stays in that node's own K."""
-    D = np.array([[rtf[(m, j)] * di[j] for m in nodes] for j in nodes])
+    operating point (linear, from tf), or, for a node the run holds, its drift (held). That
+    linear coupling among the slow nodes is also in the .noise of sum_m K_m v(m), with its
+    frequency dependence (VBV reaches the varactor's bias nodes through a 17 kHz RC), so a
+    total derivative df/dV_j would count it twice. What a perturbation does only while the
+    tank runs (a tail-gate step moves the swing, and with it the varactor nodes' mean at
+    once) stays in that node's own K."""
+    D = coupling(setup, nodes, runs, rtf, di)
     df = np.array([runs[n][0] for n in nodes])
     cond = np.linalg.cond(D)
     if not np.isfinite(cond) or cond > 1e6:
@@ -410,23 +437,25 @@ def partial_k(nodes, runs, rtf, di):
 def submit_k(setup, pool, slow, rdc, rtf, ic0, save):
     """One perturbed settled run a slow node: a DC current sized for dv_mv from the node's
     DC resistance, started from the preset shifted by the current's DC effect on the
-    preset nodes. Returns the futures (by node) and the currents."""
+    preset's nodes, but for the nodes that the run holds (held). Returns the futures (by
+    node) and the currents."""
     dv = float(setup.cfg.get("slow", {}).get("dv_mv", 10)) * 1e-3
     futs, di = {}, {}
     for j, n in enumerate(slow):
         di[n] = dv / rdc[n]
-        ick = {m: v + rtf[(m, n)] * di[n] for m, v in ic0.items()}
+        ick = {m: v + (0.0 if held(setup, m, n) else rtf[(m, n)] * di[n])
+               for m, v in ic0.items()}
         futs[n] = pool.submit(run_settled, setup, f"k{j}", f"ipk 0 {n} dc {di[n]:.6e}", save,
                               0.0, ick)
     return futs, di
 
 
 def solve_k(setup, plot0, futs, slow, rtf, di):
-    """K_m (partial_k) and the total df/dV_m beside it, from the perturbed runs against
-    run0."""
+    """K_m (partial_k) and, beside it, df/dV_m of node m's own run (the nodes it holds
+    held, the others moved by their DC coupling), from the perturbed runs against run0."""
     runs = {n: k_of(setup, plot0, futs[n].result(), n, slow, f"k{j} ({n})")
             for j, n in enumerate(slow)}
-    K, _cond = partial_k(slow, runs, rtf, di) if slow else ({}, 0.0)
+    K, _cond = partial_k(setup, slow, runs, rtf, di) if slow else ({}, 0.0)
     Ktot = {n: runs[n][0] / runs[n][1][j] for j, n in enumerate(slow)}
     return K, Ktot
 
@@ -1028,13 +1057,14 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
     print(f"  {'(each under 0.01%, together)':40s} {db(rest):8.2f} {100*rest/tot1:6.1f}%")
     if slow:
         print(f"\nTuning ports {TAG}: K from one perturbed run a node against run0, less the "
-              f"slow nodes' linear DC coupling (which the .noise carries); the total df/dV "
+              f"slow nodes' linear DC coupling (which the .noise carries), the preset's nodes "
+              f"held in the run of the node they are held to; df/dV of the node's own run "
               f"beside; S_v at the DC point:")
-        print(f"  {'node':34s} {'K MHz/V':>10s} {'total MHz/V':>12s} {'S_v(1M) nV/rtHz':>16s} "
+        print(f"  {'node':34s} {'K MHz/V':>10s} {'own run MHz/V':>13s} {'S_v(1M) nV/rtHz':>16s} "
               f"{'alone dBc/Hz':>13s}")
         for n in slow:
             sv = logi(fgrid, node_sv[n], 1e6)
-            print(f"  {n:34s} {K[n]/1e6:10.3f} {Ktot[n]/1e6:12.3f} {math.sqrt(sv)*1e9:16.3f} "
+            print(f"  {n:34s} {K[n]/1e6:10.3f} {Ktot[n]/1e6:13.3f} {math.sqrt(sv)*1e9:16.3f} "
                   f"{db(K[n]**2*sv/(2*1e12)):13.2f}")
         for q in sorted(quiet):
             if q in bench_quiet:

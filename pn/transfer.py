@@ -315,7 +315,7 @@ def transfer(setup, want_ports, want_fm):
 
 def report(setup, ports, fms, rep, K, Ktot, f0, amp0, size, pred, res, t_start, cpu0):
     print(f"  run0: f0 {f0/1e9:.6f} GHz, differential peak {amp0*1e3:.1f} mV")
-    print(f"  K of the estimate (partial; total df/dV beside), MHz/V: " + ", ".join(
+    print(f"  K of the estimate (partial; df/dV of its own run beside), MHz/V: " + ", ".join(
         f"{n} {K[n]/1e6:.3f} ({Ktot[n]/1e6:.3f})" for n in E.slow_nodes(setup)))
     print(f"\nTransfer with the tank running {TAG}: frequency deviation per current at the "
           f"port, half the difference of a +I0 and a -I0 run; predicted: the estimate's "

@@ -80,6 +80,27 @@ def test_tuned_through_noisy_rc(tmp_path, capsys, monkeypatch):
     assert m and abs(float(m.group(1)) + 200) < 6, "K of vc not within 3% of -200 MHz/V"
 
 
+def test_held_preset_node(tmp_path, capsys, monkeypatch):
+    """Noiseless tank tuned by the preset node vc, which its reference vb reaches through
+    R1 1 Mohm with C1 20 pF: K_vc = -200 MHz/V, and vb, which moves the tank only through
+    vc, reads K_vb = 0 (vc held in vb's run). L = K^2 4kT R1 |Z1 / (R1 + Z1 + Zb)|^2 /
+    (2 df^2), where Z1 = 1 / (j w C1) and Zb = R2 / (1 + j w R2 C2), vb's own impedance (R2
+    100 kohm, C2 10 pF), which R1's noise current also crosses (0.75 dB at 100 kHz)."""
+    code, out, err = run("pn_held.toml", tmp_path, capsys, monkeypatch)
+    assert code == 0, err
+    K, R, C, R2, C2 = -200e6, 1e6, 20e-12, 100e3, 10e-12
+
+    def expected(df):
+        w = 2 * math.pi * df
+        z1, zb = 1 / (1j * w * C), R2 / (1 + 1j * w * R2 * C2)
+        return K**2 * 4 * KT * R * abs(z1 / (R + z1 + zb))**2 / (2 * df**2)
+    check_offsets(figures(out), expected)
+    kvc = re.search(r"^\s+vc\s+(-?[0-9.]+)", out, re.M)
+    kvb = re.search(r"^\s+vb\s+(-?[0-9.]+)", out, re.M)
+    assert kvc and abs(float(kvc.group(1)) + 200) < 6, "K of vc not within 3% of -200 MHz/V"
+    assert kvb and abs(float(kvb.group(1))) < 2, "K of vb not within 1% of K_vc of zero"
+
+
 def branch_closed_form(rb, g1, g3=4 / 3 * 1e-3, ct=1e-12, cb=2e-12, ldiff=2 * 6.3326e-9):
     """L(df) of tests/cases/pn_branch.spice: a differential tank (C_t across it, L) with a
     series branch Cb - R - Cb across it, R the only noise.
