@@ -374,6 +374,21 @@ def read_pn(folder):
             np.array([got["l100k_dbc"], got["l1m_dbc"], got["l10m_dbc"]]), got["leeson_1m_dbc"])
 
 
+def close_in(folder):
+    """What sets L(100 kHz), from the estimate's "At 100 kHz" line: the tuning path's and
+    the ISF's parts in percent, or a plain statement where the run does not print it."""
+    log = folder / "command.log"
+    m = re.search(r"^At 100 kHz .*?: ISF white ([0-9.]+)%, ISF flicker ([0-9.]+)%, tuning white "
+                  r"([0-9.]+)%, tuning flicker ([0-9.]+)%", log.read_text(errors="replace")
+                  if log.is_file() else "", re.M)
+    if not m:
+        return "not printed by this run"
+    iw, ifl, tw, tf = (float(x) for x in m.groups())
+    if tw + tf >= iw + ifl:
+        return f"the tuning path, {tw + tf:.0f}% (white {tw:.0f}, flicker {tf:.0f})"
+    return f"the tank's ISF, {iw + ifl:.0f}% (white {iw:.0f}, flicker {ifl:.0f})"
+
+
 def envelope_over_final(folder):
     """(t us, peak / final) of startup's differential output, with t90 and the final swing."""
     t, v = osc.read_wrdata(need(folder / "startup_vd.txt", "startup's startup_vd.txt"))
@@ -780,9 +795,10 @@ def write(args):
     if not model_absent:
         for corner, at, _s in run.points("model"):
             model[(corner, band_of(at))] = read_model(run.folder_of("model", corner, at))
-    pn = {}
+    pn, pn_src = {}, {}
     for corner, at, _s in run.points("pn"):
         pn[(corner, band_of(at))] = read_pn(run.folder_of("pn", corner, at))
+        pn_src[(corner, band_of(at))] = close_in(run.folder_of("pn", corner, at))
     startup = {}
     for corner, at, sample in run.points("startup"):
         got = envelope_over_final(run.folder_of("startup", corner, at, sample))
@@ -931,16 +947,23 @@ def write(args):
     L.append("")
     L.append("![phase noise against offset](img/ds_pn.png)")
     L.append("")
-    L.append("| Corner | Band | 100 kHz | 1 MHz | 10 MHz | Leeson at 1 MHz | Source |")
-    L.append("|---|---|---|---|---|---|---|")
+    L.append("| Corner | Band | 100 kHz | Leeson at 100 kHz | 1 MHz | Leeson at 1 MHz | 10 MHz | "
+             "100 kHz set by |")
+    L.append("|---|---|---|---|---|---|---|---|")
     for (corner, band), (kind, x, lv, le) in pn.items():
         at = [float(np.interp(np.log10(f), np.log10(x), lv)) for f in (1e5, 1e6, 1e7)]
-        l1 = float(np.interp(6.0, np.log10(x), le)) if kind == "curve" else le
-        L.append(f"| {corner} | {band} | {at[0]:.2f} | {at[1]:.2f} | {at[2]:.2f} | {l1:.2f} | "
-                 f"{'l_curve.csv' if kind == 'curve' else 'command.log'} |")
+        if kind == "curve":
+            le01, l1 = (f"{float(np.interp(d, np.log10(x), le)):.2f}" for d in (5.0, 6.0))
+        else:
+            le01, l1 = "not printed", f"{le:.2f}"
+        L.append(f"| {corner} | {band} | {at[0]:.2f} | {le01} | {at[1]:.2f} | {l1} | {at[2]:.2f} | "
+                 f"{pn_src[(corner, band)]} |")
     L.append("")
     L.append("dBc/Hz at Vtune 0.6 V, estimates (pn/estimate.py) on the transistors; Leeson's figure with "
-             "F = 3 from the coil's loss and the measured swing.")
+             "F = 3 from the coil's loss and the measured swing. The last column is the estimate's "
+             "split of L(100 kHz) between the tank's ISF and the tuning path (white and flicker). The "
+             "tuning path's terms are held to the running tank by the transfer check (`make transfer`; "
+             "its table is in pn/README.md, \"The tuning ports with the tank running\").")
     L.append("")
     L.append("## Start-up from standby")
     L.append("")

@@ -1055,6 +1055,15 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
     rest = sum(sum(logi(fgrid, p, 1e6) for p in parts) for _, parts in share
                if sum(logi(fgrid, p, 1e6) for p in parts) < 1e-4 * tot1)
     print(f"  {'(each under 0.01%, together)':40s} {db(rest):8.2f} {100*rest/tot1:6.1f}%")
+    # what sets the close-in figure: the four parts' sums and the largest sources at 100 kHz
+    tot01 = L[1e5]
+    parts01 = [sum(logi(fgrid, parts[i], 1e5) for parts in ip_rows.values()) for i in range(4)]
+    big01 = sorted(((sum(logi(fgrid, p, 1e5) for p in parts), who)
+                    for who, parts in ip_rows.items()), reverse=True)[:3]
+    print(f"\nAt 100 kHz {TAG}: ISF white {100*parts01[0]/tot01:.1f}%, ISF flicker "
+          f"{100*parts01[1]/tot01:.1f}%, tuning white {100*parts01[2]/tot01:.1f}%, tuning flicker "
+          f"{100*parts01[3]/tot01:.1f}%; largest sources "
+          + ", ".join(f"{who} {100*v/tot01:.1f}%" for v, who in big01))
     if slow:
         print(f"\nTuning ports {TAG}: K from one perturbed run a node against run0, less the "
               f"slow nodes' linear DC coupling (which the .noise carries), the preset's nodes "

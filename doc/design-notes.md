@@ -729,3 +729,16 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     "7811 s wall, 0.0 CPU-minutes". Mended: times writes to a file from the script's own
     shell, and a CPU time of zero fails CI. The run of 0aee0f7 predates the mend; its CPU
     time was read from /proc (the CI shell's waited-for children) while it ran.
+62. **The long run's memory: ngspice's reset drops the save list.** The settle deck gives
+    `save` for eight vectors, then includes the preset, whose runs each begin with
+    `reset`, and a last `reset` comes before the 30 us run. A three-line deck with
+    `display` after each run shows the cause: after `reset` the save list is gone and the
+    run saves every node. On the extracted core that is about 5.7 kB a time step, about
+    285 MB a minute (a 3 us copy of the settle deck at tt, high band, 1.6 GB after 8
+    minutes), which is what stopped every 30 us run so far (above, "The settled state"). Fix: the deck gives
+    its save list again after the last `reset`; at deb9f7b the four runs of `make settle`
+    at once held 345 to 350 MB each, flat, 13 minutes in. Option interp, tried before,
+    was not the cause and is gone. The CI benches that run on after the preset (push,
+    bandswitch, func) also save every node after their `reset`; their runs are 1.25 us
+    at most, so their memory stays bounded, but they write more than they read: a cost
+    that CI's time can take back.
