@@ -25,8 +25,9 @@ Method (architecture.md, "The estimate (R5)"):
                  or the pair's own h where the pins are a listed pair
   preset:        the varactor's bias nodes start (.ic) where their bias resistors carry
                  no current on average, found as the benches do (two runs, then run0)
-  slow nodes m:  K_m from one perturbed settled run a node against run0, solved less the
-                 slow nodes' linear DC coupling (tf at the operating point), which the
+  slow nodes m:  K_m from a pair of settled runs a node (+I and -I, half the difference),
+                 solved less the slow nodes' linear DC coupling (tf at the operating
+                 point; the preset's nodes held in their reference's pair), which the
                  .noise below carries with its frequency dependence; the frequency noise
                  S_f(df) = |sum_m K_m v_m(df)|^2 from one .noise of sum_m K_m v(m) at
                  the DC operating point, per generator (correlations kept)
@@ -377,21 +378,25 @@ def step_preset(setup, vop, save):
     return ic, plot
 
 
-def k_of(setup, plot0, plotk, node, nodes, what):
-    """One perturbed run against run0: the frequency change and the change of every slow
-    node's mean voltage (a perturbation at one slow node moves the others too)."""
+def k_pair(setup, plotp, plotm, node, nodes, what):
+    """One pair of perturbed runs, +I and -I at one slow node from the same preset: half
+    the difference of their frequencies and of every slow node's mean voltage (a
+    perturbation at one slow node moves the others too), each run's means over its own
+    whole cycles (the varactor's bias nodes swing by about half a volt, so a window that
+    ends a fraction of a cycle off moves their mean by up to a millivolt). What the two
+    runs share cancels: the frequency's own drift in the window, which a run against run0
+    read as part of the step (at tt, low band, the tail gate's K came out 94, 127 and 108
+    MHz/V at steps of 1.5, 3 and 10 mV), and the even part of the response."""
     ta = settle(setup) + 5e-9
     tb = settle(setup) + float(setup.cfg.get("window_ns", 60)) * 1e-9
-    f0, _, a, b = live_window(setup, plot0, ta, tb, "run0")
-    fk, _, ak, bk = live_window(setup, plotk, ta, tb, what)
-    # each run's mean over its own whole cycles: the varactor's bias nodes swing by about
-    # half a volt, so a window that ends a fraction of a cycle off (run0's, in a run some
-    # MHz away) moves their mean by up to a millivolt
-    dvs = np.array([mean_over(plotk, m, ak, bk) - mean_over(plot0, m, a, b) for m in nodes])
+    fp, _, ap, bp = live_window(setup, plotp, ta, tb, f"{what} +")
+    fm, _, am, bm = live_window(setup, plotm, ta, tb, f"{what} -")
+    dvs = np.array([0.5 * (mean_over(plotp, m, ap, bp) - mean_over(plotm, m, am, bm))
+                    for m in nodes])
     if abs(dvs[nodes.index(node)]) < 1e-5:
         raise Fail(f"{what}: the perturbation moved {node} by only "
                    f"{dvs[nodes.index(node)]*1e3:.4f} mV")
-    return fk - f0, dvs
+    return 0.5 * (fp - fm), dvs
 
 
 def held(setup, m, j):
@@ -435,26 +440,30 @@ def partial_k(setup, nodes, runs, rtf, di):
 
 
 def submit_k(setup, pool, slow, rdc, rtf, ic0, save):
-    """One perturbed settled run a slow node: a DC current sized for dv_mv from the node's
-    DC resistance, started from the preset shifted by the current's DC effect on the
-    preset's nodes, but for the nodes that the run holds (held). Returns the futures (by
-    node) and the currents."""
+    """A pair of perturbed settled runs a slow node, +I and -I: a DC current sized for
+    dv_mv from the node's DC resistance, each run started from the preset shifted by the
+    current's DC effect on the preset's nodes, but for the nodes that the run holds
+    (held). Returns the futures (by node, a pair each) and the currents."""
     dv = float(setup.cfg.get("slow", {}).get("dv_mv", 10)) * 1e-3
     futs, di = {}, {}
     for j, n in enumerate(slow):
         di[n] = dv / rdc[n]
-        ick = {m: v + (0.0 if held(setup, m, n) else rtf[(m, n)] * di[n])
-               for m, v in ic0.items()}
-        futs[n] = pool.submit(run_settled, setup, f"k{j}", f"ipk 0 {n} dc {di[n]:.6e}", save,
-                              0.0, ick)
+        pair = []
+        for sgn, tag in ((1, "p"), (-1, "m")):
+            ick = {m: v + sgn * (0.0 if held(setup, m, n) else rtf[(m, n)] * di[n])
+                   for m, v in ic0.items()}
+            pair.append(pool.submit(run_settled, setup, f"k{j}{tag}",
+                                    f"ipk 0 {n} dc {sgn * di[n]:.6e}", save, 0.0, ick))
+        futs[n] = tuple(pair)
     return futs, di
 
 
 def solve_k(setup, plot0, futs, slow, rtf, di):
-    """K_m (partial_k) and, beside it, df/dV_m of node m's own run (the nodes it holds
-    held, the others moved by their DC coupling), from the perturbed runs against run0."""
-    runs = {n: k_of(setup, plot0, futs[n].result(), n, slow, f"k{j} ({n})")
-            for j, n in enumerate(slow)}
+    """K_m (partial_k) and, beside it, df/dV_m of node m's own pair (the nodes it holds
+    held, the others moved by their DC coupling). plot0 (run0) is not needed: each pair is
+    its own reference."""
+    runs = {n: k_pair(setup, futs[n][0].result(), futs[n][1].result(), n, slow,
+                      f"k{j} ({n})") for j, n in enumerate(slow)}
     K, _cond = partial_k(setup, slow, runs, rtf, di) if slow else ({}, 0.0)
     Ktot = {n: runs[n][0] / runs[n][1][j] for j, n in enumerate(slow)}
     return K, Ktot
@@ -868,7 +877,7 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
     # time steps differ a little from theirs; the h are read between +dq and -dq runs)
     save_ref = sorted(set(basic + allfast + [n for d in isfdev for n in d.nodes]) - NL.GROUND)
     futs = {"run0": pool.submit(run_settled, setup, "run0", "", save_ref, isf_span(setup), ic0)}
-    # tuning ports: one perturbed run a slow node (beside run0)
+    # tuning ports: a pair of perturbed runs a slow node, +I and -I
     futk, di = submit_k(setup, pool, slow, rdc, rtf, ic0, basic)
     futs.update(futk)
     # ISF runs, planned on run0's cycles; every injection node carries a pulse train,
@@ -1065,15 +1074,15 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
           f"{100*parts01[3]/tot01:.1f}%; largest sources "
           + ", ".join(f"{who} {100*v/tot01:.1f}%" for v, who in big01))
     if slow:
-        print(f"\nTuning ports {TAG}: K from one perturbed run a node against run0, less the "
+        print(f"\nTuning ports {TAG}: K from a pair of runs a node, +I and -I, less the "
               f"slow nodes' linear DC coupling (which the .noise carries), the preset's nodes "
-              f"held in the run of the node they are held to; df/dV of the node's own run "
+              f"held in the runs of the node they are held to; df/dV of the node's own pair "
               f"beside; S_v at the DC point:")
-        print(f"  {'node':34s} {'K MHz/V':>10s} {'own run MHz/V':>13s} {'S_v(1M) nV/rtHz':>16s} "
+        print(f"  {'node':34s} {'K MHz/V':>10s} {'own pair MHz/V':>14s} {'S_v(1M) nV/rtHz':>16s} "
               f"{'alone dBc/Hz':>13s}")
         for n in slow:
             sv = logi(fgrid, node_sv[n], 1e6)
-            print(f"  {n:34s} {K[n]/1e6:10.3f} {Ktot[n]/1e6:13.3f} {math.sqrt(sv)*1e9:16.3f} "
+            print(f"  {n:34s} {K[n]/1e6:10.3f} {Ktot[n]/1e6:14.3f} {math.sqrt(sv)*1e9:16.3f} "
                   f"{db(K[n]**2*sv/(2*1e12)):13.2f}")
         for q in sorted(quiet):
             if q in bench_quiet:

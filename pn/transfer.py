@@ -23,8 +23,8 @@ node into another) and each modulation frequency fm:
              third of I0 and must agree within 0.2 dB.
   predicted: one .ac at the DC operating point with a unit AC current at the port and
              the output sum_m K_m v(m), the chain of VCVS of the estimate's step_tune,
-             with K_m from the estimate's own runs (step_dc, step_preset, run0, one
-             perturbed run a slow node, partial_k).
+             with K_m from the estimate's own runs (step_dc, step_preset, a pair of
+             perturbed runs a slow node, partial_k).
 
 Printed: a table per port (measured and predicted Hz/uA with their phases, the ratio in
 dB and degrees, the node's swing, and what the + run alone would have read), the repeat,
@@ -315,7 +315,7 @@ def transfer(setup, want_ports, want_fm):
 
 def report(setup, ports, fms, rep, K, Ktot, f0, amp0, size, pred, res, t_start, cpu0):
     print(f"  run0: f0 {f0/1e9:.6f} GHz, differential peak {amp0*1e3:.1f} mV")
-    print(f"  K of the estimate (partial; df/dV of its own run beside), MHz/V: " + ", ".join(
+    print(f"  K of the estimate (partial; df/dV of its own pair beside), MHz/V: " + ", ".join(
         f"{n} {K[n]/1e6:.3f} ({Ktot[n]/1e6:.3f})" for n in E.slow_nodes(setup)))
     print(f"\nTransfer with the tank running {TAG}: frequency deviation per current at the "
           f"port, half the difference of a +I0 and a -I0 run; predicted: the estimate's "
