@@ -3,7 +3,7 @@
 network (design review R22, R25, R26).
 
     python3 pn/transfer.py pn/chunktank.toml [--corner ff] [--band 0] [--work DIR]
-                           [--port NAME ...] [--fm MHZ ...] [--jobs 3]
+                           [--port NAME ...] [--fm MHZ ...] [--jobs 3] [--measured DIR]
 
 For each port of the description's [transfer] table (a current into a node, or from one
 node into another) and each modulation frequency fm:
@@ -31,6 +31,11 @@ dB and degrees, the node's swing, and what the + run alone would have read), the
 and 'name = number' lines: largest_ratio_db (the largest |ratio| in dB over every point
 run), one largest_ratio_db_PORT a port, repeat_db (the repeat's difference). The cost:
 wall minutes and the user + system CPU minutes of the ngspice runs.
+
+--measured DIR reads the sine pairs from the work folder of an earlier run of the same
+circuit, corner and band (each pair's current must be the one sized now) and runs the
+preset, K and the prediction anew: the estimate's tuning-port term, once changed, is held
+to the same measurement without its 42 transients.
 
 Under signoff (SIGNOFF_DIR set) the corner, band, header and netlist come from the
 SIGNOFF_* variables and every file is written in $SIGNOFF_DIR, as for the estimate.
@@ -252,7 +257,41 @@ def select(setup, want_ports, want_fm):
     return ports, fms, rp
 
 
-def transfer(setup, want_ports, want_fm):
+class Done:
+    """A finished run read from a file, in place of a future."""
+    def __init__(self, plot):
+        self.plot = plot
+
+    def result(self):
+        return self.plot
+
+
+def reread(setup, folder, nm, i0, port, fm):
+    """The pair nm of an earlier run of the same description, corner and band, read from
+    its folder instead of run again (--measured): its current must be the one sized
+    here, within 1e-6, or the pair belongs to another circuit or setting."""
+    deck = os.path.join(folder, nm + "p.cir")
+    try:
+        text = open(deck).read()
+    except OSError as exc:
+        raise E.Fail(f"--measured: {deck}: {exc.strerror}") from exc
+    got = None
+    for line in text.splitlines():
+        if line.startswith("iinj "):
+            got = float(line.split("sin(0 ")[1].split()[0])
+    if got is None or abs(got - i0) > 1e-6 * abs(i0):
+        raise E.Fail(f"--measured: {deck}: I0 {got} A where this run sizes {i0:.9e} A "
+                     f"({port.name} at {fm_key(fm)} MHz): not the same circuit or setting")
+    plots = []
+    for sfx in ("p", "m"):
+        path = os.path.join(folder, nm + sfx + ".raw")
+        if not os.path.isfile(path):
+            raise E.Fail(f"--measured: {path} is missing")
+        plots.append(Done(E.load(path)[0]))
+    return (nm, i0, plots[0], plots[1])
+
+
+def transfer(setup, want_ports, want_fm, measured=None):
     t_start = time.time()
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     c = tcfg(setup)
@@ -285,6 +324,9 @@ def transfer(setup, want_ports, want_fm):
                 pts = [("", i0)] + ([("r", i0 / 3)] if rep == (p.name, fm) else [])
                 for tag, ii in pts:
                     nm = f"m{j}_{k}{tag}"
+                    if measured:
+                        runs[(p.name, fm, tag)] = reread(setup, measured, nm, ii, p, fm)
+                        continue
                     runs[(p.name, fm, tag)] = (nm, ii, pool.submit(run_mod, setup, nm + "p", p, ii,
                                                                    fm, ic0),
                                                pool.submit(run_mod, setup, nm + "m", p, -ii,
@@ -381,6 +423,10 @@ def main(argv=None):
     ap.add_argument("--work", default=None, help="work folder (outside signoff)")
     ap.add_argument("--port", action="append", default=[], help="only this port (repeatable)")
     ap.add_argument("--fm", action="append", default=[], help="only this fm in MHz (repeatable)")
+    ap.add_argument("--measured", default=None,
+                    help="read the sine pairs from this earlier work folder of the same "
+                         "circuit, corner and band instead of running them; the preset, K "
+                         "and the prediction are run anew")
     ap.add_argument("--jobs", default=os.environ.get("PN_JOBS", "3"),
                     help="ngspice runs at once (at most 3)")
     args = ap.parse_args(argv)
@@ -394,7 +440,7 @@ def main(argv=None):
     try:
         setup = E.Setup(args)
         try:
-            transfer(setup, args.port, args.fm)
+            transfer(setup, args.port, args.fm, args.measured)
         finally:
             E.stop_runs(setup)
     except (E.Fail, E.NL.NetlistError, E.RawError, KeyError, OSError) as exc:

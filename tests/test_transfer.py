@@ -116,6 +116,30 @@ def test_failed_run_fails(tmp_path, capsys, monkeypatch):
     assert "largest_ratio_db" not in out
 
 
+def test_measured_pairs_reread(tmp_path, capsys, monkeypatch):
+    """--measured reads the sine pairs of an earlier run instead of running them: the
+    same table; a pair that is missing there, or one run at another current, fails."""
+    code, out, err = run("rc.toml", tmp_path, capsys, monkeypatch)
+    assert code == 0, err
+    first = rows(out)
+    old = str(tmp_path / "work")
+    code, out, err = run("rc.toml", tmp_path / "again", capsys, monkeypatch, "--measured", old)
+    assert code == 0, err
+    again = rows(out)
+    assert sorted(again) == sorted(first)
+    for fm in first:
+        assert abs(again[fm][0] - first[fm][0]) <= 1e-9 * abs(first[fm][0])
+    assert not [f for f in os.listdir(tmp_path / "again" / "work") if f.startswith("m0_")]
+    os.remove(os.path.join(old, "m0_1m.raw"))
+    code, out, err = run("rc.toml", tmp_path / "gone", capsys, monkeypatch, "--measured", old)
+    assert code == 1 and "m0_1m.raw is missing" in err, err
+    deck = os.path.join(old, "m0_0p.cir")
+    text = open(deck).read()
+    open(deck, "w").write(re.sub(r"(iinj \S+ \S+ dc 0 sin\(0 )(\S+)", r"\g<1>1e-3", text))
+    code, out, err = run("rc.toml", tmp_path / "other", capsys, monkeypatch, "--measured", old)
+    assert code == 1 and "not the same circuit" in err, err
+
+
 def test_signoff_mode(tmp_path, capsys, monkeypatch):
     """As a signoff command bench: header and netlist from SIGNOFF_*; every deck includes
     them; everything is written in $SIGNOFF_DIR."""

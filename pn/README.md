@@ -19,10 +19,22 @@ architecture's ("The estimate (R5)").
    offset stays over `tol_mv` (2 mV). Every later run starts from the same `.ic`.
    `run0` runs the bench (EN high from t = 0, a kick at 1 ns) past `settle_ns` and
    on for the length of the injection train. It must be live and settled: at least 8 cycles and a swing that
-   moves less than 2% across the window, or the run fails. For each slow node m, one
-   more run adds a DC current into m (sized from the node's DC resistance, a `tf` at
-   the operating point, for about 10 mV; its preset shifted by that current's DC effect)
-   and gives K_m = df / dV_m, both measured over the same window.
+   moves less than 2% across the window, or the run fails. For each slow node m, a
+   pair of runs adds a DC current into m, +I in one and -I in the other (sized from the
+   node's DC resistance, a `tf` at the operating point, for about 10 mV; each run's
+   preset shifted by that current's DC effect); half the difference of the pair's
+   frequencies and node means (each over its own run's whole cycles) gives df and dV_m.
+   The partial K_m then solve df_j = sum_m K_m dV_jm over the pairs, with dV_jm the DC
+   coupling (the `.noise` of step 4 carries it with its frequency dependence), except
+   that VBV's pair holds the preset's nodes where they were and takes out what they
+   drift by in the window, measured.
+   Why a pair (make transfer, below): a single run against `run0` reads the frequency's
+   own drift in the window, about a kilohertz-scale difference from run to run, as part
+   of the step; at tt, low band the tail gate's K came out 94, 127 and 108 MHz/V at steps
+   of 1.5, 3 and 10 mV that way, and 125.5 and 125.8 MHz/V from pairs at 3 and 10 mV.
+   Why VBV's pair holds them: VBV moves them 0.94 V a volt at DC, so shifting them made
+   VBV's K the small difference of two large terms (12.7 MHz/V at ff, high band, where the
+   running tank shows under 1).
 2. **ISF of the fast nodes (second review, R8).** Two transients per fast node (+dq
    and -dq at every charge) and two per listed node pair (+dq at one node and -dq at
    the other at the same instant, and the reverse). Every run carries the same pulse
