@@ -139,16 +139,18 @@ bandswitch: extract
 # the tuning ports' transfer with the tank running against the estimate's tuning-port term
 # (outside CI, design review R22, R25, R26; benches/transfer.toml, pn/README.md): at ff, high
 # band and at tt, low band, one after the other, three ngspice runs at once (about 250
-# CPU-minutes and 90 minutes wall a run)
+# CPU-minutes and 90 to 130 minutes wall a run); pn/transfer.py --measured reads a run's
+# pairs again against a changed estimate (pn/README.md)
 .PHONY: transfer
 transfer: extract
 	signoff sim benches/transfer.toml transfer --corner ff --at band=0 --out build/transfer/ff_band0
 	signoff sim benches/transfer.toml transfer --corner tt --at band=1 --out build/transfer/tt_band1
 
 # the settled state (outside CI, design review R16; benches/settle.toml): func's circuit run
-# on to 30 us from the benches' preset state, at tt and ff in both bands, four at once (about
-# 150 minutes and under 1 GB a run); and func's window at maximum steps of 20, 10, 5 and
-# 2.5 ps at tt and ff, high band. The design notes hold what they gave.
+# on to 30 us from the benches' preset state, at tt and ff in both bands, four at once
+# (about 150 minutes and under 1 GB a run, on a machine with nothing else to run); and
+# func's window at maximum steps of 20, 10, 5 and 2.5 ps at tt and ff, high band. The
+# design notes hold what they gave.
 .PHONY: settle steps
 settle: extract
 	signoff sim benches/settle.toml settle --corner tt,ff --at band=0,1 -j 4 --out build/settle

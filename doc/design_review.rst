@@ -161,9 +161,11 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
        filter's R a quarter (3.1 kohm) with 143 pF, -117.48; the varactor's bias doubled
        (2.0 Mohm), -117.65; the pole at the window's foot (172 pF, 177 kHz at tt with Z),
        -118.02 dBc/Hz at ff, high band (``make pn CORNER=ff BAND=0`` at 2617de5,
-       extracted, estimate). What is left there is mostly the tank's own ISF, which reads
-       6.4 dB above the LC form at ff (AM-to-FM conversion, likely, not yet shown): the
-       next lever, not built.
+       extracted, estimate). With the estimate's K mended (R22) the same design reads
+       -117.95 there (CI at 48c9863): the margin is 2.95 dB, -118 missed by 0.05 dB after
+       three recorded attempts. What is left there is mostly the tank's own ISF, which
+       reads 6.4 dB above the LC form at ff (AM-to-FM conversion, likely, not yet shown):
+       the next lever, not built.
      - ``pn`` at every corner and band in ``signoff run`` (the share tables).
    * - R14
      - The phase-noise estimate costs close to half of CI (24 to 28 minutes wall a run).
@@ -189,13 +191,14 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
        in the time step (0.13% low against 2.5 ps).
      - project
      - Open: ``make steps`` and ``make settle`` are the make targets (outside CI); the
-       step check stands (func's 10 ps reads 0.12 to 0.13% low against 2.5 ps), the long
-       runs did not finish on this design (ngspice's memory grew past 10 GB and the
-       machine stopped them; design notes: "The settled state"), so the slow node's
-       cause is not found and the
-       benches do not read the settled state.
+       step check stands (func's 10 ps reads 0.12 to 0.13% low against 2.5 ps). The
+       long runs' memory is found and mended (ngspice's reset dropped the save list, so
+       they saved every node; design notes: "The long run's memory"), but no 30 us run
+       has ended on this design: beside CI they reached signoff's wall limit at about
+       40 of their 143 CPU-minutes. The slow node's cause is not found and the benches
+       do not read the settled state.
      - ``make steps`` at 2ed0850: tt 0.987113 to 0.991491 GHz, ff 0.934590 to 0.939201 GHz
-       from 20 to 2.5 ps.
+       from 20 to 2.5 ps; ``make settle`` at deb9f7b: four runs at once under 400 MB each.
    * - R17
      - Halving the tuning path does not reach -118 dBc/Hz at ff, high band.
      - project
@@ -236,12 +239,19 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
    * - R22
      - The tail filter's term reads about 0.5 dB low at ff, high band.
      - binding
-     - Open: ``make transfer`` (pn/transfer.py, benches/transfer.toml) measures the
-       tuning ports with the tank running; at ff, high band (24730d6) the tail gate and
-       the filter's chain read 0.7 to 1.1 dB above the estimate (over 1 dB at 4 and 8 MHz
-       on the chain), VBV far below it (pessimistic, under 0.1% of pn_1m), the varactor's
-       bias nodes within 0.17 dB. The estimate is not mended yet; tt, low band not run.
-     - The transfer table in pn/README.md; tests/test_transfer.py (known answers).
+     - Met at pn_1m's offset, open above 4 MHz. ``make transfer`` at ff, high band and
+       tt, low band found two faults of the estimate's K, both mended: one run against
+       run0 read the frequency's drift as part of the step (the tail gate's K scattered
+       94 to 127 MHz/V at tt, low band), now a pair of runs, +I and -I; VBV's run moved
+       the varactor's bias nodes with it, so its K was a difference of large terms, now
+       they are held. With both, every port but VBV agrees within 0.5 dB at 0.3 and 1
+       MHz at both points; at 4 and 8 MHz the filter's chain reads 1.3 to 1.8 dB above
+       the estimate and the tail gate 1.46 dB at 8 MHz at tt, low band (about 1% of L
+       there, by hand); VBV is off by 1 to 2.6 dB at 0.3 and 1 MHz and by more above,
+       under 0.1% of pn_1m (design notes: "The tuning ports held to the running tank").
+     - The transfer table in pn/README.md (measured at deb9f7b, predicted at feab907 with
+       ``pn/transfer.py --measured``); tests/test_transfer.py; tests/test_pn.py
+       (test_held_preset_node).
    * - R23
      - The budget used the K ratio, not the measured excess.
      - project
@@ -260,15 +270,17 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - project
      - The transfer check runs at 0.3, 1, 4 and 8 MHz; its known answers cover one and
        two poles below and above their corners.
-     - ``make transfer`` at ff, high band (pn/README.md); tests/test_transfer.py.
+     - ``make transfer`` at ff, high band and tt, low band (pn/README.md);
+       tests/test_transfer.py.
    * - R26
      - One sine run reads the bias network's drift as modulation.
      - project
      - A pair of runs from one preset with the sine's sign reversed, half their
        difference, whole cycles, 2 mV on the node, and a repeat at a third of the current.
-     - ``make transfer`` at ff, high band: repeat +0.077 dB; the + run alone beside the
-       pair (up to 1.6 dB apart on VBV); tests/test_transfer.py (a drift the pair
-       cancels).
+       The estimate's K now comes from pairs too (R22).
+     - ``make transfer``: repeat +0.084 dB (ff, high band) and -0.001 dB (tt, low band);
+       the + run alone beside the pair (1 to 14 dB apart on VBV at 4 and 8 MHz);
+       tests/test_transfer.py (a drift the pair cancels).
    * - R27
      - The filter's pole window excluded the filter as it stands.
      - project

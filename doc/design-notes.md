@@ -737,8 +737,51 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     285 MB a minute (a 3 us copy of the settle deck at tt, high band, 1.6 GB after 8
     minutes), which is what stopped every 30 us run so far (above, "The settled state"). Fix: the deck gives
     its save list again after the last `reset`; at deb9f7b the four runs of `make settle`
-    at once held 345 to 350 MB each, flat, 13 minutes in. Option interp, tried before,
+    at once held 345 to 350 MB each, flat, 13 minutes in, and under 400 MB at 40
+    CPU-minutes. None ended in this work: a run alone needs about 143 CPU-minutes (a 3 us
+    copy gave 2.1 us in 10 minutes), and beside CI and the transfer check the runs got
+    under half a core; the two low-band runs were stopped to give the cores back, and the
+    two high-band runs reached signoff's 150-minute wall limit at about 40 CPU-minutes.
+    benches/settle.toml now allows 300 minutes; `make settle` wants a machine of its own. Option interp, tried before,
     was not the cause and is gone. The CI benches that run on after the preset (push,
     bandswitch, func) also save every node after their `reset`; their runs are 1.25 us
     at most, so their memory stays bounded, but they write more than they read: a cost
     that CI's time can take back.
+63. **The tuning ports held to the running tank (design review R22, R25, R26).** `make
+    transfer` on the design of the tuning path's third attempt (extracted), its runs
+    started at deb9f7b, at ff, high band and tt, low band. Against the estimate as it
+    stood, the tail gate read 0.6 to 0.9 dB above it at ff, high band and 1.3 to 2.9 dB
+    at tt, low band, the filter's chain up to 1.75 and 7.15 dB. Two faults of the
+    estimate's K, each found on these runs and mended in pn/estimate.py:
+    - Drift read as a step. Each K came from one perturbed run against run0, and the
+      frequency drifts in the window by about as much from run to run as a small step
+      moves it. At tt, low band the tail gate's K read 94, 127 and 108 MHz/V at steps of
+      1.5, 3 and 10 mV: a difference of large terms (the run's own df/dV, 340 to 368
+      MHz/V, less the varactor's bias nodes' DC coupling through VBV, about 230), so a 4%
+      scatter became 30%. Fix: a pair of runs a node, +I and -I, half the difference, as
+      the transfer check does: 125.5 and 125.8 MHz/V at 3 and 10 mV. Six more settled
+      runs an estimate.
+    - VBV's K. Its run shifted the varactor's bias nodes by their DC coupling to VBV,
+      0.94 V a volt, so VBV's K was the small difference of two large terms: 9.5 to 12.7
+      MHz/V at ff, high band, where the running tank shows well under 1. Fix: VBV's pair
+      holds them where the preset put them and takes out what they drift by (about 0.17
+      mV over the window, measured over each run's own whole cycles): -1.2 MHz/V at ff,
+      -0.3 at tt, low band. A known-answer case (tests/cases/pn_held) holds a tank tuned
+      only through a preset node: K of its reference reads 0.00 of 197 MHz/V.
+    With both (feab907, `pn/transfer.py --measured` on the same pairs; pn/README.md has
+    the table): at 0.3 and 1 MHz every port but VBV within 0.5 dB at both points; at 4
+    and 8 MHz the filter's chain 1.3 to 1.8 dB above the estimate (the current drawn from
+    VBT moves the PMOS-mirrored group, VB, VBBUF and VBMID, which the estimate does not
+    all hold as slow nodes; adding them fixed 4 MHz and broke 8 MHz, so it is not
+    taken), the tail gate 1.46 dB at 8 MHz at tt, low band; VBV 1 to 2.6 dB off at 0.3
+    and 1 MHz and far off at 4 and 8 MHz, where the tank moves under 1 kHz a uA and the
+    reading has no 1 dB to give. So R22 stands met at pn_1m's offset and open above 4
+    MHz, where by hand those terms are about 1% of L.
+    pn_1m with the mended estimate (CI at 48c9863, extracted): tt -123.71 / -126.23, ss
+    -124.92 / -129.26, ff -117.95 / -122.12 dBc/Hz (high / low band), against -123.67 /
+    -126.37, -124.91 / -129.28 and -118.02 / -122.18 before. The tail gate's term at tt,
+    low band rose with its K (108 to 126 MHz/V, +1.4 dB on that term, 0.14 dB on the
+    total); at ff, high band the figure moved 0.07 dB. So -118 at ff, high band, which the
+    third attempt reached by 0.02 dB as the estimate then read, is missed by 0.05 dB as it
+    reads now: after three recorded attempts (above) the best figure is -117.95 dBc/Hz,
+    2.95 dB inside the limit of -115.

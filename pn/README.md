@@ -341,7 +341,7 @@ current injected at the port, and prints it beside what the estimate's network p
   tank, the preset's offset, a swing out of 1 to 3 mV or a repeat over 0.2 dB exits
   non-zero.
 - **Cost.** 42 transients a run (5 ports, 4 fm, a pair each, and the repeat's pair), 2 to
-  6 us each at 20 ps steps, and the estimate's 9 settled runs: about 145 us of the
+  6 us each at 20 ps steps, and the estimate's 15 settled runs (K from pairs): about 145 us of the
   extracted core, about 250 CPU-minutes at 1.7 a microsecond, at most three ngspice runs
   at once. One pair a point is the least the method allows: a run alone reads the drift.
 
@@ -367,39 +367,58 @@ the tool; under signoff every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 
 ### Product (make transfer)
 
-`signoff sim benches/transfer.toml transfer --corner ff --at band=0` on the extracted core
-of 24730d6 (the filter of 12.4 kohm and 57 pF and the 1 Mohm varactor bias, before the
-tuning path's attempts; design notes: "pn_1m toward -118 dBc/Hz at ff, high band"):
-measured against predicted, ratio in dB (phase in degrees), each node swinging 2.0 to
-2.1 mV. 181 minutes wall and 222 CPU-minutes (user + system) of 54 ngspice runs, on a
-machine busy with other runs.
+The design of the tuning path's third attempt (the filter of 3.1 kohm and 172 pF, the 2.0
+Mohm varactor bias; design notes: "pn_1m toward -118 dBc/Hz at ff, high band"), extracted.
+Measured: `make transfer`'s two signoff runs, started at deb9f7b, at ff, high band and at
+tt, low band (54 ngspice runs each; tt: 132 minutes wall and 223 CPU-minutes, user +
+system, on a machine busy with CI and long runs). Every node swung 2.0 to 2.1 mV; the
+repeat at a third of the current (tail gate, 1 MHz) read +0.084 dB (ff, 0) and -0.001
+dB (tt, 1). Predicted: the estimate at feab907 (K from pairs, VBV's pair holding the
+preset's nodes; design notes: "The tuning ports held to the running tank"), through
+`python3 pn/transfer.py pn/chunktank.toml --corner C --band B --measured DIR`, which
+reads those runs' sine pairs again and runs the preset, K and the prediction anew (18
+runs, 11 CPU-minutes). Ratio measured over predicted in dB (phase in degrees); misses of
+1 dB in bold.
 
 | corner, band | port | 0.3 MHz | 1 MHz | 4 MHz | 8 MHz |
 |---|---|---|---|---|---|
-| ff, 0 | tail gate | +0.66 (+1.2) | +0.71 (-0.4) | +0.79 (-3.8) | +0.99 (-9.7) |
-| | filter's chain (VBT to the tail gate) | +0.66 (+1.2) | +0.74 (-0.3) | **+1.13** (-5.5) | **+1.03** (-17.5) |
-| | VBV | -0.76 (-26.8) | **-4.29** (-66.3) | **-16.32** (-129.1) | **-26.11** (-176.1) |
-| | SP | -0.06 (+0.3) | +0.01 (+0.1) | +0.06 (+0.5) | +0.17 (+0.3) |
-| | SN | -0.12 (+1.1) | -0.03 (+0.4) | +0.04 (+0.9) | +0.14 (+1.1) |
-| tt, 1 | every port | not run | | | |
+| ff, 0 | tail gate | +0.40 (+0.1) | +0.38 (-0.8) | +0.48 (-3.5) | +0.72 (-9.5) |
+| | filter's chain (VBT to the tail gate) | +0.42 (+0.2) | +0.48 (-0.4) | **+1.58** (-9.4) | **+1.30** (-34.5) |
+| | VBV | +0.18 (+4.5) | **-1.14** (+14.5) | **-12.33** (-29.3) | **-30.03** (-124.4) |
+| | SP | -0.10 (+0.6) | -0.05 (+0.3) | +0.05 (+0.6) | +0.18 (+0.4) |
+| | SN | -0.13 (+0.8) | -0.03 (+0.4) | +0.03 (+1.1) | +0.15 (+1.4) |
+| tt, 1 | tail gate | +0.05 (+7.4) | -0.01 (+2.9) | +0.57 (+3.6) | **+1.46** (-0.3) |
+| | filter's chain | +0.20 (+8.4) | +0.43 (+4.9) | **+1.82** (-2.0) | **+1.52** (-14.1) |
+| | VBV | **-2.56** (-32.6) | -0.79 (+9.1) | **-9.65** (-54.2) | **-15.22** (-159.2) |
+| | SP | -0.30 (+0.0) | -0.28 (-0.2) | -0.28 (-0.0) | -0.24 (-0.1) |
+| | SN | -0.13 (-1.4) | -0.20 (-0.6) | -0.19 (+0.5) | -0.14 (+0.8) |
 
-Repeat at a third of the current (tail gate, 1 MHz): ff, 0: +0.077 dB. tt, 1: not run
-(started, and stopped so that CI's runs had the machine; `make transfer` runs it).
+The same measured pairs against the estimate as it stood before (deb9f7b: one perturbed
+run a node against run0): tail gate +0.59 to +0.93 dB (ff, 0) and +1.28 to +2.86 dB
+(tt, 1); filter's chain +0.63 to +1.75 and +1.71 to +7.15 dB; VBV at ff, 0 -1.70 dB at 1
+MHz (at 24730d6, before VBV's pair held the preset's nodes, -4.29).
 
 What it shows, with the misses in bold:
-- The varactor's bias nodes agree within 0.17 dB at every fm.
-- The tail gate and the filter's chain read 0.7 to 1.1 dB above the estimate, as R22's
-  long transients and sine runs had it (about 0.5 dB): the estimate's tuning term through
-  the tail gate is low by that much at ff, high band, over 1 dB at 4 and 8 MHz on the
-  filter's chain. Not mended yet. On the design as it stands (the filter's rppd and the
-  IREF leg 19% of pn_1m at ff, high band), 1 dB on those terms is about 0.2 dB on the
-  total.
-- VBV's transfer falls far faster than the estimate's: the estimate's partial K of VBV
-  (12.7 MHz/V, with SP and SN held) predicts 1.3e4 Hz/uA at 8 MHz where the running
-  tank gives 662 Hz/uA, about 0.6 MHz/V of direct effect. The estimate over-reads this
-  port, so its VBV terms are pessimistic; they are under 0.1% of pn_1m (the bias block's
-  VBV filter). Why the settled K run reads VBV's direct effect 20 times too large is not
-  found yet.
+- At 0.3 and 1 MHz every port but VBV agrees within 0.5 dB at both points, so the
+  estimate's tuning-port term at pn_1m's offset is held to the running tank.
+- At 4 and 8 MHz the filter's chain reads 1.3 to 1.8 dB above the estimate at both
+  points, and the tail gate 1.46 dB at 8 MHz at tt, low band: there the current drawn
+  from VBT moves the whole PMOS-mirrored group (VB, VBBUF, VBMID; at tt, low band, 4 MHz,
+  the .ac puts VB at 1.86 mV a uA against the tail gate's 0.13), and the estimate has
+  only VB of them among its slow nodes. A trial with VBT, VBBUF and VBMID added as slow
+  nodes (their pairs read -9.2, -0.86 and -0.11 MHz/V) brought the chain within 0.6 dB
+  up to 4 MHz at tt, low band, but read -2.42 dB and 46 degrees off at 8 MHz; it is not
+  taken. Not mended. By hand: above the filter's pole that noise falls as 1/df^4 against
+  the ISF's 1/df^2, so the filter's rppd and the IREF leg, about 19% of L at 1 MHz (ff,
+  high band), are about 1% at 4 MHz, and 1.8 dB on them is a few hundredths of a dB on L.
+- VBV is the estimate high at 4 and 8 MHz and off by 1 to 2.6 dB at 0.3 and 1 MHz: its
+  path to the tank is the 2 Mohm bias line into SP and SN, whose node capacitance (the
+  varactor's) the .ac takes at the DC operating point, not averaged over the swing. Its
+  direct K is now under 1.2 MHz/V (it read 12.7 before). At 4 and 8 MHz the tank moves
+  0.04 to 0.8 kHz a uA, where the + run alone reads 1 to 14 dB off the pair: the drift
+  is of the signal's size, so the reading there is not held to 1 dB. VBV's terms are under
+  0.1% of pn_1m.
+- The varactor's bias nodes agree within 0.3 dB at every fm.
 
 ## Limits
 
