@@ -33,7 +33,7 @@ one instance (`make extract`, layout/merge.py), the coil and the bias block as s
 The core: 380 x 771 um (the tail filter's 172 pF of MIM is 114,264 um^2 of it), the kit's
 DRC clean, signoff's LVS a match (signoff/core.toml).
 
-The last whole run: `.ci/run` on a clean clone of 0aee0f7 with an empty HOME
+The last whole run: `.ci/run` on a clean clone of 48c9863 with an empty HOME
 (2026-12-25): green; signoff/chunktank.toml SIGNOFF OPEN, with only the two items of
 signoff/pending open (pushing_step, and the model's planted fault, which stops the tank at
 ss instead of failing model_agreement); signoff/core.toml SIGNOFF PASS (DRC, LVS,
@@ -54,7 +54,7 @@ spec/values.csv):
 | oscillation frequency, low band, Vtune 0.6 V (`function_freq_lo`, func) | at least 0.776, at most 0.824 | 0.815 GHz | tt band=1 | 1 | transistors | met |
 | differential peak at the transistor divide-by-two input, Vtune 0.6 V, each band (`function_swing_tt`, func) | at least 250 | 527.25 mV | tt band=1 | 2, 527.25 to 530.31 | transistors | met |
 | least differential peak at the divide-by-two input over Vtune 0.1 to 1.1 V, each band, every corner (`swing`, tune) | at least 250 | 350.5 mV | ff band=0 | 6, 350.5 to 516.85 | transistors | met |
-| phase noise at 1 MHz offset, Vtune 0.6 V, each band, extracted (estimate) (`pn_1m`, pn) | at most -115 | -118.02 dBc/Hz | ff band=0 | 6, -129.28 to -118.02 | estimate on the transistors | met |
+| phase noise at 1 MHz offset, Vtune 0.6 V, each band, extracted (estimate) (`pn_1m`, pn) | at most -115 | -117.95 dBc/Hz | ff band=0 | 6, -129.26 to -117.95 | estimate on the transistors | met |
 | high band reaches down to 0.97 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted (`cover_hi_bottom`, tune) | at most 0.97 | 0.87365 GHz | ff band=0 | 3, 0.84792 to 0.87365 | transistors | met |
 | high band reaches up to 1.03 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted (`cover_hi_top`, tune) | at least 1.03 | 1.1212 GHz | ss band=0 | 3, 1.1212 to 1.154 | transistors | met |
 | low band reaches down to 0.776 GHz over Vtune 0.1 to 1.1 V, untrimmed, extracted (`cover_lo_bottom`, tune) | at most 0.776 | 0.75189 GHz | ff band=1 | 3, 0.71259 to 0.75189 | transistors | met |
@@ -65,40 +65,45 @@ spec/values.csv):
 | supply pushing \|df/dVDD\| at Vtune 0.6 V, each band, transistors (`pushing`, push) | at most 40 | 21.407 MHz/V | ff band=0 | 6, 2.0587 to 21.407 | transistors | met |
 | power of core, buffer and mirror, bench current included, transistors (`power`, func) | at most 6.2 | 4.2982 mW | tt band=1 | 2, 2.9863 to 4.2982 | transistors | met |
 | model frequency at Vtune 0.225, 0.475, 0.975 V against the extracted transistors (`model_agreement`, model) | at most 1 | 0.91197 % | ff band=0 | 6, 0.12726 to 0.91197 | model against the transistors | met |
-| phase noise at 1 MHz offset at typical (estimate) (`pn_1m_stretch`, pn) | at most -122 | -123.67 dBc/Hz | tt band=0 | 2, -126.37 to -123.67 | estimate on the transistors | met (stretch, gates nothing) |
-| 1/f^3 corner of the phase noise (estimate) (`flicker_corner_stretch`, pn) | at most 100 | 3.67 kHz | ss band=0 | 6, 2.48 to 3.67 | estimate on the transistors | met (stretch, gates nothing) |
-| frequency shift 1 us after a 60 mV supply step while running, Vtune 0.6 V (second review, case 2) (`pushing_step`, push) | at most 40 | 533.98 MHz/V | tt band=0 | 6, 180.72 to 533.98 | transistors | missed; pending: second review, case 2: 178 to 520 MHz/V 1 us after a 60 mV supply step (push on the extracted core, worst at tt, high band; CI at 6ec04d9), against 40; on the schematic 176 to 605 MHz/V. Three recorded attempts (design notes: "A 60 mV supply step moves the frequency", "Supply-step pushing, attempt 2", "attempt 3"): 1, cause found, the varactor's 1 Mohm bias takes about 20 us to pull back what its coupling capacitors carry (608 MHz/V); 2, bias 200 kohm: 511 MHz/V, and 40 would need 19 kohm, -117.5 dBc/Hz a resistor; 3, varactor gates on a node that follows the tank's common mode: 82.6 MHz/V (best figure), with a 4.5 kHz pole in the tuning path and 12% less swing, reverted. Not met with the tap at VDD and Vtune referred to ground as the specification fixes them |
+| phase noise at 1 MHz offset at typical (estimate) (`pn_1m_stretch`, pn) | at most -122 | -123.71 dBc/Hz | tt band=0 | 2, -126.23 to -123.71 | estimate on the transistors | met (stretch, gates nothing) |
+| 1/f^3 corner of the phase noise (estimate) (`flicker_corner_stretch`, pn) | at most 100 | 3.73 kHz | ss band=1 | 6, 2.44 to 3.73 | estimate on the transistors | met (stretch, gates nothing) |
+| frequency shift 1 us after a 60 mV supply step while running, Vtune 0.6 V (second review, case 2) (`pushing_step`, push) | at most 40 | 533.98 MHz/V | tt band=0 | 6, 180.72 to 533.98 | transistors | missed; pending: second review, case 2: 181 to 534 MHz/V 1 us after a 60 mV supply step (push on the extracted core, worst at tt, high band; CI at 0aee0f7, the varactor's bias at 2.0 Mohm; 178 to 520 at 6ec04d9 with 1.02 Mohm), against 40; on the schematic 176 to 605 MHz/V. Three recorded attempts (design notes: "A 60 mV supply step moves the frequency", "Supply-step pushing, attempt 2", "attempt 3"): 1, cause found, the varactor's 1 Mohm bias takes about 20 us to pull back what its coupling capacitors carry (608 MHz/V); 2, bias 200 kohm: 511 MHz/V, and 40 would need 19 kohm, -117.5 dBc/Hz a resistor; 3, varactor gates on a node that follows the tank's common mode: 82.6 MHz/V (best figure), with a 4.5 kHz pole in the tuning path and 12% less swing, reverted. Not met with the tap at VDD and Vtune referred to ground as the specification fixes them |
 | supply current with EN = 0, IREF included, the divide-by-two load on its own supply, from a transient (second review, R10) (`standby_current`, standby) | at most 0.3 | 0.2432 mA | ff band=1 | 6, 0.2382 to 0.2432 | transistors | met |
 | largest differential peak after EN rises over the final one (design review R6) (`startup_overshoot`, startup) | at most 1.05 | 1 x | ss band=1 sample 7 | 8, 0.9999 to 1 | transistors | met |
 | oscillation frequency, high band, Vtune 0.6 V, each of 8 mismatch samples (`function_freq_hi_mc`, func) | at least 0.97, at most 1.03 | 0.98772 GHz | tt band=0 sample 6 | 8, 0.98772 to 0.99401 | transistors | met |
 | oscillation frequency, low band, Vtune 0.6 V, each of 8 mismatch samples (`function_freq_lo_mc`, func) | at least 0.776, at most 0.824 | 0.81728 GHz | tt band=1 sample 1 | 8, 0.81349 to 0.81728 | transistors | met |
 | differential peak at the divide-by-two input, Vtune 0.6 V, each band, each of 8 mismatch samples (`function_swing_mc`, func) | at least 250 | 523.14 mV | tt band=1 sample 2 | 16, 523.14 to 548.59 | transistors | met |
 
-Phase noise at 1 MHz (estimate, extracted): tt -123.67 / -126.37, ss -124.91 / -129.28,
-ff -118.02 / -122.18 dBc/Hz (high / low band): -118 or better at every corner and band
-(design notes: "pn_1m toward -118 dBc/Hz at ff, high band"). The transfer check with the
-tank running puts the estimate's tail-gate terms 0.7 to 1.1 dB low at ff, high band
-(pn/README.md), about 0.2 dB on that point's total. Against the run before the tuning
-path's change (CI at e98e2ff: -115.75 at ff, high band) every other row keeps its margin
-but two by a hair: standby_current 0.2432 mA against 0.24311, model_agreement 0.912%
-against 0.910%. pushing_step stays missed (three attempts in the design notes;
-signoff/pending), a little worse with the 2 Mohm varactor bias (534 MHz/V against 520).
+Phase noise at 1 MHz (estimate, extracted, the estimate's K from pairs of runs): tt
+-123.71 / -126.23, ss -124.92 / -129.26, ff -117.95 / -122.12 dBc/Hz (high / low band).
+The transfer check with the tank running holds the estimate's tuning-port terms within
+0.5 dB at 0.3 and 1 MHz at ff, high band and tt, low band, and finds them 1.3 to 1.8 dB low
+at 4 and 8 MHz on the filter's chain (pn/README.md, "The tuning ports with the tank
+running"). -118, 3 dB inside the limit, is missed at ff, high band by 0.05 dB after three
+recorded attempts (design notes: "pn_1m toward -118 dBc/Hz at ff, high band" and "The
+tuning ports held to the running tank"; before the estimate's K was mended the same design
+read -118.02). Against the run before the tuning path's change (CI at e98e2ff: -115.75 at
+ff, high band) every other row keeps its margin but two by a hair: standby_current 0.2432
+mA against 0.24311, model_agreement 0.912% against 0.910%. pushing_step stays missed
+(three attempts in the design notes; signoff/pending), a little worse with the 2 Mohm
+varactor bias (534 MHz/V against 520).
 
 The datasheet (doc/datasheet.md and doc/img/ds_*.png, written by `make datasheet`) is not
 in this tree: the one generated from the run of e98e2ff described the design before the
 tuning path's change (a 12.4 kohm, 57 pF filter and a 1 Mohm varactor bias) and named that
 run by a folder of the machine it ran on, so it was removed; it is in the history at
 e216f25. `make datasheet` cannot write it for this design until `make settle`'s four 30 us
-runs exist (they did not finish: design notes, "The settled state") and `make bandswitch`
-has run on it.
+runs and `make bandswitch` have run on it: no 30 us run has ended yet (design notes: "The
+long run's memory"; about 150 minutes a run on a machine with nothing else to run).
 
-CI's time: 7581 s (126 minutes) wall for .ci/run at 0aee0f7 while the machine also ran the
-transfer check, long settling runs and phase-noise attempts (8 cores, load 13 to 30); its
-CPU time was not read (.ci/run read bash's times in a subshell and printed 0.0; mended
-after this run; design notes: "CI printed 0.0 CPU-minutes"). What dominates: signoff/chunktank.toml's spec, 4880 s,
-with its six phase-noise estimates (33 to 44 minutes wall each, three ngspice runs at once);
-then its faults, 606 s; pytest 153 s. The last run with nothing else on the machine (670f89e)
-took 67 minutes and 399 CPU-minutes, within the 120-minute limit and over the 30 aimed at.
+CI's time: 5239 s (87 minutes) wall and 481.6 CPU-minutes (user plus system, as .ci/run
+prints them) for .ci/run at 48c9863, while the machine (8 cores) also ran the transfer
+check and long settle runs; the landing of 8f1deb1 took 4188 s. What dominates:
+signoff/chunktank.toml's spec, 3995 s, with its six phase-noise estimates (31 to 37
+minutes wall each, three ngspice runs at once, 28 to 34 runs each since K comes from
+pairs); then its faults, 513 s; pytest 67 s. Within the 120-minute limit on 8 cores and
+over the 30 minutes and 200 CPU-minutes aimed at; at 481.6 CPU-minutes a 2-core machine
+would need about 4 hours, over the limit: the estimate's cost (its own issue) is the lever.
 
 ## Commands
 
