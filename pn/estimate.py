@@ -407,8 +407,9 @@ def held(setup, m, j):
     what the running tank shows (make transfer); held, their DC coupling is left to the
     .noise network, which carries it with its frequency dependence, and what they drift
     by in the run is measured and taken out (coupling). Every other run shifts them by
-    their DC coupling, which is weak, so that the shift the swing gives them at once (a
-    tail-gate step moves their mean) stays in that node's own K."""
+    their DC coupling (the tail gate's is 0.5 V a volt, through VBT and VBV), so that the
+    shift the swing gives them at once (a tail-gate step moves their mean) stays in that
+    node's own K; the pair (k_pair) keeps that difference of terms from scattering."""
     nodes, ref = preset_cfg(setup)
     return j == ref and m in nodes
 
@@ -417,7 +418,7 @@ def coupling(setup, nodes, runs, rtf, di):
     """dV_jm: the shift of node m in the perturbed run of node j. A node that the run
     starts shifted holds its DC coupling over the window (the .ic and the current put it
     there); a held node's shift is what it drifted by, measured over the run's whole
-    cycles (about 0.1 mV as VBV's step leaks through the bias resistor)."""
+    cycles (about 0.2 mV as VBV's step leaks through the bias resistor)."""
     return np.array([[runs[j][1][i] if held(setup, m, j) else rtf[(m, j)] * di[j]
                       for i, m in enumerate(nodes)] for j in nodes])
 
@@ -458,10 +459,9 @@ def submit_k(setup, pool, slow, rdc, rtf, ic0, save):
     return futs, di
 
 
-def solve_k(setup, plot0, futs, slow, rtf, di):
+def solve_k(setup, futs, slow, rtf, di):
     """K_m (partial_k) and, beside it, df/dV_m of node m's own pair (the nodes it holds
-    held, the others moved by their DC coupling). plot0 (run0) is not needed: each pair is
-    its own reference."""
+    held, the others moved by their DC coupling); each pair is its own reference."""
     runs = {n: k_pair(setup, futs[n][0].result(), futs[n][1].result(), n, slow,
                       f"k{j} ({n})") for j, n in enumerate(slow)}
     K, _cond = partial_k(setup, slow, runs, rtf, di) if slow else ({}, 0.0)
@@ -910,7 +910,7 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
             raise Fail(f"run0: the preset leaves " + ", ".join(
                 f"{n} {v*1e3:+.2f} mV" for n, v in bad.items()) +
                 f" from {pref} on average (over {tol*1e3:g} mV)")
-    K, Ktot = solve_k(setup, plot0, futs, slow, rtf, di)
+    K, Ktot = solve_k(setup, futs, slow, rtf, di)
     fut_tune = pool.submit(step_tune, setup, devices_all, K) if slow else None
     ref = plot0
     ph = phases_at(setup, ref, times)

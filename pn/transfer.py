@@ -266,7 +266,7 @@ class Done:
         return self.plot
 
 
-def reread(setup, folder, nm, i0, port, fm):
+def reread(folder, nm, i0, port, fm):
     """The pair nm of an earlier run of the same description, corner and band, read from
     its folder instead of run again (--measured): its current must be the one sized
     here, within 1e-6, or the pair belongs to another circuit or setting."""
@@ -325,7 +325,7 @@ def transfer(setup, want_ports, want_fm, measured=None):
                 for tag, ii in pts:
                     nm = f"m{j}_{k}{tag}"
                     if measured:
-                        runs[(p.name, fm, tag)] = reread(setup, measured, nm, ii, p, fm)
+                        runs[(p.name, fm, tag)] = reread(measured, nm, ii, p, fm)
                         continue
                     runs[(p.name, fm, tag)] = (nm, ii, pool.submit(run_mod, setup, nm + "p", p, ii,
                                                                    fm, ic0),
@@ -343,7 +343,7 @@ def transfer(setup, want_ports, want_fm, measured=None):
                 raise E.Fail("run0: the preset leaves " + ", ".join(
                     f"{n} {v*1e3:+.2f} mV" for n, v in bad.items()) +
                     f" from {pref} on average (over {tol*1e3:g} mV)")
-        K, Ktot = E.solve_k(setup, plot0, futk, slow, rtf, di)
+        K, Ktot = E.solve_k(setup, futk, slow, rtf, di)
         pred = step_ac(setup, "predict", ports, fms, K)
         res = {}
         for key, (nm, ii, fp, fmn) in runs.items():
