@@ -195,8 +195,12 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
        long runs' memory is found and mended (ngspice's reset dropped the save list, so
        they saved every node; design notes: "The long run's memory"), but no 30 us run
        has ended on this design: beside CI they reached signoff's wall limit at about
-       40 of their 143 CPU-minutes. The slow node's cause is not found and the benches
-       do not read the settled state.
+       40 of their 143 CPU-minutes. A 10 us copy of the deck (tt, high band) finds the
+       slow node: the varactor's bias nodes, which the preset starts where their
+       resistors carry no current, leave VBV at about 0.2 mV/us and carry the frequency
+       down 0.17% in 9.7 us (design notes: "The slow node is the varactor's bias"). The
+       preset's mend (no net current into the node) is not built; the benches do not
+       read the settled state.
      - ``make steps`` at 2ed0850: tt 0.987113 to 0.991491 GHz, ff 0.934590 to 0.939201 GHz
        from 20 to 2.5 ps; ``make settle`` at deb9f7b: four runs at once under 400 MB each.
    * - R17

@@ -785,3 +785,34 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     third attempt reached by 0.02 dB as the estimate then read, is missed by 0.05 dB as it
     reads now: after three recorded attempts (above) the best figure is -117.95 dBc/Hz,
     2.95 dB inside the limit of -115.
+64. **The slow node is the varactor's bias (design review R16).** A copy of `make settle`'s
+    deck for tt, high band (the deck as signoff assembled it at deb9f7b, the extracted
+    core, Vtune 0.6 V), its run cut to 10 us and run by hand beside CI, windows of 200
+    cycles from each start:
+
+    | from | f (GHz) | VBV (mV) | SP - VBV (uV) | SN - VBV (uV) | tail gate (mV) |
+    |---|---|---|---|---|---|
+    | 150 ns | 0.987090 | 282.992 | -14 | -33 | 418.818 |
+    | 1 us | 0.986909 | 282.993 | -234 | -283 | 418.570 |
+    | 2 us | 0.986719 | 282.979 | -491 | -524 | 418.442 |
+    | 4 us | 0.986349 | 282.914 | -915 | -954 | 418.385 |
+    | 6 us | 0.985989 | 282.824 | -1313 | -1354 | 418.379 |
+    | 8 us | 0.985639 | 282.719 | -1679 | -1736 | 418.379 |
+    | 9.7 us | 0.985396 | 282.625 | -1917 | -1984 | 418.379 |
+
+    The tail gate settles within 3 us (its filter) and VBV moves 0.37 mV; the varactor's
+    bias nodes leave VBV at 0.26 mV/us at first and 0.15 mV/us by 9 us, and the
+    frequency follows them: -1.69 MHz to 9.7 us against K of SP and SN, about 2 x 426
+    MHz/V x -1.95 mV = -1.66 MHz by hand. So the slow node is the varactor's bias, and the
+    cause is the preset's criterion: it starts SP and SN where their bias resistors carry
+    no current on average, but while the tank runs the nodes carry a net current of a
+    few nA (0.2 mV/us on about 20 pF), whose source (the varactor's gate current, about
+    12 nA from VTUNE, or the swing's rectification) is not yet told apart, so their
+    running level lies some millivolts below VBV and they take tens of microseconds (2
+    Mohm) to reach it. The drift slows by about 1.7 over 8 us; with that decay (about 15
+    to 25 us) the settled frequency lies about 3 MHz (0.3%) under 9.7 us's, about 0.5%
+    under func's window, as 9a7ba5f's 28 us run had it (0.98716 to 0.98357 GHz, still
+    falling). The mend is the preset's: hold each node's mean rate of change to zero over
+    the window (no net current into it), not its resistor's current; it moves every
+    bench's frequency by about half a percent, so it comes with a whole run of the
+    coverage, model and pushing rows. Not built in this work.
