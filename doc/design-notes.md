@@ -802,8 +802,9 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
 
     The tail gate settles within 3 us (its filter) and VBV moves 0.37 mV; the varactor's
     bias nodes leave VBV at 0.26 mV/us at first and 0.15 mV/us by 9 us, and the
-    frequency follows them: -1.69 MHz to 9.7 us against K of SP and SN, about 2 x 426
-    MHz/V x -1.95 mV = -1.66 MHz by hand. So the slow node is the varactor's bias, and the
+    frequency follows them: -1.69 MHz to 9.7 us, against -1.79 MHz by hand from the
+    estimate's K at this point (CI at 48c9863: SP 378 and SN 380 MHz/V, each node down
+    about 2.3 mV with VBV's 0.37; the tail gate 114 MHz/V, down 0.44 mV). So the slow node is the varactor's bias, and the
     cause is the preset's criterion: it starts SP and SN where their bias resistors carry
     no current on average, but while the tank runs the nodes carry a net current of a
     few nA (0.2 mV/us on about 20 pF), whose source (the varactor's gate current, about
