@@ -810,10 +810,12 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     few nA (0.2 mV/us on about 20 pF), whose source (the varactor's gate current, about
     12 nA from VTUNE, or the swing's rectification) is not yet told apart, so their
     running level lies some millivolts below VBV and they take tens of microseconds (2
-    Mohm) to reach it. The drift slows by about 1.7 over 8 us; with that decay (about 15
-    to 25 us) the settled frequency lies about 3 MHz (0.3%) under 9.7 us's, about 0.5%
-    under func's window, as 9a7ba5f's 28 us run had it (0.98716 to 0.98357 GHz, still
-    falling). The mend is the preset's: hold each node's mean rate of change to zero over
+    Mohm) to reach it. A line through the drift rate against the offset (0.26 mV/us near
+    0, 0.14 mV/us at -1.9 mV) puts that level about 4 mV under VBV, reached with a time
+    constant of about 15 us: by that extrapolation, not a run, the settled frequency lies
+    about 1.5 MHz under 9.7 us's and about 3 MHz (0.3%) under func's window. (9a7ba5f's
+    28 us run, on the design before the tuning path's change, fell 0.36% and was still
+    falling.) The mend is the preset's: hold each node's mean rate of change to zero over
     the window (no net current into it), not its resistor's current; it moves every
-    bench's frequency by about half a percent, so it comes with a whole run of the
+    bench's frequency by about 0.3%, so it comes with a whole run of the
     coverage, model and pushing rows. Not built in this work.
