@@ -96,14 +96,14 @@ e216f25. `make datasheet` cannot write it for this design until `make settle`'s 
 runs and `make bandswitch` have run on it: no 30 us run has ended yet (design notes: "The
 long run's memory"; about 150 minutes a run on a machine with nothing else to run).
 
-CI's time: 5239 s (87 minutes) wall and 481.6 CPU-minutes (user plus system, as .ci/run
-prints them) for .ci/run at 48c9863, while the machine (8 cores) also ran the transfer
-check and long settle runs; the landing of 8f1deb1 took 4188 s. What dominates:
-signoff/chunktank.toml's spec, 3995 s, with its six phase-noise estimates (31 to 37
-minutes wall each, three ngspice runs at once, 28 to 34 runs each since K comes from
-pairs); then its faults, 513 s; pytest 67 s. Within the 120-minute limit on 8 cores and
-over the 30 minutes and 200 CPU-minutes aimed at; at 481.6 CPU-minutes a 2-core machine
-would need about 4 hours, over the limit: the estimate's cost (its own issue) is the lever.
+CI's time: 4481 s (75 minutes) wall and 507.9 CPU-minutes (user plus system, as .ci/run
+prints them) for .ci/run on a clean clone of 48bff5a with an empty HOME, with nothing else
+on the machine (8 cores); the run of 48c9863, beside the transfer check, took 5239 s and
+481.6 CPU-minutes, with the same figures. What dominates: signoff/chunktank.toml's spec,
+3286 s, with its six phase-noise estimates (three ngspice runs at once each, 28 to 34 runs
+each since K comes from pairs); then its faults, 492 s; pytest 75 s. Within the 120-minute
+limit on 8 cores and over the 30 minutes and 200 CPU-minutes aimed at; at 508 CPU-minutes a
+2-core machine would need over 4 hours: the estimate's cost (its own issue) is the lever.
 
 ## Commands
 
