@@ -40,7 +40,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import osc  # noqa: E402
+import settled as SR  # noqa: E402
 
 GENERATOR = "doc/datasheet.py"
 PLOTS = ["ds_tune.png", "ds_kvco.png", "ds_pn.png", "ds_startup.png", "ds_bandswitch.png"]
@@ -66,29 +69,19 @@ def printed(path):
     return osc.printed(need(path, "a bench's log").read_text(errors="replace"))
 
 
-SETTLE_RE = re.compile(rf"(?m)^window from (\S+): f ({NUMBER}) GHz, VBV ({NUMBER}) mV, SP-VBV ({NUMBER}) uV, "
-                       rf"SN-VBV ({NUMBER}) uV, tail gate ({NUMBER}) mV, varactor gate current ({NUMBER}) nA$")
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SETTLED_KEYS = ("f_preset_ghz", "f_settled_ghz", "f_left_pct", "settling_error_pct")
 
 
-def spice_time(word):
-    """A time as ngspice's foreach prints it (150n, 2u) in seconds."""
-    m = re.fullmatch(r"([0-9.]+)([fpnum]?)", word)
-    if not m:
-        raise Missing(f"{word!r}: not a time")
-    return float(m.group(1)) * SPICE_SCALE.get(m.group(2), 1.0)
-
-
-def read_settle(folder):
-    """`make settle`'s windows of one run (benches/settle.sp): [(start s, f GHz, VBV mV,
-    SP-VBV uV, SN-VBV uV, tail gate mV, varactor gate current nA)], from 150 ns to 28 us."""
-    text = need(Path(folder) / "run.log", "make settle's run log").read_text(errors="replace")
-    rows = [(spice_time(m.group(1)), *(float(m.group(k)) for k in range(2, 8)))
-            for m in SETTLE_RE.finditer(text)]
-    starts = [r[0] for r in rows]
-    if len(rows) < 3 or abs(starts[0] - 150e-9) > 1e-12 or starts[-1] < 20e-6:
-        raise Missing(f"{folder}/run.log: expected windows from 150 ns to at least 20 us, got {starts}")
-    return rows
+def read_settled(folder):
+    """`make settled`'s figures of one run (benches/settled.sp, at a Newton tolerance of
+    1e-6): func's window after the benches' preset, the frequency at the bias network's own
+    equilibrium, what the last confirming run's drift still implies, and their difference."""
+    got = printed(Path(folder) / "run.log")
+    missing = [k for k in SETTLED_KEYS if k not in got or not np.isfinite(got[k])]
+    if missing or got["f_preset_ghz"] <= 0 or got["f_settled_ghz"] <= 0:
+        raise Missing(f"{folder}/run.log: no {', '.join(missing) or 'positive frequency'} "
+                      "(a dead point, or the run ended early)")
+    return got
 
 
 def read_steps(folder):
@@ -99,6 +92,30 @@ def read_steps(folder):
     if sorted(steps) != [2.5, 5.0, 10.0, 20.0]:
         raise Missing(f"{folder}/run.log: expected the frequency at 20, 10, 5 and 2.5 ps, got {sorted(steps)}")
     return steps
+
+
+def settled_rows(model_folder, push_folder):
+    """model_agreement three ways and static pushing two ways from `make settled-rows`' runs
+    (benches/settled.py): ((bench, bench's model against settled checks, settled), (bench,
+    settled))."""
+    try:
+        model = SR.runs(model_folder)
+        push = SR.runs(push_folder)
+        bench = {v: SR.at(model, v)["f_preset_ghz"] for v in SR.FIT + SR.CHECK}
+        calm = {v: SR.at(model, v)["f_settled_ghz"] for v in SR.FIT + SR.CHECK}
+    except (osc.BenchError, OSError) as err:
+        raise Missing(f"make settled-rows: {err}") from err
+    agree = tuple(SR.agreement([a[v] for v in SR.FIT], [b[v] for v in SR.CHECK])[0]
+                  for a, b in ((bench, bench), (bench, calm), (calm, calm)))
+    if len(push) != 1:
+        raise Missing(f"{push_folder}: {len(push)} settled runs, expected one")
+    vt2, vdd2, g2 = push[0]
+    same = [p for p in model if abs(p[0] - vt2) < 1e-6 and abs(p[1] - vdd2) > 1e-6]
+    if len(same) != 1:
+        raise Missing(f"{model_folder}: no run at the push run's Vtune ({vt2:g} V) and another supply")
+    vdd1, g1 = same[0][1], same[0][2]
+    pushing = tuple(abs(g1[k] - g2[k]) * 1e3 / abs(vdd1 - vdd2) for k in ("f_preset_ghz", "f_settled_ghz"))
+    return agree, pushing
 
 
 def load_config(path):
@@ -664,8 +681,9 @@ NOT_MEASURED = [
     "loop filter is simulated, and the VTUNE source's own noise is printed beside the estimate, "
     "not in it.",
     "Not simulated: the output's spectrum, harmonics and duty cycle, supply noise other than "
-    "a 60 mV step, ESD, pads and package, ageing, and the long-term drift of the varactor's "
-    "2 Mohm bias after a disturbance (tens of microseconds; the benches preset it).",
+    "a 60 mV step, ESD, pads and package, ageing, and the varactor's 2 Mohm bias settling in time "
+    "after a disturbance (tens of microseconds): the benches preset it, and the settled state is "
+    "found at one tolerance from its drift, not by a run that long (see 'The settled state').",
     "Band switching and start-up are shown at the corners named beside them, nominal, without "
     "mismatch; band switching is no row of the specification and gates nothing.",
 ]
@@ -760,8 +778,12 @@ def main(argv=None):
     ap.add_argument("--run", default="build/signoff/chunktank", help="a whole signoff run's folder")
     ap.add_argument("--bandswitch", default="build/bandswitch",
                     help="the --out folder of `make bandswitch` (signoff sim of benches/bandswitch.toml)")
-    ap.add_argument("--settle", default="build/settle",
-                    help="the --out folder of `make settle` (signoff sim of benches/settle.toml)")
+    ap.add_argument("--settled", default="build/settled",
+                    help="the --out folder of `make settled` (signoff sim of benches/settle.toml)")
+    ap.add_argument("--settled-model", default="build/settled-model",
+                    help="`make settled-rows`' runs at the model's eight Vtune points")
+    ap.add_argument("--settled-push", default="build/settled-push",
+                    help="`make settled-rows`' run at the second supply")
     ap.add_argument("--steps", default="build/steps",
                     help="the --out folder of `make steps` (signoff sim of benches/settle.toml)")
     ap.add_argument("--config", default="signoff/chunktank.toml", help="the configuration the run used")
@@ -833,11 +855,14 @@ def write(args):
     if not bs_curves:
         raise Missing(f"{bs_root}: no corner of the band-switch run has both bands' settled frequencies")
 
-    # --- the settled state and the time step (make settle, make steps)
-    st_root, sp_root = Path(args.settle), Path(args.steps)
-    settled = {(c, b): read_settle(run_folder(st_root, "settle", c, (("band", b),)))
+    # --- the settled state, the tolerance and the time step (make settled, make steps,
+    # make settled-rows)
+    st_root, sp_root = Path(args.settled), Path(args.steps)
+    settled = {(c, b): read_settled(run_folder(st_root, "settled", c, (("band", b),)))
                for c in ("tt", "ff") for b in (0, 1)}
     steps = {c: read_steps(run_folder(sp_root, "steps", c, (("band", 0),))) for c in ("tt", "ff")}
+    rows_model, rows_push = Path(args.settled_model), Path(args.settled_push)
+    agree, pushing = settled_rows(rows_model, rows_push)
 
     # --- the text
     equal, differ, absent = run.inputs_against_tree()
@@ -883,9 +908,10 @@ def write(args):
             L.append(f"- The {bench} bench is not in this run: its configuration had no such bench, so the "
                      "model's curves and the model agreement row are not in this datasheet, and the IREF "
                      "pin's voltage is taken from an operating point instead.")
-    L.append("- Model agreement and static pushing against the settled state: both rows compare two "
-             "readings of one bench, which share the settling and time-step errors of the section 'The "
-             "settled state and the time step'; neither row has been rerun at the settled state.")
+    L.append("- Model agreement and static pushing against the settled state: rerun at the settled state "
+             "at ff, high band only (the section 'The settled state, the tolerance and the time step'); at "
+             "the other corners and bands both rows compare two readings of one bench, which share its "
+             "tolerance and settling errors.")
     unmeasured = [r.name for r in run.rows if not run.values.get(r.name)]
     if unmeasured:
         L.append(f"- Rows without a figure in this run: {', '.join(unmeasured)} (see Rows).")
@@ -1072,29 +1098,44 @@ def write(args):
              + ("The slow nodes that moved most (means over 50 ns windows, post.log): " + "; ".join(moves) + "."
                 if moves else ""))
     L.append("")
-    L.append("## The settled state and the time step")
+    L.append("## The settled state, the tolerance and the time step")
     L.append("")
     L.append("func, tune, push and the model bench read the frequency over 150 to 200 ns after a running "
              "start, with the varactor's bias nodes preset (no mean current in their resistors), at 10 ps "
-             f"steps. Two runs outside CI measure what that reading leaves out: `make settle` ({named(st_root)}) "
-             "runs func's circuit on from the same preset to 30 us at 20 ps steps (compare its windows with "
-             f"each other, not with func's figure), and `make steps` ({named(sp_root)}) runs func's window "
-             "again at four maximum steps. Each window: 200 rising crossings from its start; the slow nodes' "
-             "means over the same cycles; the varactor gate current is the mean current that VTUNE's source "
-             "gives the varactor's gates.")
+             "steps and a Newton tolerance (ngspice's reltol) of 1e-4, the configuration's option for every "
+             f"bench. Two make targets outside CI measure what that reading leaves out. `make settled` "
+             f"({named(st_root)}) runs the same circuit at a tolerance of 1e-6 (benches/settled.sp): the "
+             "benches' preset and window, then the start at which the mean of the varactor's bias nodes and "
+             "VBV no longer drift, found from three placing runs and their Jacobian and confirmed by runs of "
+             "1 us, until what the last run's drift still implies is under 0.02% (or after two). At the "
+             "benches' tolerance those nodes, 2 Mohm to VBV with about 19 pF, drift by up to about 1 mV/us "
+             "from Newton's error alone, so no run at 1e-4 shows where they settle. `make steps` "
+             f"({named(sp_root)}) runs func's window at the benches' tolerance at four maximum steps. "
+             "The benches' own reading is the whole run's model bench at Vtune 0.6 V, func's deck.")
     L.append("")
-    L.append("| Corner | Band | f from 0.15 us (GHz) | f from 28 us (GHz) | Change | Drift, 24 to 28 us (%/us) | "
-             "VBV, 0.15 us to 28 us (mV) | SP - VBV at 28 us (uV) | Gate current, 0.15 us / 28 us (nA) |")
+    L.append("| Corner | Band | Benches' reading (GHz) | Same window at 1e-6 | Settled at 1e-6 | Tolerance | "
+             "Settling | Both | Left after the last run |")
     L.append("|---|---|---|---|---|---|---|---|---|")
-    changes = []
-    for (c, b), rows in settled.items():
-        first, last = rows[0], rows[-1]
-        prev = rows[-2]
-        change = (last[1] / first[1] - 1) * 100
-        changes.append(change)
-        drift = (last[1] / prev[1] - 1) * 100 / ((last[0] - prev[0]) * 1e6)
-        L.append(f"| {c} | {b} | {first[1]:.5f} | {last[1]:.5f} | {change:+.3f}% | {drift:+.4f} | "
-                 f"{first[2]:.2f} to {last[2]:.2f} | {last[3]:+.0f} | {first[6]:.2f} / {last[6]:.2f} |")
+    boths, settles = [], []
+    for (c, b), got in settled.items():
+        tr = model.get((c, b))
+        at06 = [r["freq_ghz"] for r in tr[0] if abs(r["vtune_v"] - 0.6) < 1e-6] if tr else []
+        settle_pct = (got["f_settled_ghz"] / got["f_preset_ghz"] - 1) * 100
+        settles.append(settle_pct)
+        if at06:
+            tol = (got["f_preset_ghz"] / at06[0] - 1) * 100
+            both = (got["f_settled_ghz"] / at06[0] - 1) * 100
+            boths.append(both)
+            bench_cells = f"{at06[0]:.5f} | {got['f_preset_ghz']:.5f} | {got['f_settled_ghz']:.5f} | {tol:+.3f}%"
+            both_cell = f"{both:+.3f}%"
+        else:
+            bench_cells = f"not in this run | {got['f_preset_ghz']:.5f} | {got['f_settled_ghz']:.5f} | -"
+            both_cell = "-"
+        L.append(f"| {c} | {b} | {bench_cells} | {settle_pct:+.3f}% | {both_cell} | {got['f_left_pct']:+.3f}% |")
+    L.append("")
+    L.append("Tolerance: the same window at 1e-6 against the benches' reading; settling: the settled state "
+             "against that window; both: the settled state against the benches' reading. A positive figure "
+             "is a settled frequency above what the benches read.")
     L.append("")
     L.append("| Corner | Band | 20 ps (GHz) | 10 ps | 5 ps | 2.5 ps | 10 ps against 2.5 ps |")
     L.append("|---|---|---|---|---|---|---|")
@@ -1104,6 +1145,10 @@ def write(args):
         errs.append(e)
         L.append(f"| {c} | 0 | {st[20.0]:.5f} | {st[10.0]:.5f} | {st[5.0]:.5f} | {st[2.5]:.5f} | {e:+.3f}% |")
     L.append("")
+    L.append("These four readings are at the benches' tolerance of 1e-4. At 1e-6 func's window at 10 and 5 ps "
+             "agreed within 0.002% at tt, high band, with the 2.5 ps reading here (design notes, 'The settled "
+             "state is the solver's'): what this table shows is mostly the tolerance, not the step.")
+    L.append("")
     margins = []
     for r in run.rows:
         vals = [v for v, _w in run.values.get(r.name, [])]
@@ -1111,14 +1156,26 @@ def write(args):
             worst = max(vals) if r.max is not None else min(vals)
             limit = r.max if r.max is not None else r.min
             margins.append((abs(limit / worst - 1) * 100, r.name))
-    both = max(abs(x) for x in changes) + max(abs(x) for x in errs)
-    L.append(f"So every absolute frequency of the benches lies {min(changes):+.2f} to {max(changes):+.2f}% from "
-             f"the state 28 us on, and {min(errs):+.2f} to {max(errs):+.2f}% from the converged step, "
-             f"{both:.2f}% at most together"
+    span = boths or settles
+    L.append(f"So the settled frequency lies {min(span):+.2f} to {max(span):+.2f}% from "
+             + ("the benches' reading" if boths else "the benches' window at 1e-6")
+             + " at Vtune 0.6 V"
              + (f"; the coverage rows' least margin in this run is {min(margins)[0]:.1f}% ({min(margins)[1]})"
                 if margins else "")
-             + ". The rows that compare two readings of one bench (model agreement, pushing) are under "
-             "'What was not measured'.")
+             + ".")
+    L.append("")
+    L.append(f"The two rows that compare two readings of one bench, against the settled state, at ff, high band "
+             f"only (`make settled-rows`: {named(rows_model)} and {named(rows_push)}; the model's eight Vtune "
+             "points and a supply 60 mV under ff's, each a run of the settled bench, read by "
+             "benches/settled.py):")
+    L.append("")
+    L.append("| Row | From the benches' readings | Benches' model against settled check points | "
+             "From the settled states | Limit |")
+    L.append("|---|---|---|---|---|")
+    L.append(f"| model_agreement (%) | {agree[0]:.3f} | {agree[1]:.3f} | {agree[2]:.3f} | 1 |")
+    L.append(f"| static pushing (MHz/V) | {pushing[0]:.2f} | - | {pushing[1]:.2f} | 40 |")
+    L.append("")
+    L.append("The benches' readings here are the same runs' windows at 1e-6, not CI's at 1e-4.")
     L.append("")
     L.append("## Layout")
     L.append("")

@@ -190,19 +190,19 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - The benches' frequency is neither settled (0.5% high against 30 us) nor converged
        in the time step (0.13% low against 2.5 ps).
      - project
-     - Open: ``make steps`` and ``make settle`` are the make targets (outside CI); the
-       step check stands (func's 10 ps reads 0.12 to 0.13% low against 2.5 ps). The
-       long runs' memory is found and mended (ngspice's reset dropped the save list, so
-       they saved every node; design notes: "The long run's memory"), but no 30 us run
-       has ended on this design: beside CI they reached signoff's wall limit at about
-       40 of their 143 CPU-minutes. A 10 us copy of the deck (tt, high band) finds the
-       slow node: the varactor's bias nodes, which the preset starts where their
-       resistors carry no current, leave VBV at about 0.2 mV/us and carry the frequency
-       down 0.17% in 9.7 us (design notes: "The slow node is the varactor's bias"). The
-       preset's mend (no net current into the node) is not built; the benches do not
-       read the settled state.
-     - ``make steps`` at 2ed0850: tt 0.987113 to 0.991491 GHz, ff 0.934590 to 0.939201 GHz
-       from 20 to 2.5 ps; ``make settle`` at deb9f7b: four runs at once under 400 MB each.
+     - Found: the drift of the long runs is Newton's error at the benches' reltol of 1e-4
+       on the varactor's bias nodes (2 Mohm, 19 pF), 30 to 40 times the drift at 1e-6, and
+       the step check reads mostly the same tolerance (design notes: "The settled state is
+       the solver's"; note 64's cause withdrawn). ``make settled`` finds the settled state at
+       1e-6 from the nodes' drift (three placing runs, their Jacobian, confirming runs of 1
+       us); the benches read 0.15 to 0.19% high at tt and 0.50 to 0.52% low at ff against
+       it, and the datasheet gives both errors. Open: the benches are not moved to the
+       settled state (a preset to the gate current's level and a tighter tolerance for the
+       frequency benches; 1e-6 costs nearly three times a run).
+     - ``make settled`` (tt and ff, both bands, Vtune 0.6 V) and ``make settled-rows`` (ff,
+       high band, the model's points and a second supply) with this work's deck at
+       ccb4642; hand-run decks at tt, high band at reltol 1e-4, 1e-5 and 1e-6; ``make
+       steps`` at 2ed0850; ``make settle`` at ccb4642 (the two ff runs).
    * - R17
      - Halving the tuning path does not reach -118 dBc/Hz at ff, high band.
      - project

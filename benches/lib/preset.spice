@@ -36,7 +36,7 @@ let sp2 = sp1 - ep1
 let sn2 = sn1 - en1
 set lastsp = "$&sp2"
 set lastsn = "$&sn2"
-set keep = "$&sp1 $&sn1 $&ep1 $&en1"
+set keep = "($&sp1) ($&sn1) ($&ep1) ($&en1)"
 alterparam vsp0 = $lastsp
 alterparam vsn0 = $lastsn
 reset

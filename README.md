@@ -92,9 +92,15 @@ The datasheet (doc/datasheet.md and doc/img/ds_*.png, written by `make datasheet
 in this tree: the one generated from the run of e98e2ff described the design before the
 tuning path's change (a 12.4 kohm, 57 pF filter and a 1 Mohm varactor bias) and named that
 run by a folder of the machine it ran on, so it was removed; it is in the history at
-e216f25. `make datasheet` cannot write it for this design until `make settle`'s four 30 us
-runs and `make bandswitch` have run on it: no 30 us run has ended yet (design notes: "The
-long run's memory"; about 150 minutes a run on a machine with nothing else to run).
+e216f25. `make datasheet` now reads the settled state from `make settled` and `make
+settled-rows` (below) beside `make bandswitch` and `make steps`.
+
+The settled state (design notes: "The settled state is the solver's"): the slow drift that
+long runs showed is Newton's error at the benches' tolerance (reltol 1e-4) on the
+varactor's bias nodes; found at 1e-6, the settled frequency at Vtune 0.6 V lies 0.15 to
+0.19% under the benches' reading at tt and 0.50 to 0.52% over it at ff (`make settled`,
+both bands, extracted core, at ccb4642 with this tree's deck). The benches still read the
+preset state; the datasheet gives both errors.
 
 CI's time: 4481 s (75 minutes) wall and 507.9 CPU-minutes (user plus system, as .ci/run
 prints them) for .ci/run on a clean clone of 48bff5a with an empty HOME, with nothing else
@@ -127,7 +133,11 @@ the datasheet's generator, the layout rule check and merge) and then `signoff ru
 configuration in signoff/. After it, `make datasheet` writes doc/datasheet.md and its
 plots (doc/img/ds_*.png) from that whole run (build/signoff/chunktank, or RUN=another
 folder) and from `make bandswitch` (the band-switch bench at tt, ss and ff, outside CI, about
-25 minutes a run, two at once), `make settle` and `make steps`; a missing input fails it. `make model-curves` (outside CI)
+25 minutes a run, two at once), `make settled`, `make settled-rows` and `make steps`; a
+missing input fails it. `make settled` (outside CI) finds the frequency at the bias
+network's own equilibrium at tt and ff in both bands (about 30 CPU-minutes a run, four at
+once); `make settled-rows` does the same at ff, high band at the model's eight Vtune points
+and a second supply and prints model_agreement and static pushing from them. `make model-curves` (outside CI)
 runs func at 21 Vtune points in both bands at tt and ff and compares the model's candidate
 interpolants on them (model/README.md). Other
 targets: `make tables` (gm/ID tables from ngspice), `make size` (the sizing sheet; fails

@@ -819,3 +819,66 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     the window (no net current into it), not its resistor's current; it moves every
     bench's frequency by about 0.3%, so it comes with a whole run of the
     coverage, model and pushing rows. Not built in this work.
+65. **The settled state is the solver's (design review R16).** Hand-run copies of func's
+    deck at tt, high band (the extracted core at ccb4642, Vtune 0.6 V), each 400 ns from one
+    start near the benches' preset state, the mean of the varactor's bias nodes over groups
+    of 10 whole cycles and a line through them:
+
+    | reltol | max step | (SP + SN) / 2 (mV/us) | f over the run (GHz) |
+    |---|---|---|---|
+    | 1e-4 | 20 ps | -0.32 | 0.987106 |
+    | 1e-4 | 10 ps | -1.63 | 0.990097 |
+    | 1e-4 | 5 ps | -0.77 | 0.991293 |
+    | 1e-4 | 2.5 ps | -1.55 | 0.991418 |
+    | 1e-5 | 10 ps | -0.13 | 0.990750 |
+    | 1e-5 | 5 ps | -0.26 | 0.991388 |
+    | 1e-6 | 10 ps | -0.04 | 0.991519 |
+    | 1e-6 | 5 ps | -0.05 | 0.991533 |
+
+    At the benches' tolerance the drift does not converge with the step and is 30 to 40
+    times what it is at 1e-6. Cause: Newton's iteration stops once each node moves by less
+    than reltol times its voltage, 28 uV at SP's 0.28 V at 1e-4, and each step can leave
+    the node's charge off by about C times that (19 pF, 0.5 fC): tens of nA at 10 ps steps,
+    on a node whose only DC path is 2 Mohm while the coupling capacitor carries milliamperes
+    of the swing. So every long run at 1e-4 measures the solver: `make settle`'s 30 us runs
+    (ccb4642, 20 ps; the two at ff ended, the two at tt were stopped when this was found)
+    fell 1.18% at ff, high band (0.934517 to 0.923446 GHz, SP 11 mV under VBV at 28 us) and
+    2.13% in the low band (0.797817 to 0.780793, 31 mV under), still falling. The 10 us run of
+    "The slow node is the varactor's bias" was the same kind: its cause (the preset's
+    criterion) and its 0.3% are withdrawn. The step check ("The settled state ... the step
+    check") also reads mostly the tolerance: at 1e-6, 10 and 5 ps agree
+    within 0.002% and with 1e-4's 2.5 ps.
+
+    What the circuit does, found at 1e-6: `make settled` (benches/settled.sp, which sets
+    reltol 1e-6 itself; run at ccb4642 with this work's deck, extracted core): the benches'
+    preset and window, then three placing runs of 300 ns from starts of SP and SN (together)
+    and VBV, whose drift rates are linear in the start, so that their Jacobian gives the
+    start where both vanish; confirming runs of 1 us from it until what their own drift
+    implies is under 0.02%. The benches' reading is CI's at 48bff5a (the model bench's
+    point at 0.6 V, func's deck, 1e-4):
+
+    | corner | band | benches (GHz) | window at 1e-6 | settled at 1e-6 | tolerance | settling | both |
+    |---|---|---|---|---|---|---|---|
+    | tt | 0 | 0.990171 | 0.991411 | 0.988316 | +0.125% | -0.312% | -0.187% |
+    | tt | 1 | 0.814995 | 0.815654 | 0.813802 | +0.081% | -0.227% | -0.146% |
+    | ff | 0 | 0.938060 | 0.938835 | 0.942887 | +0.083% | +0.432% | +0.515% |
+    | ff | 1 | 0.799974 | 0.800282 | 0.803970 | +0.039% | +0.461% | +0.500% |
+
+    Each confirming run drifted under 0.01%/us (ff, high band took two; the others one).
+    Settled, the bias nodes sit 5.5 mV (ff, high band) and 7.8 mV (ff, low band) above VBV
+    and 2.1 mV below it at tt; VBV ends 2 mV under its preset level at tt. Hand check at ff,
+    high band: from the preset state the nodes rise at 0.50 mV/us, 9.5 nA on 19 pF, and
+    VTUNE gives the varactor's gates 16 to 20 nA (the settle runs' log), 8 to 10 nA a side:
+    the gate current, at 85 C, is what lifts them. The settled offset, 5.5 mV on 2 Mohm, is
+    about 3 nA: the rest leaves the node another way (the source/drain junctions under the
+    swing, or gate to bulk), not told apart. At tt the gates take 12 nA and the nodes fall
+    from the preset (-0.13 mV/us in the low band): there the other current wins.
+    So the benches read 0.15 to 0.19% high at tt and 0.50 to 0.52% low at ff. The coverage
+    rows hold by 3% or more, so no row turns on it; the datasheet gives both errors with
+    these runs. The benches are not moved to 1e-6: a func run's preset and 600 ns cost 430
+    s there against 148 s at 1e-4 (ff, high band), nearly three times CI's simulation time.
+    A preset that starts the nodes at their settled level (the gate current's share) and a
+    tighter tolerance for the frequency benches alone are the mend, not built.
+    Also found: the preset passed its first run's four figures through `compose ... values`
+    unbracketed, where a negative figure is read as a subtraction; bracketed now (every
+    preset of CI at 48bff5a had positive offsets there, so no figure moved).
