@@ -56,8 +56,10 @@ def runs(folder):
         deck = open(os.path.join(os.path.dirname(log), "run.sp")).read()
         got = osc.printed(open(log, errors="replace").read())
         for key in ("f_preset_ghz", "f_settled_ghz", "f_left_pct"):
-            if key not in got or not np.isfinite(got[key]) or got[key] == 0:
+            if key not in got or not np.isfinite(got[key]):
                 raise osc.BenchError(f"{log}: no {key} (a dead point, or the run ended early)")
+        if got["f_preset_ghz"] <= 0 or got["f_settled_ghz"] <= 0:
+            raise osc.BenchError(f"{log}: a frequency that is not positive (a failed measure)")
         out.append((deck_param(deck, "vtune"), deck_param(deck, "vdd"), got))
     return out
 

@@ -879,6 +879,17 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     s there against 148 s at 1e-4 (ff, high band), nearly three times CI's simulation time.
     A preset that starts the nodes at their settled level (the gate current's share) and a
     tighter tolerance for the frequency benches alone are the mend, not built.
+    The rows that compare two readings of one bench, against the settled state: `make
+    settled-rows` at ff, high band (the worst model_agreement point; the same deck and
+    commit), the model's eight Vtune points and a supply of 1.26 V, read by
+    benches/settled.py. The window at 1e-6 lies -0.64 to +0.21% from the settled state
+    across Vtune (+0.03% at 0.1 V, +0.21% at 0.475 V, -0.43% at 0.6 V, -0.64% at 1.1 V):
+    the settling error is largest where the varactor is steep and at high Vtune, where the
+    gate current is largest. model_agreement: 0.942% from the windows at 1e-6 (CI reads
+    0.912% at 1e-4), 0.737% for that model against the settled check points, 0.663% for a
+    model through the settled points against them: met each way, limit 1%. Static pushing:
+    21.72 MHz/V from the windows, 20.20 from the settled states, limit 40. Every
+    confirming run ended under 0.02% but the one at 0.35 V (-0.069% left after two runs).
     Also found: the preset passed its first run's four figures through `compose ... values`
     unbracketed, where a negative figure is read as a subtraction; bracketed now (every
     preset of CI at 48bff5a had positive offsets there, so no figure moved).
