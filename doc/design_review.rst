@@ -196,7 +196,9 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
        the solver's"; note 64's cause withdrawn). ``make settled`` finds the settled state at
        1e-6 from the nodes' drift (three placing runs, their Jacobian, confirming runs of 1
        us); the benches read 0.15 to 0.19% high at tt and 0.50 to 0.52% low at ff against
-       it, and the datasheet gives both errors. Open: the benches are not moved to the
+       it, and the datasheet gives both errors. At ff, high band against the settled
+       state model_agreement reads 0.737% (the benches' model) and 0.663% (a settled
+       model), static pushing 20.20 MHz/V: both rows hold. Open: the benches are not moved to the
        settled state (a preset to the gate current's level and a tighter tolerance for the
        frequency benches; 1e-6 costs nearly three times a run).
      - ``make settled`` (tt and ff, both bands, Vtune 0.6 V) and ``make settled-rows`` (ff,

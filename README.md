@@ -99,8 +99,9 @@ The settled state (design notes: "The settled state is the solver's"): the slow 
 long runs showed is Newton's error at the benches' tolerance (reltol 1e-4) on the
 varactor's bias nodes; found at 1e-6, the settled frequency at Vtune 0.6 V lies 0.15 to
 0.19% under the benches' reading at tt and 0.50 to 0.52% over it at ff (`make settled`,
-both bands, extracted core, at ccb4642 with this tree's deck). The benches still read the
-preset state; the datasheet gives both errors.
+both bands, extracted core, at ccb4642 with this tree's deck). At ff, high band against the
+settled state (`make settled-rows`) model_agreement reads 0.737% and static pushing 20.20
+MHz/V, both met. The benches still read the preset state; the datasheet gives both errors.
 
 CI's time: 4481 s (75 minutes) wall and 507.9 CPU-minutes (user plus system, as .ci/run
 prints them) for .ci/run on a clean clone of 48bff5a with an empty HOME, with nothing else
