@@ -97,7 +97,7 @@ def read_steps(folder):
 def settled_rows(model_folder, push_folder):
     """model_agreement three ways and static pushing two ways from `make settled-rows`' runs
     (benches/settled.py): ((bench, bench's model against settled checks, settled), (bench,
-    settled))."""
+    settled), {Vtune at each end of the range: settled against the window, %})."""
     try:
         model = SR.runs(model_folder)
         push = SR.runs(push_folder)
@@ -115,7 +115,8 @@ def settled_rows(model_folder, push_folder):
         raise Missing(f"{model_folder}: no run at the push run's Vtune ({vt2:g} V) and another supply")
     vdd1, g1 = same[0][1], same[0][2]
     pushing = tuple(abs(g1[k] - g2[k]) * 1e3 / abs(vdd1 - vdd2) for k in ("f_preset_ghz", "f_settled_ghz"))
-    return agree, pushing
+    ends = {v: (calm[v] / bench[v] - 1) * 100 for v in (SR.FIT[0], SR.FIT[-1])}
+    return agree, pushing, ends
 
 
 def load_config(path):
@@ -683,7 +684,7 @@ NOT_MEASURED = [
     "Not simulated: the output's spectrum, harmonics and duty cycle, supply noise other than "
     "a 60 mV step, ESD, pads and package, ageing, and the varactor's 2 Mohm bias settling in time "
     "after a disturbance (tens of microseconds): the benches preset it, and the settled state is "
-    "found at one tolerance from its drift, not by a run that long (see 'The settled state').",
+    "found at one tolerance from its drift, not by a run that long (see 'The settled state, the tolerance and the time step').",
     "Band switching and start-up are shown at the corners named beside them, nominal, without "
     "mismatch; band switching is no row of the specification and gates nothing.",
 ]
@@ -862,7 +863,7 @@ def write(args):
                for c in ("tt", "ff") for b in (0, 1)}
     steps = {c: read_steps(run_folder(sp_root, "steps", c, (("band", 0),))) for c in ("tt", "ff")}
     rows_model, rows_push = Path(args.settled_model), Path(args.settled_push)
-    agree, pushing = settled_rows(rows_model, rows_push)
+    agree, pushing, ends = settled_rows(rows_model, rows_push)
 
     # --- the text
     equal, differ, absent = run.inputs_against_tree()
@@ -1175,7 +1176,10 @@ def write(args):
     L.append(f"| model_agreement (%) | {agree[0]:.3f} | {agree[1]:.3f} | {agree[2]:.3f} | 1 |")
     L.append(f"| static pushing (MHz/V) | {pushing[0]:.2f} | - | {pushing[1]:.2f} | 40 |")
     L.append("")
-    L.append("The benches' readings here are the same runs' windows at 1e-6, not CI's at 1e-4.")
+    L.append("The benches' readings here are the same runs' windows at 1e-6, not CI's at 1e-4. At the ends "
+             f"of the range, where the coverage rows read, the settled state lies {ends[SR.FIT[0]]:+.2f}% "
+             f"(Vtune {SR.FIT[0]:g} V) and {ends[SR.FIT[-1]]:+.2f}% (Vtune {SR.FIT[-1]:g} V) from the window at "
+             "ff, high band; the other corners and the low band's ends were not run settled.")
     L.append("")
     L.append("## Layout")
     L.append("")
