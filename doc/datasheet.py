@@ -684,7 +684,8 @@ NOT_MEASURED = [
     "Not simulated: the output's spectrum, harmonics and duty cycle, supply noise other than "
     "a 60 mV step, ESD, pads and package, ageing, and the varactor's 2 Mohm bias settling in time "
     "after a disturbance (tens of microseconds): the benches preset it, and the settled state is "
-    "found at one tolerance from its drift, not by a run that long (see 'The settled state, the tolerance and the time step').",
+    "found at one tolerance from its drift, not by a run that long (see 'The settled state, the "
+    "tolerance and the time step').",
     "Band switching and start-up are shown at the corners named beside them, nominal, without "
     "mismatch; band switching is no row of the specification and gates nothing.",
 ]
