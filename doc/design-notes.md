@@ -818,7 +818,9 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     falling.) The mend is the preset's: hold each node's mean rate of change to zero over
     the window (no net current into it), not its resistor's current; it moves every
     bench's frequency by about 0.3%, so it comes with a whole run of the
-    coverage, model and pushing rows. Not built in this work.
+    coverage, model and pushing rows. Not built in this work. (Withdrawn: this run was at
+    the benches' tolerance, whose Newton error drives these nodes; see "The settled state
+    is the solver's".)
 65. **The settled state is the solver's (design review R16).** Hand-run copies of func's
     deck at tt, high band (the extracted core at ccb4642, Vtune 0.6 V), each 400 ns from one
     start near the benches' preset state, the mean of the varactor's bias nodes over groups
