@@ -868,7 +868,8 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
 
     Each confirming run drifted under 0.01%/us (ff, high band took two; the others one).
     Settled, the bias nodes sit 5.5 mV (ff, high band) and 7.8 mV (ff, low band) above VBV
-    and 2.1 mV below it at tt; VBV ends 2 mV under its preset level at tt. Hand check at ff,
+    and 2.1 to 2.3 mV below it at tt; VBV ends about 2 mV under its preset level at tt
+    (281.0 against 283.0 mV) and within 0.9 mV of it at ff. Hand check at ff,
     high band: from the preset state the nodes rise at 0.50 mV/us, 9.5 nA on 19 pF, and
     VTUNE gives the varactor's gates 16 to 20 nA (the settle runs' log), 8 to 10 nA a side:
     the gate current, at 85 C, is what lifts them. The settled offset, 5.5 mV on 2 Mohm, is
