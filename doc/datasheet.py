@@ -1147,9 +1147,12 @@ def write(args):
         errs.append(e)
         L.append(f"| {c} | 0 | {st[20.0]:.5f} | {st[10.0]:.5f} | {st[5.0]:.5f} | {st[2.5]:.5f} | {e:+.3f}% |")
     L.append("")
-    L.append("These four readings are at the benches' tolerance of 1e-4. At 1e-6 func's window at 10 and 5 ps "
-             "agreed within 0.002% at tt, high band, with the 2.5 ps reading here (design notes, 'The settled "
-             "state is the solver's'): what this table shows is mostly the tolerance, not the step.")
+    near = ", ".join(f"{c} {(settled[(c, 0)]['f_preset_ghz'] / st[2.5] - 1) * 100:+.3f}%"
+                     for c, st in steps.items() if (c, 0) in settled)
+    L.append("These four readings are at the benches' tolerance of 1e-4. The same window at 10 ps and 1e-6 "
+             f"(the table above) lies from the 2.5 ps reading here by {near}, and hand-run decks at 1e-6 "
+             "read alike at 10 and 5 ps (within 0.002% at tt, high band; design notes, 'The settled state is "
+             "the solver's'): what this table shows is mostly the tolerance, not the step.")
     L.append("")
     margins = []
     for r in run.rows:

@@ -191,7 +191,7 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
        in the time step (0.13% low against 2.5 ps).
      - project
      - Found: the drift of the long runs is Newton's error at the benches' reltol of 1e-4
-       on the varactor's bias nodes (2 Mohm, 19 pF), 30 to 40 times the drift at 1e-6, and
+       on the varactor's bias nodes (2 Mohm, 19 pF), 14 to 40 times the drift at 1e-6, and
        the step check reads mostly the same tolerance (design notes: "The settled state is
        the solver's"; note 64's cause withdrawn). ``make settled`` finds the settled state at
        1e-6 from the nodes' drift (three placing runs, their Jacobian, confirming runs of 1

@@ -837,7 +837,7 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     | 1e-6 | 10 ps | -0.04 | 0.991519 |
     | 1e-6 | 5 ps | -0.05 | 0.991533 |
 
-    At the benches' tolerance the drift does not converge with the step and is 30 to 40
+    At the benches' tolerance the drift does not converge with the step and is 14 to 40
     times what it is at 1e-6. Cause: Newton's iteration stops once each node moves by less
     than reltol times its voltage, 28 uV at SP's 0.28 V at 1e-4, and each step can leave
     the node's charge off by about C times that (19 pF, 0.5 fC): tens of nA at 10 ps steps,
@@ -848,8 +848,8 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     2.13% in the low band (0.797817 to 0.780793, 31 mV under), still falling. The 10 us run of
     "The slow node is the varactor's bias" was the same kind: its cause (the preset's
     criterion) and its 0.3% are withdrawn. The step check ("The settled state ... the step
-    check") also reads mostly the tolerance: at 1e-6, 10 and 5 ps agree
-    within 0.002% and with 1e-4's 2.5 ps.
+    check") also reads mostly the tolerance: at 1e-6, 10 and 5 ps agree within 0.002%,
+    and within 0.005% of the step check's 2.5 ps at 1e-4.
 
     What the circuit does, found at 1e-6: `make settled` (benches/settled.sp, which sets
     reltol 1e-6 itself; run at ccb4642 with this work's deck, extracted core): the benches'
