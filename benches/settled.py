@@ -78,37 +78,48 @@ def agreement(fit_f, check_f):
     return max(abs(e) for e in errs), errs
 
 
+AGREEMENT = ("bench's model, bench's check points (the row as CI reads it)",
+             "bench's model, settled check points",
+             "settled model, settled check points")
+
+
+def figures(model_folder, push_folder):
+    """Both rows from the two runs' folders: (model runs, push runs, [(worst %, [error % at
+    each check point])] in AGREEMENT's order, (vdd1, vdd2, Vtune, [MHz/V from the bench's
+    readings, from the settled states]))."""
+    model = runs(model_folder)
+    push = runs(push_folder)
+    bench = {v: at(model, v)["f_preset_ghz"] for v in FIT + CHECK}
+    settled = {v: at(model, v)["f_settled_ghz"] for v in FIT + CHECK}
+    agree = [agreement([a[v] for v in FIT], [b[v] for v in CHECK])
+             for a, b in ((bench, bench), (bench, settled), (settled, settled))]
+    if len(push) != 1:
+        raise osc.BenchError(f"{push_folder}: {len(push)} runs, expected one")
+    vt2, vdd2, g2 = push[0]
+    same = [p for p in model if abs(p[0] - vt2) < 1e-6]
+    if len(same) != 1 or abs(same[0][1] - vdd2) < 1e-6:
+        raise osc.BenchError(f"{model_folder}: no run at the push run's Vtune and another supply")
+    vdd1, g1 = same[0][1], same[0][2]
+    pushing = [abs(g1[k] - g2[k]) * 1e3 / abs(vdd1 - vdd2) for k in ("f_preset_ghz", "f_settled_ghz")]
+    return model, push, agree, (vdd1, vdd2, vt2, pushing)
+
+
 def main():
     if len(sys.argv) != 3:
         osc.fail("usage: settled.py MODEL_RUN PUSH_RUN")
     try:
-        model = runs(sys.argv[1])
-        push = runs(sys.argv[2])
+        model, push, agree, (vdd1, vdd2, vt2, pushing) = figures(sys.argv[1], sys.argv[2])
         print(f"{'Vtune V':>8} {'VDD V':>6} {'bench GHz':>10} {'settled GHz':>12} "
               f"{'bench - settled':>16} {'left by J':>10}")
         for vt, vdd, g in sorted(model + push, key=lambda p: (p[1], p[0])):
             d = 100 * (g["f_preset_ghz"] - g["f_settled_ghz"]) / g["f_settled_ghz"]
             print(f"{vt:8.3f} {vdd:6.3f} {g['f_preset_ghz']:10.6f} {g['f_settled_ghz']:12.6f} "
                   f"{d:+15.3f}% {g['f_left_pct']:+9.3f}%")
-        bench = {v: at(model, v)["f_preset_ghz"] for v in FIT + CHECK}
-        settled = {v: at(model, v)["f_settled_ghz"] for v in FIT + CHECK}
-        rows = [("bench's model, bench's check points (the row as CI reads it)", bench, bench),
-                ("bench's model, settled check points", bench, settled),
-                ("settled model, settled check points", settled, settled)]
-        for name, fit_from, check_from in rows:
-            worst, errs = agreement([fit_from[v] for v in FIT], [check_from[v] for v in CHECK])
+        for name, (worst, errs) in zip(AGREEMENT, agree):
             each = ", ".join(f"{v:g} V {e:+.3f}%" for v, e in zip(CHECK, errs))
             verdict = "met" if worst <= LIMIT_PCT else "MISSED"
             print(f"model_agreement, {name}: {worst:.3f}% ({each}); limit {LIMIT_PCT:g}%, {verdict}")
-        if len(push) != 1:
-            raise osc.BenchError(f"{sys.argv[2]}: {len(push)} runs, expected one")
-        vt2, vdd2, g2 = push[0]
-        same = [p for p in model if abs(p[0] - vt2) < 1e-6]
-        if len(same) != 1 or abs(same[0][1] - vdd2) < 1e-6:
-            raise osc.BenchError("no run at the push run's Vtune and another supply")
-        vdd1, g1 = same[0][1], same[0][2]
-        for name, key in (("bench", "f_preset_ghz"), ("settled", "f_settled_ghz")):
-            mhz_per_v = abs(g1[key] - g2[key]) * 1e3 / abs(vdd1 - vdd2)
+        for name, mhz_per_v in zip(("bench", "settled"), pushing):
             verdict = "met" if mhz_per_v <= PUSHING_MAX else "MISSED"
             print(f"static pushing, {name}: {mhz_per_v:.2f} MHz/V between {vdd1:g} and "
                   f"{vdd2:g} V at Vtune {vt2:g} V; limit {PUSHING_MAX:g}, {verdict}")

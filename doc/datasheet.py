@@ -41,7 +41,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT))
 import osc  # noqa: E402
 import settled as SR  # noqa: E402
 
@@ -99,24 +98,14 @@ def settled_rows(model_folder, push_folder):
     (benches/settled.py): ((bench, bench's model against settled checks, settled), (bench,
     settled), {Vtune at each end of the range: settled against the window, %})."""
     try:
-        model = SR.runs(model_folder)
-        push = SR.runs(push_folder)
-        bench = {v: SR.at(model, v)["f_preset_ghz"] for v in SR.FIT + SR.CHECK}
-        calm = {v: SR.at(model, v)["f_settled_ghz"] for v in SR.FIT + SR.CHECK}
+        model, _push, agree, (_v1, _v2, _vt, pushing) = SR.figures(model_folder, push_folder)
     except (osc.BenchError, OSError) as err:
         raise Missing(f"make settled-rows: {err}") from err
-    agree = tuple(SR.agreement([a[v] for v in SR.FIT], [b[v] for v in SR.CHECK])[0]
-                  for a, b in ((bench, bench), (bench, calm), (calm, calm)))
-    if len(push) != 1:
-        raise Missing(f"{push_folder}: {len(push)} settled runs, expected one")
-    vt2, vdd2, g2 = push[0]
-    same = [p for p in model if abs(p[0] - vt2) < 1e-6 and abs(p[1] - vdd2) > 1e-6]
-    if len(same) != 1:
-        raise Missing(f"{model_folder}: no run at the push run's Vtune ({vt2:g} V) and another supply")
-    vdd1, g1 = same[0][1], same[0][2]
-    pushing = tuple(abs(g1[k] - g2[k]) * 1e3 / abs(vdd1 - vdd2) for k in ("f_preset_ghz", "f_settled_ghz"))
-    ends = {v: (calm[v] / bench[v] - 1) * 100 for v in (SR.FIT[0], SR.FIT[-1])}
-    return agree, pushing, ends
+    ends = {}
+    for v in (SR.FIT[0], SR.FIT[-1]):
+        g = SR.at(model, v)
+        ends[v] = (g["f_settled_ghz"] / g["f_preset_ghz"] - 1) * 100
+    return tuple(worst for worst, _errs in agree), tuple(pushing), ends
 
 
 def load_config(path):
