@@ -138,12 +138,14 @@ bandswitch: extract
 
 # the tuning ports' transfer with the tank running against the estimate's tuning-port term
 # (outside CI, design review R22, R25, R26; benches/transfer.toml, pn/README.md): at ff, high
-# band and at tt, low band, one after the other, three ngspice runs at once (about 250
-# CPU-minutes and 90 to 130 minutes wall a run); pn/transfer.py --measured reads a run's
-# pairs again against a changed estimate (pn/README.md)
-.PHONY: transfer
-transfer: extract
+# band and at tt, low band (make -j 2 transfer runs both at once), three ngspice runs at once
+# a corner (about 250 CPU-minutes and 90 to 130 minutes wall a run); pn/transfer.py
+# --measured reads a run's pairs again against a changed estimate (pn/README.md)
+.PHONY: transfer transfer-ff transfer-tt
+transfer: transfer-ff transfer-tt
+transfer-ff: extract
 	signoff sim benches/transfer.toml transfer --corner ff --at band=0 --out build/transfer/ff_band0
+transfer-tt: extract
 	signoff sim benches/transfer.toml transfer --corner tt --at band=1 --out build/transfer/tt_band1
 
 # the long run and the step check (outside CI, design review R16; benches/settle.toml):

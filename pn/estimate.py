@@ -66,6 +66,7 @@ CORNERS = {  # outside signoff: the kit's corner libraries, temperature, supply
     "ff": ("mos_ff", "res_bcs", "cap_bcs", 85.0, 1.32),
 }
 FLICKER = re.compile(r"flicker|1/f|1overf", re.I)
+RELAX_FLOOR_V = 10e-6    # a relaxing node back within this of its operating point has relaxed
 
 
 class Fail(Exception):
@@ -278,30 +279,41 @@ def slow_nodes(setup):
     return [n.lower() for n in setup.cfg.get("slow", {}).get("nodes", [])]
 
 
+def basic_nodes(setup, pair):
+    """The nodes every settled run saves: the output pair(s), the slow nodes and the
+    preset's nodes with their reference."""
+    pnodes, pref = preset_cfg(setup)
+    return sorted(set(pair + slow_nodes(setup) + pnodes + ([pref] if pref else [])) - NL.GROUND)
+
+
 def step_dc(setup):
-    """Transfer resistances among the slow nodes at the DC operating point (tf): R[m][j] =
-    dV_m / dI_j for a current into node j. The diagonal sizes the perturbation current
-    for K; the rest is the linear coupling among the slow nodes that .noise also sees."""
+    """Transfer resistances at the DC operating point (tf): R[m][j] = dV_m / dI_j for a
+    current into slow node j, at every slow node and every node of the preset (their
+    start is shifted by it in each perturbed run). The diagonal sizes the perturbation
+    current for K; the rest is the linear coupling among the slow nodes that .noise also
+    sees."""
     nodes = slow_nodes(setup)
+    pnodes, pref = preset_cfg(setup)
+    targets = list(dict.fromkeys(nodes + pnodes + ([pref] if pref else [])))
     body = "\n".join(f"ipq{j} 0 {n} dc 0" for j, n in enumerate(nodes))
-    ctl = ["op", "set filetype=binary", f"write dc_op.raw {' '.join(vname(n) for n in nodes)}"]
+    ctl = ["op", "set filetype=binary", f"write dc_op.raw {' '.join(vname(n) for n in targets)}"]
     outs = {}
     for j in range(len(nodes)):
-        for m, nm in enumerate(nodes):
+        for m, nm in enumerate(targets):
             ctl += [f"tf {vname(nm)} ipq{j}", f"write dc_tf{m}_{j}.raw"]
             outs[(m, j)] = f"dc_tf{m}_{j}.raw"
     run_ngspice(setup, "dc", setup.deck("pn DC transfer resistances of the slow nodes", body,
                                        "\n".join(ctl)), ["dc_op.raw"] + list(outs.values()))
     pop = load(os.path.join(setup.work, "dc_op.raw"))[0]
-    vop = {n: float(column(pop, vname(n))[0].real) for n in nodes}
+    vop = {n: float(column(pop, vname(n))[0].real) for n in targets}
     rtf = {}
     for (m, j), name in outs.items():
         p = load(os.path.join(setup.work, name))[0]
-        rtf[(nodes[m], nodes[j])] = float(column(p, "v(transfer_function)")[0].real)
+        rtf[(targets[m], nodes[j])] = float(column(p, "v(transfer_function)")[0].real)
     rdc = {n: abs(rtf[(n, n)]) for n in nodes}
     for n in nodes:
         if not rdc[n] > 0:
-            raise Fail(f"{outs[(nodes.index(n),) * 2]}: no DC resistance at {n}")
+            raise Fail(f"{outs[(targets.index(n), nodes.index(n))]}: no DC resistance at {n}")
     return rdc, rtf, vop
 
 
@@ -323,12 +335,14 @@ def ic_line(ic):
     return ".ic " + " ".join(f"{vname(n)}={v:.9e}" for n, v in sorted(ic.items()))
 
 
-def run_settled(setup, name, extra, save, more=0.0, ic=None):
+def run_settled(setup, name, extra, save, more=0.0, ic=None, from0=False):
     """One transient to settle + window (+ more), started from the preset ic; returns
-    the plot."""
+    the plot, from the settle time on or, with from0, from t = 0 (the relaxing nodes'
+    charge is read over the whole run)."""
     win = float(setup.cfg.get("window_ns", 60)) * 1e-9
     tstop = settle(setup) + max(win, more)
-    ctl = [f"save {' '.join(vname(n) for n in save)}", tran_line(setup, tstop, settle(setup)),
+    ctl = [f"save {' '.join(vname(n) for n in save)}",
+           tran_line(setup, tstop, 0.0 if from0 else settle(setup)),
            "set filetype=binary", f"write {name}.raw {' '.join(vname(n) for n in save)}"]
     run_ngspice(setup, name, setup.deck(f"pn settled run {name}", extra + "\n" + ic_line(ic),
                                         "\n".join(ctl)), [f"{name}.raw"])
@@ -336,16 +350,14 @@ def run_settled(setup, name, extra, save, more=0.0, ic=None):
 
 
 def preset_cfg(setup):
-    """The preset's nodes and the node they are held to (lowercase), or ([], None)."""
+    """The preset's nodes and the node they are held to (lowercase), or ([], None). The
+    reference need not be a slow node: a node whose only path to the tank runs through
+    the preset's nodes (VBV through the varactor's bias) has no K of its own."""
     c = setup.cfg.get("preset", {})
     nodes = [n.lower() for n in c.get("nodes", [])]
     ref = c.get("ref", "").lower() or None
     if nodes and not ref:
         raise Fail(f"{setup.desc}: [preset] needs ref, the node its nodes are held to")
-    slow = slow_nodes(setup)
-    for n in nodes + ([ref] if ref else []):
-        if n not in slow:
-            raise Fail(f"{setup.desc}: preset node {n} is not a slow node")
     return nodes, ref
 
 
@@ -401,15 +413,17 @@ def k_pair(setup, plotp, plotm, node, nodes, what):
 
 def held(setup, m, j):
     """True where the perturbed run of node j holds node m at its preset: the preset's
-    nodes (the varactor's bias nodes, 1 to 2 Mohm with about 19 pF, tens of microseconds)
-    in the run of the node they are held to (ref, VBV). Shifted by their DC coupling to it
-    (0.94 V a volt), they made VBV's K the small difference of two large terms, 20 times
-    what the running tank shows (make transfer); held, their DC coupling is left to the
-    .noise network, which carries it with its frequency dependence, and what they drift
-    by in the run is measured and taken out (coupling). Every other run shifts them by
-    their DC coupling (the tail gate's is 0.5 V a volt, through VBT and VBV), so that the
-    shift the swing gives them at once (a tail-gate step moves their mean) stays in that
-    node's own K; the pair (k_pair) keeps that difference of terms from scattering."""
+    nodes (tens of microseconds to settle) in the run of the node they are held to, where
+    that reference is a slow node itself (tests/cases/pn_held; the product's reference,
+    VBV, is none: its only path to the tank is the preset's nodes). Shifted by their DC
+    coupling to it, they made the reference's K the small difference of two large terms
+    (VBV's read 9.5 to 12.7 MHz/V at ff, high band, where the running tank shows well
+    under 1); held, their DC coupling is left to the .noise network, which carries it with
+    its frequency dependence, and what they drift by in the run is measured and taken out
+    (coupling). Every other run shifts them by their DC coupling (the tail gate's is 0.5 V
+    a volt, through VBT and VBV), so that the shift the swing gives them at once (a
+    tail-gate step moves their mean) stays in that node's own K; the pair (k_pair) keeps
+    that difference of terms from scattering."""
     nodes, ref = preset_cfg(setup)
     return j == ref and m in nodes
 
@@ -437,7 +451,9 @@ def partial_k(setup, nodes, runs, rtf, di):
     cond = np.linalg.cond(D)
     if not np.isfinite(cond) or cond > 1e6:
         raise Fail(f"the slow nodes' perturbations are not independent (condition {cond:.3g})")
-    return dict(zip(nodes, np.linalg.solve(D, df))), cond
+    Q = {x: dict(zip(nodes, np.linalg.solve(D, np.array([runs[n][2][x] for n in nodes]))))
+         for x in relax_nodes(setup)}
+    return dict(zip(nodes, np.linalg.solve(D, df))), cond, Q
 
 
 def submit_k(setup, pool, slow, rdc, rtf, ic0, save):
@@ -454,19 +470,60 @@ def submit_k(setup, pool, slow, rdc, rtf, ic0, save):
             ick = {m: v + sgn * (0.0 if held(setup, m, n) else rtf[(m, n)] * di[n])
                    for m, v in ic0.items()}
             pair.append(pool.submit(run_settled, setup, f"k{j}{tag}",
-                                    f"ipk 0 {n} dc {sgn * di[n]:.6e}", save, 0.0, ick))
+                                    f"ipk 0 {n} dc {sgn * di[n]:.6e}", save, 0.0, ick,
+                                    bool(relax_nodes(setup))))
         futs[n] = tuple(pair)
     return futs, di
 
 
-def solve_k(setup, futs, slow, rtf, di):
+def relax_nodes(setup):
+    """Slow nodes whose mean relaxes within the settle time (lowercase): the swing moves
+    charge onto them at once, which their DC path takes back within tens of ns (VTUNE
+    through the bench's 1 kohm); the perturbed runs read that charge (relax_charge) and
+    the tuning network puts it back as a current (tune_network)."""
+    out = [n.lower() for n in setup.cfg.get("slow", {}).get("relax", [])]
+    slow = slow_nodes(setup)
+    for n in out:
+        if n not in slow:
+            raise Fail(f"{setup.desc}: relaxing node {n} is not a slow node")
+    return out
+
+
+def relax_charge(setup, plot, node, rdc, what):
+    """The charge that reached a relaxing node through its DC path over a whole run from
+    t = 0: -integral of (v(t) - v(0)) / R_dc, v(0) the operating point. The node must have
+    come back over the window within 2% of its largest excursion (or RELAX_FLOOR_V, where
+    the run moves it by less), or part of that charge is still on it and the run fails."""
+    t = column(plot, "time").real
+    v = column(plot, vname(node)).real
+    if t[0] != 0.0:
+        raise Fail(f"{what}: the run does not start at t = 0")
+    ta = settle(setup) + 5e-9
+    tb = settle(setup) + float(setup.cfg.get("window_ns", 60)) * 1e-9
+    peak = float(np.max(np.abs(v - v[0])))
+    left = abs(mean_over(plot, node, ta, tb) - v[0])
+    if left > max(0.02 * peak, RELAX_FLOOR_V):
+        raise Fail(f"{what}: {node} is {left*1e3:.3f} mV from its operating point over the "
+                   f"window ({peak*1e3:.3f} mV at most in the run): it has not relaxed")
+    return -float(np.trapezoid(v - v[0], t)) / rdc[node]
+
+
+def solve_k(setup, futs, slow, rtf, di, rdc):
     """K_m (partial_k) and, beside it, df/dV_m of node m's own pair (the nodes it holds
-    held, the others moved by their DC coupling); each pair is its own reference."""
-    runs = {n: k_pair(setup, futs[n][0].result(), futs[n][1].result(), n, slow,
-                      f"k{j} ({n})") for j, n in enumerate(slow)}
-    K, _cond = partial_k(setup, slow, runs, rtf, di) if slow else ({}, 0.0)
+    held, the others moved by their DC coupling); each pair is its own reference. Also
+    Q[x][m], the charge that the swing moves onto each relaxing node x at once per volt
+    at node m, solved as K is from the charge each pair's runs read (relax_charge)."""
+    relax = relax_nodes(setup)
+    runs = {}
+    for j, n in enumerate(slow):
+        pp, pm = futs[n][0].result(), futs[n][1].result()
+        df, dvs = k_pair(setup, pp, pm, n, slow, f"k{j} ({n})")
+        dq = {x: 0.5 * (relax_charge(setup, pp, x, rdc, f"k{j}p") -
+                        relax_charge(setup, pm, x, rdc, f"k{j}m")) for x in relax}
+        runs[n] = (df, dvs, dq)
+    K, _cond, Q = partial_k(setup, slow, runs, rtf, di) if slow else ({}, 0.0, {})
     Ktot = {n: runs[n][0] / runs[n][1][j] for j, n in enumerate(slow)}
-    return K, Ktot
+    return K, Ktot, Q
 
 
 # --------------------------------------------------------------------------- ISF runs
@@ -675,21 +732,36 @@ def owner(gen, devices):
     return re.split(r"[_ ]", g)[0]
 
 
-def k_chain(nodes, K):
-    """The tuning-port sum sum_m K_m v(m) as a chain of noiseless VCVS: the lines and the
-    chain's output node."""
+def k_chain(nodes, K, tag="fm"):
+    """sum_m K_m v(m) as a chain of noiseless VCVS: the lines and the chain's output node."""
     chain, prev = [], "0"
     for j, n in enumerate(nodes):
-        chain.append(f"efm{j} fm{j} {prev} {n} 0 {K[n]:.9e}")
-        prev = f"fm{j}"
+        chain.append(f"e{tag}{j} {tag}{j} {prev} {n} 0 {K[n]:.9e}")
+        prev = f"{tag}{j}"
     return chain, prev
 
 
-def step_tune(setup, devices, K):
+def tune_network(nodes, K, Q=None):
+    """The tuning-port network at the DC operating point: the output sum_m K_m v(m) (a VCVS
+    chain), and at each relaxing node x the swing's charge put back as a current,
+    -d/dt sum_m Q[x][m] v(m): a VCVS chain of the charge across a noiseless 1 F capacitor
+    into a 0 V ammeter, whose current a CCCS draws out of x. At DC it carries nothing (x
+    relaxes, as in the perturbed runs); above 1 / (2 pi R C) of x's own node x follows the
+    swing's charge, as in the running tank. Returns the lines and the output node."""
+    chain, out = k_chain(nodes, K)
+    for i, x in enumerate(sorted(Q or {})):
+        lines, q = k_chain(nodes, Q[x], tag=f"qr{i}_")
+        chain += lines + [f"cqr{i} {q} qra{i} 1", f"vqr{i} qra{i} 0 dc 0",
+                          f"fqr{i} {x} 0 vqr{i} 1"]
+    return chain, out
+
+
+def step_tune(setup, devices, K, Q=None):
     """Frequency noise of the tuning ports at the DC operating point: one .noise of
-    sum_m K_m v(m), per generator, and one .noise per node for the table."""
+    sum_m K_m v(m) (tune_network, the relaxing nodes' charge included), per generator, and
+    one .noise per node for the table."""
     nodes = slow_nodes(setup)
-    chain, prev = k_chain(nodes, K)
+    chain, prev = tune_network(nodes, K, Q)
     body = "\n".join(chain + ["vnin nin 0 dc 0 ac 1"])
     ctl = ["op", "set filetype=binary", noise_cmd(f"v({prev})", "vnin", setup),
            "setplot noise1", "write tune_fm.raw"]
@@ -865,7 +937,7 @@ def read_h(setup, plus, minus, dq, what):
 def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pair, lpair,
               devices_all, ipdev, kinds, isfdev, t_start):
     cfg = setup.cfg
-    basic = sorted(set(pair + lpair + slow) - NL.GROUND)
+    basic = basic_nodes(setup, pair + lpair)
     # step A: DC transfer resistances and operating point of the slow nodes
     rdc, rtf, vop = step_dc(setup) if slow else ({}, {}, {})
     pnodes, pref = preset_cfg(setup)
@@ -910,8 +982,8 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
             raise Fail(f"run0: the preset leaves " + ", ".join(
                 f"{n} {v*1e3:+.2f} mV" for n, v in bad.items()) +
                 f" from {pref} on average (over {tol*1e3:g} mV)")
-    K, Ktot = solve_k(setup, futs, slow, rtf, di)
-    fut_tune = pool.submit(step_tune, setup, devices_all, K) if slow else None
+    K, Ktot, Q = solve_k(setup, futs, slow, rtf, di, rdc)
+    fut_tune = pool.submit(step_tune, setup, devices_all, K, Q) if slow else None
     ref = plot0
     ph = phases_at(setup, ref, times)
     wts = weights(ph)
@@ -1084,6 +1156,9 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
             sv = logi(fgrid, node_sv[n], 1e6)
             print(f"  {n:34s} {K[n]/1e6:10.3f} {Ktot[n]/1e6:14.3f} {math.sqrt(sv)*1e9:16.3f} "
                   f"{db(K[n]**2*sv/(2*1e12)):13.2f}")
+        for x in sorted(Q):
+            print(f"  charge the swing moves onto relaxing node {x} at once, pC/V: " +
+                  ", ".join(f"{n} {Q[x][n]*1e12:.3f}" for n in slow))
         for q in sorted(quiet):
             if q in bench_quiet:
                 s = sum(logi(fgrid, p, 1e6) for p in bench_quiet[q])
@@ -1108,7 +1183,7 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
     if setup.plot:
         draw(setup, fgrid, ip_rows, ltot, leeson, corner)
     return {"f0": f0, "amp": amp0, "amp_leeson": amp_l, "L": L, "corner": corner,
-            "leeson_1m": leeson(1e6), "K": K, "h": h, "hp": hp, "phases": ph, "weights": wts,
+            "leeson_1m": leeson(1e6), "K": K, "Q": Q, "h": h, "hp": hp, "phases": ph, "weights": wts,
             "fgrid": fgrid, "ltot": ltot, "rows": rows, "minutes": elapsed}
 
 

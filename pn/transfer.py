@@ -17,19 +17,21 @@ node into another) and each modulation frequency fm:
              the two runs' D, over I0, is the transfer (Hz/A). What both runs share (the
              bias network's own drift, the integration's error) cancels (R26); the line
              c0 + c1 t takes what is left of the start's slow response. I0 is sized from
-             the port node's impedance at the DC operating point (.ac) for dv_mv at fm;
-             the swing the pair then shows at the node (the same fit on the node's mean
-             over each period) must lie within 1 to 3 mV. One point is run again at a
-             third of I0 and must agree within 0.2 dB.
+             the port node's impedance at the DC operating point (.ac) for dv_mv at fm
+             (the port's own, or the table's); the swing the pair then shows at the node
+             (the same fit on the node's mean over each period) must lie within half and
+             one and a half times it (1 to 3 mV for 2 mV). Each repeat point is run again
+             at a third of I0 and must agree within 0.2 dB.
   predicted: one .ac at the DC operating point with a unit AC current at the port and
-             the output sum_m K_m v(m), the chain of VCVS of the estimate's step_tune,
-             with K_m from the estimate's own runs (step_dc, step_preset, a pair of
-             perturbed runs a slow node, partial_k).
+             the output sum_m K_m v(m) of the estimate's tuning network (tune_network,
+             the relaxing nodes' charge included), with K_m and that charge from the
+             estimate's own runs (step_dc, step_preset, a pair of perturbed runs a slow
+             node, partial_k).
 
 Printed: a table per port (measured and predicted Hz/uA with their phases, the ratio in
 dB and degrees, the node's swing, and what the + run alone would have read), the repeat,
 and 'name = number' lines: largest_ratio_db (the largest |ratio| in dB over every point
-run), one largest_ratio_db_PORT a port, repeat_db (the repeat's difference). The cost:
+run), one largest_ratio_db_PORT a port, repeat_db (the repeats' largest difference). The cost:
 wall minutes and the user + system CPU minutes of the ngspice runs.
 
 --measured DIR reads the sine pairs from the work folder of an earlier run of the same
@@ -42,8 +44,8 @@ SIGNOFF_* variables and every file is written in $SIGNOFF_DIR, as for the estima
 
 Exit status: 0 with the table printed; 1 when a simulation fails, an output file is
 missing, empty or unread, the oscillator is not live and settled, the preset leaves an
-offset over its tolerance, a port's swing leaves 1 to 3 mV, or the repeat differs by
-more than 0.2 dB.
+offset over its tolerance, a port's swing leaves half to one and a half times the swing it
+is sized for, or a repeat differs by more than 0.2 dB.
 """
 import argparse
 import cmath
@@ -60,8 +62,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import estimate as E  # noqa: E402
 
 TAG = "(transfer)"
-SWING_MV = (1.0, 3.0)    # the port node's swing at fm, held (R26)
-REPEAT_DB = 0.2          # the repeat at a third of the current, held
+SWING = (0.5, 1.5)       # the port node's swing at fm over the one sized for, held (R26)
+REPEAT_DB = 0.2          # each repeat at a third of the current, held
 
 
 def fm_key(fm):
@@ -74,6 +76,7 @@ class Port:
         self.name = row["name"]
         self.into = row["into"].lower()
         self.frm = row.get("from", "0").lower()
+        self.dv_mv = row.get("dv_mv")   # the port's own swing, a number or a table by fm
 
     def source(self, tag, i0, fm, td, tr):
         """The port's current, I0 cos(2 pi fm (t - td)) from td on and 0 before it: the
@@ -116,13 +119,14 @@ def plan(setup, fm):
 
 # --------------------------------------------------------------------------- .ac decks
 
-def step_ac(setup, name, ports, fms, K=None):
+def step_ac(setup, name, ports, fms, K=None, Q=None):
     """One .ac at the DC operating point a port and fm, a unit AC current at the port
-    (the others at 0): the port node's voltage and, with K, the chain's output
-    sum_m K_m v(m) (the estimate's k_chain). Returns {(port, fm): (v_node, v_out)}."""
+    (the others at 0): the port node's voltage and, with K, the network's output
+    sum_m K_m v(m) (the estimate's tune_network, with the relaxing nodes' charge Q).
+    Returns {(port, fm): (v_node, v_out)}."""
     body, out = [], None
     if K is not None:
-        body, out = E.k_chain(E.slow_nodes(setup), K)
+        body, out = E.tune_network(E.slow_nodes(setup), K, Q)
     for j, p in enumerate(ports):
         body.append(f"iac{j} {p.frm} {p.into} dc 0 ac 0")
     ctl = ["op", "set filetype=binary"]
@@ -235,10 +239,6 @@ def select(setup, want_ports, want_fm):
     ports = [Port(r) for r in c.get("port", [])]
     if not ports:
         raise E.Fail(f"{setup.desc}: [transfer] lists no port")
-    slow = E.slow_nodes(setup)
-    for p in ports:
-        if p.into not in slow:
-            raise E.Fail(f"{setup.desc}: port {p.name}: {p.into} is not a slow node")
     fms = [float(x) * 1e6 for x in c.get("fm_mhz", [])]
     if want_ports:
         names = {p.name for p in ports}
@@ -250,11 +250,17 @@ def select(setup, want_ports, want_fm):
         fms = [float(x) * 1e6 for x in want_fm]
     if not fms:
         raise E.Fail(f"{setup.desc}: [transfer] lists no fm_mhz")
-    rep = c.get("repeat", {})
-    rp = (rep.get("port"), float(rep.get("fm_mhz", 0)) * 1e6) if rep else None
-    if rp and not (rp[0] in [p.name for p in ports] and rp[1] in fms):
-        rp = None
-    return ports, fms, rp
+    reps = c.get("repeat", [])
+    reps = [reps] if isinstance(reps, dict) else reps
+    rp = [(r.get("port"), float(r.get("fm_mhz", 0)) * 1e6) for r in reps]
+    return ports, fms, [r for r in rp if r[0] in [p.name for p in ports] and r[1] in fms]
+
+
+def port_dv(setup, port, fm):
+    """The swing the port's current is sized for at fm (V): the port's own dv_mv, or the
+    table's."""
+    dv = port.dv_mv if port.dv_mv is not None else tcfg(setup).get("dv_mv", 2)
+    return by_fm(dv, fm, f"dv_mv of {port.name}", setup) * 1e-3
 
 
 class Done:
@@ -298,8 +304,7 @@ def transfer(setup, want_ports, want_fm, measured=None):
     ports, fms, rep = select(setup, want_ports, want_fm)
     slow = E.slow_nodes(setup)
     pair = [p.lower() for p in setup.cfg["output"]["pair"]]
-    basic = sorted(set(pair + slow) - E.NL.GROUND)
-    dv = float(c.get("dv_mv", 2)) * 1e-3
+    basic = E.basic_nodes(setup, pair)
     print(f"transfer {TAG}: {setup.desc}, corner {setup.corner}, band {setup.band:g}, "
           f"vtune {setup.vtune:g} V, {setup.temp:g} C, {setup.vdd:g} V; work folder {setup.work}")
     pool = cf.ThreadPoolExecutor(max_workers=setup.jobs)
@@ -320,8 +325,8 @@ def transfer(setup, want_ports, want_fm, measured=None):
                 z = size[(p.name, fm)][0]
                 if abs(z) <= 0:
                     raise E.Fail(f"size: no impedance at {p.into} at {fm_key(fm)} MHz")
-                i0 = dv / abs(z)
-                pts = [("", i0)] + ([("r", i0 / 3)] if rep == (p.name, fm) else [])
+                i0 = port_dv(setup, p, fm) / abs(z)
+                pts = [("", i0)] + ([("r", i0 / 3)] if (p.name, fm) in rep else [])
                 for tag, ii in pts:
                     nm = f"m{j}_{k}{tag}"
                     if measured:
@@ -343,8 +348,8 @@ def transfer(setup, want_ports, want_fm, measured=None):
                 raise E.Fail("run0: the preset leaves " + ", ".join(
                     f"{n} {v*1e3:+.2f} mV" for n, v in bad.items()) +
                     f" from {pref} on average (over {tol*1e3:g} mV)")
-        K, Ktot = E.solve_k(setup, futk, slow, rtf, di)
-        pred = step_ac(setup, "predict", ports, fms, K)
+        K, Ktot, Q = E.solve_k(setup, futk, slow, rtf, di, rdc)
+        pred = step_ac(setup, "predict", ports, fms, K, Q)
         res = {}
         for key, (nm, ii, fp, fmn) in runs.items():
             p = [q for q in ports if q.name == key[0]][0]
@@ -352,13 +357,16 @@ def transfer(setup, want_ports, want_fm, measured=None):
     finally:
         setup.stopping = True
         pool.shutdown(wait=False, cancel_futures=True)
-    return report(setup, ports, fms, rep, K, Ktot, f0, amp0, size, pred, res, t_start, cpu0)
+    return report(setup, ports, fms, rep, K, Ktot, Q, f0, amp0, size, pred, res, t_start, cpu0)
 
 
-def report(setup, ports, fms, rep, K, Ktot, f0, amp0, size, pred, res, t_start, cpu0):
+def report(setup, ports, fms, rep, K, Ktot, Q, f0, amp0, size, pred, res, t_start, cpu0):
     print(f"  run0: f0 {f0/1e9:.6f} GHz, differential peak {amp0*1e3:.1f} mV")
     print(f"  K of the estimate (partial; df/dV of its own pair beside), MHz/V: " + ", ".join(
         f"{n} {K[n]/1e6:.3f} ({Ktot[n]/1e6:.3f})" for n in E.slow_nodes(setup)))
+    for x in sorted(Q):
+        print(f"  charge the swing moves onto relaxing node {x} at once, pC/V: " + ", ".join(
+            f"{n} {Q[x][n]*1e12:.3f}" for n in E.slow_nodes(setup)))
     print(f"\nTransfer with the tank running {TAG}: frequency deviation per current at the "
           f"port, half the difference of a +I0 and a -I0 run; predicted: the estimate's "
           f"sum_m K_m v(m) at the DC operating point (.ac)")
@@ -374,9 +382,10 @@ def report(setup, ports, fms, rep, K, Ktot, f0, amp0, size, pred, res, t_start, 
             P = pred[(p.name, fm)][1]
             ratio = r["H"] / P
             vmv = abs(r["V"]) * 1e3
+            lo, hi = (x * port_dv(setup, p, fm) * 1e3 for x in SWING)
             flag = ""
-            if not SWING_MV[0] <= vmv <= SWING_MV[1]:
-                flag = "  SWING OUT OF 1-3 mV"
+            if not lo <= vmv <= hi:
+                flag = f"  SWING OUT OF {lo:g}-{hi:g} mV"
                 bad.append(f"{p.name} at {fm_key(fm)} MHz: the node moved {vmv:.2f} mV")
             print(f"  {fm/1e6:7g} {r['i0']*1e6:8.4f} {vmv:8.3f} {abs(r['H'])*1e-6:15.4g} "
                   f"{deg(r['H']):7.1f} {abs(P)*1e-6:16.4g} {deg(P):7.1f} {dbv(ratio):+9.2f} "
@@ -384,19 +393,22 @@ def report(setup, ports, fms, rep, K, Ktot, f0, amp0, size, pred, res, t_start, 
             worst = max(worst, abs(dbv(ratio)))
             worst_port[p.name] = max(worst_port.get(p.name, 0.0), abs(dbv(ratio)))
     rep_db = None
-    if rep:
-        a, b = res[(rep[0], rep[1], "")], res[(rep[0], rep[1], "r")]
-        rep_db = dbv(b["H"]) - dbv(a["H"])
-        ok = abs(rep_db) <= REPEAT_DB
-        print(f"\n  repeat: {rep[0]} at {fm_key(rep[1])} MHz, I0 {a['i0']*1e6:.4f} uA "
+    for name, fm in rep:
+        a, b = res[(name, fm, "")], res[(name, fm, "r")]
+        d = dbv(b["H"]) - dbv(a["H"])
+        ok = abs(d) <= REPEAT_DB
+        print(f"\n  repeat: {name} at {fm_key(fm)} MHz, I0 {a['i0']*1e6:.4f} uA "
               f"(node {abs(a['V'])*1e3:.3f} mV): {abs(a['H'])*1e-6:.5g} Hz/uA, "
               f"{deg(a['H']):.2f} deg; I0/3 (node {abs(b['V'])*1e3:.3f} mV): "
-              f"{abs(b['H'])*1e-6:.5g} Hz/uA, {deg(b['H']):.2f} deg; {rep_db:+.3f} dB "
+              f"{abs(b['H'])*1e-6:.5g} Hz/uA, {deg(b['H']):.2f} deg; {d:+.3f} dB "
               f"({'within' if ok else 'OVER'} {REPEAT_DB:g} dB)")
         if not ok:
-            bad.append(f"the repeat at a third of the current differs by {rep_db:+.3f} dB")
-    else:
-        print("\n  repeat: not run (its point is not among the points selected)")
+            bad.append(f"the repeat of {name} at {fm_key(fm)} MHz at a third of the current "
+                       f"differs by {d:+.3f} dB")
+        if rep_db is None or abs(d) > abs(rep_db):
+            rep_db = d
+    if not rep:
+        print("\n  repeat: not run (no repeat point is among the points selected)")
     wall = (time.time() - t_start) / 60
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu1.ru_utime - cpu0.ru_utime + cpu1.ru_stime - cpu0.ru_stime) / 60

@@ -101,6 +101,58 @@ def test_held_preset_node(tmp_path, capsys, monkeypatch):
     assert kvb and abs(float(kvb.group(1))) < 2, "K of vb not within 1% of K_vc of zero"
 
 
+def relax_closed_form(K, A, cq=50e-12, rvc=1e3, cvc=80e-12, rg=10e3, cg=1e-12):
+    """L(df) of relax_tank (tests/cases/transfer/tanks.spice): rg's noise current moves g,
+    whose charge cq A^2 v(g) on vc exists only while the tank runs and leaves through
+    vc's own R-C; rvc's noise moves vc directly."""
+    def expected(df):
+        w = 2 * math.pi * df
+        zvc = rvc / (1 + 1j * w * rvc * cvc)
+        zg = rg / (1 + 1j * w * rg * cg)
+        h = K * zvc * (-1j * w * cq * A**2) * zg
+        return (abs(h)**2 * 4 * KT / rg + K**2 * abs(zvc)**2 * 4 * KT / rvc) / (2 * df**2)
+    return expected
+
+
+def relax_read(out):
+    """K of vc (Hz/V) and the tank's peak (V), as the run printed them."""
+    k = re.search(r"^\s+vc\s+(-?[0-9.]+)", out, re.M)
+    a = re.search(r"differential peak ([0-9.]+) mV \(output pair\)", out)
+    assert k and a, "K of vc or the swing not printed"
+    return float(k.group(1)) * 1e6, float(a.group(1)) * 1e-3
+
+
+def test_relaxing_node(tmp_path, capsys, monkeypatch):
+    """A node g that moves the tank only through charge it puts on vc while the tank runs,
+    which vc's 1 kohm takes back within 80 ns (relax_tank): the perturbed runs read that
+    charge (cq A^2 per volt) and the network puts it back, so L holds to the closed form
+    at 100 kHz, 1 MHz and 10 MHz."""
+    code, out, err = run("pn_relax.toml", tmp_path, capsys, monkeypatch)
+    assert code == 0, err
+    K, A = relax_read(out)
+    assert abs(K + 20e6) < 0.6e6, "K of vc not within 3% of -20 MHz/V"
+    q = re.search(r"relaxing node vc at once, pC/V: g (-?[0-9.]+), vc (-?[0-9.]+)", out)
+    assert q and abs(float(q.group(1)) / (50 * A**2) - 1) < 0.03, "charge not cq A^2 a volt"
+    check_offsets(figures(out), relax_closed_form(K, A))
+
+
+def test_relaxing_node_left_out(tmp_path, capsys, monkeypatch):
+    """The same tank with vc not listed as relaxing: the network has no path from g to
+    the tank, and L falls 2 dB or more under the closed form at 1 MHz and 10 MHz (the case
+    above needs the charge read and put back)."""
+    text = open(os.path.join(ROOT, "tests", "cases", "pn_relax.toml")).read()
+    assert 'relax = ["vc"]' in text
+    case = tmp_path / "pn_relax_left_out.toml"
+    case.write_text(text.replace('relax = ["vc"]', ""))
+    code, out, err = run(str(case), tmp_path, capsys, monkeypatch)
+    assert code == 0, err
+    K, A = relax_read(out)
+    fig, expected = figures(out), relax_closed_form(K, A)
+    for name in ("l1m_dbc", "l10m_dbc"):
+        print(f"{name}: {fig[name] - db(expected(OFFSETS[name])):+.2f} dB against the closed form")
+        assert fig[name] - db(expected(OFFSETS[name])) < -2.0
+
+
 def branch_closed_form(rb, g1, g3=4 / 3 * 1e-3, ct=1e-12, cb=2e-12, ldiff=2 * 6.3326e-9):
     """L(df) of tests/cases/pn_branch.spice: a differential tank (C_t across it, L) with a
     series branch Cb - R - Cb across it, R the only noise.

@@ -76,6 +76,24 @@ def test_two_poles(tmp_path, capsys, monkeypatch):
     assert sorted(got) == [0.3e6, 4e6]
 
 
+def test_relaxing_node(tmp_path, capsys, monkeypatch):
+    """A current into g, which moves the tank only through charge cq A^2 v(g) that it puts
+    on vc while the tank runs and vc's 1 kohm takes back (relax_tank): K Zvc (-j w cq A^2)
+    Zg at 1 and 4 MHz, below and above vc's corner, measured and predicted (the estimate's
+    network with the charge read in its perturbed runs)."""
+    code, out, err = run("relax.toml", tmp_path, capsys, monkeypatch)
+    assert code == 0, err
+    a = float(re.search(r"differential peak ([0-9.]+) mV", out).group(1)) * 1e-3
+
+    def closed(f):
+        w = 2 * math.pi * f
+        zvc = 1e3 / (1 + 1j * w * 1e3 * 80e-12)
+        zg = 10e3 / (1 + 1j * w * 10e3 * 1e-12)
+        return K * zvc * (-1j * w * 50e-12 * a**2) * zg
+    got = check(out, closed)
+    assert sorted(got) == [1e6, 4e6]
+
+
 def test_pair_cancels_a_drift(tmp_path, capsys, monkeypatch):
     """rc.toml with the frequency drifting 1 MHz over 2 us (curved): the pair reads the
     closed form; the + run alone would read 1 dB or more off at 0.5 MHz."""

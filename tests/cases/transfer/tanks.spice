@@ -32,3 +32,25 @@ ex xb 0 x 0 1
 r2 xb vc 10k
 c2 vc 0 16p
 .ends two_pole
+
+* relax_tank: the tank of rc_tank with a charge on vc that exists only while it runs:
+* cq A^2 v(g), cq 50 pF, A^2 = v(a)^2 + v(b)^2 (v(b) = w0 L i_L, so no ripple at 2 f0),
+* 1 V^2 (net -10 mS, g3 13.33 mS/V^2). vc is fed from 0.5 V through R 1 kohm with C 80 pF
+* (1.99 MHz), g from 0 V through 10 kohm with 1 pF (15.9 MHz). At the DC operating point
+* (no swing) g and vc are apart; running, g moves the frequency only through the charge
+* it moves onto vc, which vc's 1 kohm takes back: K_g 0, K_vc -20 MHz/V. A current I into
+* g: K Zvc(f) (-j w cq A^2) Zg(f) per ampere.
+.subckt relax_tank a g vc
+c0 a 0 80p
+l1 a m 25.330296n
+vl m 0 0
+hb b 0 vl 15.915494
+bc a 0 i = 40p*v(vc)*ddt(v(a))
+bg a 0 i = -10m*v(a) + 13.333333m*v(a)*v(a)*v(a)
+bq vc 0 i = 50p*ddt(v(g)*(v(a)*v(a) + v(b)*v(b)))
+rvc vc vcs 1k
+cvc vc 0 80p
+vcs vcs 0 0.5
+rg g 0 10k
+cg g 0 1p
+.ends relax_tank

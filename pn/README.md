@@ -26,15 +26,26 @@ architecture's ("The estimate (R5)").
    frequencies and node means (each over its own run's whole cycles) gives df and dV_m.
    The partial K_m then solve df_j = sum_m K_m dV_jm over the pairs, with dV_jm the DC
    coupling (the `.noise` of step 4 carries it with its frequency dependence), except
-   that VBV's pair holds the preset's nodes where they were and takes out what they
-   drift by in the window, measured.
+   that where the preset's reference is a slow node itself, its pair holds the preset's
+   nodes where they were and takes out what they drift by in the window, measured.
+   The slow nodes are the nodes whose mean moves the tank (the tail gate, the varactor's
+   bias nodes, VB, VTUNE). VBV is none: its only path to the tank is the varactor's bias
+   nodes, 2 Mohm away, which the network carries with the line's own poles; as a slow
+   node its K was a drift left over (-0.3 to -1.2 MHz/V) that put its transfer 10 to 30
+   dB over the running tank's at 4 and 8 MHz.
+   A slow node listed under `relax` (VTUNE) relaxes within the settle time through its
+   own DC path (the bench's 1 kohm, about 20 ns), while the swing moves charge onto it at
+   once (the varactor's gate charge follows the swing). Its pairs run from t = 0, and
+   each reads the charge that came through that path, -integral of (v(t) - v(0)) / R_dc
+   over the run (the node must be back within 2% of its largest excursion by the window);
+   Q[x]_m, the charge a volt at slow node m, solves as K does.
    Why a pair (make transfer, below): a single run against `run0` reads the frequency's
    own drift in the window, about a kilohertz-scale difference from run to run, as part
    of the step; at tt, low band the tail gate's K came out 94, 127 and 108 MHz/V at steps
    of 1.5, 3 and 10 mV that way, and 125.5 and 125.8 MHz/V from pairs at 3 and 10 mV.
-   Why VBV's pair holds them: VBV moves them 0.94 V a volt at DC, so shifting them made
-   VBV's K the small difference of two large terms (12.7 MHz/V at ff, high band, where the
-   running tank shows under 1).
+   Why a reference's pair holds them: VBV, when it was a slow node, moved them 0.94 V a
+   volt at DC, so shifting them made its K the small difference of two large terms (12.7
+   MHz/V at ff, high band, where the running tank shows under 1).
 2. **ISF of the fast nodes (second review, R8).** Two transients per fast node (+dq
    and -dq at every charge) and two per listed node pair (+dq at one node and -dq at
    the other at the same instant, and the reverse). Every run carries the same pulse
@@ -65,7 +76,11 @@ architecture's ("The estimate (R5)").
    total `onoise_spectrum` within 2%, or the run fails.
 4. **Tuning ports.** One `.noise` at the DC operating point of the output
    sum_m K_m v(m) (noiseless VCVS), per generator: the frequency noise S_f(df) of
-   every device of the bench and IP, with the slow nodes' correlation kept.
+   every device of the bench and IP, with the slow nodes' correlation kept. At each
+   relaxing node x the network draws the current d/dt sum_m Q[x]_m v(m) (a VCVS chain
+   across a 1 F capacitor into a 0 V ammeter, read by a CCCS; all noiseless): nothing at
+   DC, where x has relaxed as in the perturbed runs, and above x's own corner the charge
+   moves x as in the running tank.
 5. **Sum.**
 
        L_isf(df)  = sum_i [ <h_i^2 S_i,white> + <h_i sqrt(S_i,flicker(df))>^2 ] / (2 (2 pi df)^2)
@@ -166,12 +181,14 @@ supply as in the limits file) in `build/pn/...` or `--work`.
 | pn_branch: differential tank with a series Cb - R - Cb branch across it, R 5 ohm (x = w0 R Cb/2 = 0.03), R the only noise; the inner nodes' common mode tunes the tank and settles over 100 ns (noiseless) | kT / (Rp_eq C_eff^2 A^2 (2 pi df)^2), Rp_eq = (1 + x^2) / (w0^2 R C_s^2), C_eff = C_t + C_s / (1 + x^2)^2 (derived in the test's docstring) | the bank's switch: a device between two slow nodes whose h nearly cancel, read by its own charge pair. The reading before R8 (pn/estimate.py of commit 747413d, run by hand on this case) gave +11.0 dB at every offset, as it gave the product's switch 37% |
 | pn_branch_lossy: the same with R 100 ohm (x = 0.68) | the same | the 1 + x^2 terms (2.4 dB together); C_eff, not the frequency's C_t + C_s / (1 + x^2), sets the noise |
 | --sides on pn_branch_lossy | the same; mirrored nodes' h within 2% | every mirrored node injected itself |
+| pn_relax: the tank of tests/cases/transfer/tanks.spice (relax_tank), whose node g moves it only through a charge cq A^2 v(g) that exists on vc while it runs and vc's own 1 kohm with 80 pF takes back; noise in rg (10 kohm at g) and rvc (1 kohm at vc) | [\|K Zvc (-j w cq A^2) Zg\|^2 4kT/Rg + K^2 \|Zvc\|^2 4kT/Rvc] / (2 df^2) | a relaxing node (`relax`): the charge read in the perturbed runs (cq A^2 within 3%) and put back in the network; with vc not listed as relaxing, L falls 2.7 dB (1 MHz) and 18 dB (10 MHz) under the closed form (a second test) |
 
 Each case lands within 1 dB at 100 kHz, 1 MHz and 10 MHz. Errors of the last run of the
 file (`pytest -rP tests/test_pn.py` prints them; figure minus closed form, dB, each the
 same at 100 kHz, 1 MHz and 10 MHz):
 pn_rlc +0.02, pn_rlcs +0.18, pn_tuned -0.11, pn_branch +0.13, pn_branch_lossy +0.00,
---sides on pn_branch_lossy +0.00 (the same at each offset: the cases' noise is white).
+--sides on pn_branch_lossy +0.00 (the same at each offset: the cases' noise is white);
+pn_relax -0.00, +0.02, +0.03 (100 kHz, 1 MHz, 10 MHz).
 The whole file: 45 s on 2 cores (12 tests).
 
 ## Cost
