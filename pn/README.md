@@ -326,7 +326,7 @@ frequency fm (0.3, 1, 4 and 8 MHz for the product) it measures the frequency dev
 current injected at the port, and prints it beside what the estimate's network predicts.
 
     python3 pn/transfer.py pn/chunktank.toml --corner ff --band 0 [--port tail_gate] [--fm 1]
-    make transfer            # through signoff: ff, high band, then tt, low band (outside CI)
+    make -j 2 transfer       # through signoff: ff, high band and tt, low band (outside CI)
 
 - **Ports.** A current into the tail gate; the filter's chain (a current from VBT into
   the tail gate, where the filter resistor's noise enters, its segments lumped); VBV; the
@@ -343,24 +343,29 @@ current injected at the port, and prints it beside what the estimate's network p
   read. The sine starts at its peak, so its charge has no mean and the slow nodes take no
   step.
 - **Sized.** I0 gives the port node 2 mV at fm from its impedance at the DC operating
-  point (.ac); the node's swing that the pair itself shows (the same fit on the node's mean
-  over each period) must lie within 1 to 3 mV. One point (the tail gate at 1 MHz) is run
-  again at a third of I0; the two must agree within 0.2 dB. Either miss fails the run.
+  point (.ac), or the port's own `dv_mv` (VBV: 20 mV at 0.3 MHz, 40 at 4 MHz, 200 at 8
+  MHz, where 2 mV moves the tank less than the pair resolves; pn/chunktank.toml says why
+  that is still linear); the node's swing that the pair itself shows (the same fit on the
+  node's mean over each period) must lie within half and one and a half times it. Each
+  repeat point (the tail gate at 1 MHz) is run again at a third of I0; the two must agree
+  within 0.2 dB. Either miss fails the run.
 - **Predicted.** One .ac at the DC operating point a port and fm, a unit AC current at the
-  port and the output sum_m K_m v(m), the estimate's own chain of VCVS (`k_chain`), K_m
-  from the estimate's own runs and solution (`step_dc`, `step_preset`, `run0`,
-  `submit_k`, `solve_k`: imported, not copied).
+  port and the output sum_m K_m v(m) of the estimate's own network (`tune_network`, with
+  VTUNE's charge from the swing put back), K_m and that charge from the estimate's own runs
+  and solution (`step_dc`, `step_preset`, `run0`, `submit_k`, `solve_k`: imported, not
+  copied).
 - **Printed.** A table a port: I0, the node's swing, measured and predicted Hz/uA with
   their phases, the ratio in dB and degrees, the + run alone against the pair in dB; the
   repeat; `largest_ratio_db` (the largest |ratio| over every point run), one
   `largest_ratio_db_PORT` a port and `repeat_db`; the cost in wall minutes and in the user
   + system CPU minutes of its ngspice runs. A failed or missing run, a dead or unsettled
-  tank, the preset's offset, a swing out of 1 to 3 mV or a repeat over 0.2 dB exits
+  tank, the preset's offset, a swing out of its window or a repeat over 0.2 dB exits
   non-zero.
 - **Cost.** 42 transients a run (5 ports, 4 fm, a pair each, and the repeat's pair), 2 to
-  6 us each at 20 ps steps, and the estimate's 15 settled runs (K from pairs): about 145 us of the
-  extracted core, about 250 CPU-minutes at 1.7 a microsecond, at most three ngspice runs
-  at once. One pair a point is the least the method allows: a run alone reads the drift.
+  6 us each at 20 ps steps, and the estimate's 13 settled runs (K from pairs): 58 ngspice
+  runs, 196 and 205 CPU-minutes and 111 and 114 minutes wall at aae48ff (`make -j 2
+  transfer` beside a whole CI run on 8 cores), at most three ngspice runs at once a corner.
+  One pair a point is the least the method allows: a run alone reads the drift.
 
 ### Known answers (tests/test_transfer.py)
 
@@ -385,57 +390,51 @@ the tool; under signoff every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 ### Product (make transfer)
 
 The design of the tuning path's third attempt (the filter of 3.1 kohm and 172 pF, the 2.0
-Mohm varactor bias; design notes: "pn_1m toward -118 dBc/Hz at ff, high band"), extracted.
-Measured: `make transfer`'s two signoff runs, started at deb9f7b, at ff, high band and at
-tt, low band (54 ngspice runs each; tt: 132 minutes wall and 223 CPU-minutes, user +
-system, on a machine busy with CI and long runs). Every node swung 2.0 to 2.1 mV; the
-repeat at a third of the current (tail gate, 1 MHz) read +0.084 dB (ff, 0) and -0.001
-dB (tt, 1). Predicted: the estimate at feab907 (K from pairs, VBV's pair holding the
-preset's nodes; design notes: "The tuning ports held to the running tank"), through
-`python3 pn/transfer.py pn/chunktank.toml --corner C --band B --measured DIR`, which
-reads those runs' sine pairs again and runs the preset, K and the prediction anew (18
-runs, 11 CPU-minutes). Ratio measured over predicted in dB (phase in degrees); misses of
-1 dB in bold.
+Mohm varactor bias; design notes: "pn_1m toward -118 dBc/Hz at ff, high band"), extracted,
+against the estimate with VTUNE's charge and without VBV's K (design notes: "The swing's
+charge on VTUNE, and VBV without a K"). `make -j 2 transfer` at aae48ff, both points at
+once beside a whole CI run (58 ngspice runs a corner; 196 and 205 CPU-minutes, 111 and 114
+minutes wall). Every node swung within 6% of what it was sized for; the repeat at a third of
+the current (tail gate, 1 MHz) read +0.084 dB (ff, 0) and -0.001 dB (tt, 1). VBV at 0.3 MHz
+was run at 2 mV there (+0.37 dB at ff, 0 and -2.45 dB, -35 degrees, at tt, 1: the bias
+nodes move about 25 uV, under what the solver leaves on them) and again at 20 mV, as the
+description now has it, with `python3 pn/transfer.py pn/chunktank.toml --corner C --band B
+--port vbv --fm 0.3` at 5c1b6b9; the table gives the 20 mV figures. Ratio measured over
+predicted in dB (phase in degrees); misses of 1 dB in bold.
 
 | corner, band | port | 0.3 MHz | 1 MHz | 4 MHz | 8 MHz |
 |---|---|---|---|---|---|
-| ff, 0 | tail gate | +0.40 (+0.1) | +0.38 (-0.8) | +0.48 (-3.5) | +0.72 (-9.5) |
-| | filter's chain (VBT to the tail gate) | +0.42 (+0.2) | +0.48 (-0.4) | **+1.58** (-9.4) | **+1.30** (-34.5) |
-| | VBV | +0.18 (+4.5) | **-1.14** (+14.5) | **-12.33** (-29.3) | **-30.03** (-124.4) |
-| | SP | -0.10 (+0.6) | -0.05 (+0.3) | +0.05 (+0.6) | +0.18 (+0.4) |
-| | SN | -0.13 (+0.8) | -0.03 (+0.4) | +0.03 (+1.1) | +0.15 (+1.4) |
-| tt, 1 | tail gate | +0.05 (+7.4) | -0.01 (+2.9) | +0.57 (+3.6) | **+1.46** (-0.3) |
-| | filter's chain | +0.20 (+8.4) | +0.43 (+4.9) | **+1.82** (-2.0) | **+1.52** (-14.1) |
-| | VBV | **-2.56** (-32.6) | -0.79 (+9.1) | **-9.65** (-54.2) | **-15.22** (-159.2) |
-| | SP | -0.30 (+0.0) | -0.28 (-0.2) | -0.28 (-0.0) | -0.24 (-0.1) |
-| | SN | -0.13 (-1.4) | -0.20 (-0.6) | -0.19 (+0.5) | -0.14 (+0.8) |
+| ff, 0 | tail gate | +0.41 (-0.2) | +0.37 (-1.7) | +0.29 (-6.5) | +0.20 (-13.4) |
+| | filter's chain (VBT to the tail gate) | +0.43 (-0.1) | +0.47 (-1.3) | **+1.31** (-11.4) | +0.87 (-35.9) |
+| | VBV | +0.99 (+1.1) | +0.74 (+3.1) | -0.62 (+3.1) | -0.16 (-0.9) |
+| | SP | -0.10 (+0.5) | -0.05 (-0.1) | -0.04 (-0.8) | -0.07 (-1.5) |
+| | SN | -0.12 (+0.7) | -0.03 (+0.0) | -0.06 (-0.3) | -0.09 (-0.4) |
+| tt, 1 | tail gate | +0.05 (+6.5) | -0.06 (-0.3) | -0.22 (-6.5) | -0.46 (-12.7) |
+| | filter's chain | +0.19 (+7.5) | +0.26 (+2.3) | +0.83 (-3.4) | +0.71 (-11.0) |
+| | VBV | +0.16 (-2.9) | +0.35 (+2.4) | -0.28 (+0.7) | -0.46 (-3.6) |
+| | SP | -0.29 (-0.1) | -0.28 (-0.5) | -0.34 (-1.1) | -0.42 (-1.6) |
+| | SN | -0.13 (-1.5) | -0.20 (-0.8) | -0.24 (-0.2) | -0.28 (-0.2) |
 
-The same measured pairs against the estimate as it stood before (deb9f7b: one perturbed
-run a node against run0): tail gate +0.59 to +0.93 dB (ff, 0) and +1.28 to +2.86 dB
-(tt, 1); filter's chain +0.63 to +1.75 and +1.71 to +7.15 dB; VBV at ff, 0 -1.70 dB at 1
-MHz (at 24730d6, before VBV's pair held the preset's nodes, -4.29).
+The same design against the estimate as it stood before (feab907, on the pairs measured at
+deb9f7b, the same figures to 0.01 dB as at aae48ff): tail gate +0.38 to +0.72 dB (ff, 0)
+and -0.01 to +1.46 dB (tt, 1); filter's chain +0.42 to +1.58 and +0.20 to +1.82 dB; VBV -30
+to +0.18 and -15 to -0.79 dB.
 
-What it shows, with the misses in bold:
-- At 0.3 and 1 MHz every port but VBV agrees within 0.5 dB at both points, so the
-  estimate's tuning-port term at pn_1m's offset is held to the running tank.
-- At 4 and 8 MHz the filter's chain reads 1.3 to 1.8 dB above the estimate at both
-  points, and the tail gate 1.46 dB at 8 MHz at tt, low band: there the current drawn
-  from VBT moves the whole PMOS-mirrored group (VB, VBBUF, VBMID; at tt, low band, 4 MHz,
-  the .ac puts VB at 1.86 mV a uA against the tail gate's 0.13), and the estimate has
-  only VB of them among its slow nodes. A trial with VBT, VBBUF and VBMID added as slow
-  nodes (their pairs read -9.2, -0.86 and -0.11 MHz/V) brought the chain within 0.6 dB
-  up to 4 MHz at tt, low band, but read -2.42 dB and 46 degrees off at 8 MHz; it is not
-  taken. Not mended. By hand: above the filter's pole that noise falls as 1/df^4 against
-  the ISF's 1/df^2, so the filter's rppd and the IREF leg, about 19% of L at 1 MHz (ff,
-  high band), are about 1% at 4 MHz, and 1.8 dB on them is a few hundredths of a dB on L.
-- VBV is the estimate high at 4 and 8 MHz and off by 1 to 2.6 dB at 0.3 and 1 MHz: its
-  path to the tank is the 2 Mohm bias line into SP and SN, whose node capacitance (the
-  varactor's) the .ac takes at the DC operating point, not averaged over the swing. Its
-  direct K is now under 1.2 MHz/V (it read 12.7 before). At 4 and 8 MHz the tank moves
-  0.04 to 0.8 kHz a uA, where the + run alone reads 1 to 14 dB off the pair: the drift
-  is of the signal's size, so the reading there is not held to 1 dB. VBV's terms are under
-  0.1% of pn_1m.
-- The varactor's bias nodes agree within 0.3 dB at every fm.
+What it shows, with the miss in bold:
+- Every port agrees within 1 dB at every fm at both points but the filter's chain at ff,
+  high band, 4 MHz (+1.31 dB): at pn_1m's offset every port is within 0.75 dB.
+- VTUNE's charge: the tail gate, 1.46 dB under the running tank at 8 MHz before (tt, low
+  band), is within 0.5 dB at every fm now, and the chain within 0.9 dB at tt, low band.
+- The miss that stays runs through VB (design notes, the same note): the pair's gates
+  follow VB with about 20 ns and move the frequency while they move, through the pair's
+  gate capacitance into the tail node, which no slow node's voltage carries. By hand: above
+  the filter's pole the chain's noise falls as 1/df^4 against the ISF's 1/df^2, so the
+  filter's rppd and the IREF leg, about 19% of L at 1 MHz (ff, high band), are about 1% at
+  4 MHz, and 1.3 dB on them is about 0.01 dB on L.
+- VBV, without a K of its own, is within 1 dB at every fm (at 2 mV its 0.3 MHz point read
+  -2.45 dB at tt, low band; at 4 and 8 MHz hand-run pairs at 14 to 200 mV scatter by 1 to
+  2 dB: a floor of the reading, design notes). Its terms are under 0.1% of pn_1m.
+- The varactor's bias nodes agree within 0.45 dB at every fm.
 
 ## Limits
 
