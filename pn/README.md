@@ -399,7 +399,7 @@ the current (tail gate, 1 MHz) read +0.084 dB (ff, 0) and -0.001 dB (tt, 1). VBV
 was run at 2 mV there (+0.37 dB at ff, 0 and -2.45 dB, -35 degrees, at tt, 1: the bias
 nodes move about 25 uV, under what the solver leaves on them) and again at 20 mV, as the
 description now has it, with `python3 pn/transfer.py pn/chunktank.toml --corner C --band B
---port vbv --fm 0.3` at 5c1b6b9; the table gives the 20 mV figures. Ratio measured over
+--port vbv --fm 0.3` at d1244b8 (the description of that commit); the table gives the 20 mV figures. Ratio measured over
 predicted in dB (phase in degrees); misses of 1 dB in bold.
 
 | corner, band | port | 0.3 MHz | 1 MHz | 4 MHz | 8 MHz |
