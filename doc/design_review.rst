@@ -162,8 +162,8 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
        (2.0 Mohm), -117.65; the pole at the window's foot (172 pF, 177 kHz at tt with Z),
        -118.02 dBc/Hz at ff, high band (``make pn CORNER=ff BAND=0`` at 2617de5,
        extracted, estimate). With the estimate's K mended (R22) the same design reads
-       -117.95 there (CI at 48c9863): the margin is 2.95 dB, -118 missed by 0.05 dB after
-       three recorded attempts. What is left there is mostly the tank's own ISF, which
+       -117.95 there (CI at 48c9863 and aae48ff): the margin is 2.95 dB, -118 missed by
+       0.05 dB after three recorded attempts. What is left there is mostly the tank's own ISF, which
        reads 6.4 dB above the LC form at ff (AM-to-FM conversion, likely, not yet shown):
        the next lever, not built.
      - ``pn`` at every corner and band in ``signoff run`` (the share tables).
@@ -176,7 +176,9 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
        0aee0f7 it read bash's times in a subshell and printed 0.0 (design notes: "CI printed 0.0 CPU-minutes"), and
        a zero now fails CI.
      - CI's log: wall time and CPU-minutes on its last line (at 0aee0f7: 7581 s wall with
-       other runs on the machine, CPU not read).
+       other runs on the machine, CPU not read; at aae48ff: 427.8 CPU-minutes, 5391 s wall
+       beside ``make -j 2 transfer``; each estimate 26 or 32 runs, 29 to 36 minutes wall
+       under that load).
    * - R15
      - ``make tune BAND=0 CORNER=tt`` exits 2 on a fresh clone (no gdstk) unless the
        virtual environment was made by hand; .ci/run skipped the main command.
@@ -245,19 +247,22 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
    * - R22
      - The tail filter's term reads about 0.5 dB low at ff, high band.
      - binding
-     - Met at pn_1m's offset, open above 4 MHz. ``make transfer`` at ff, high band and
-       tt, low band found two faults of the estimate's K, both mended: one run against
-       run0 read the frequency's drift as part of the step (the tail gate's K scattered
-       94 to 127 MHz/V at tt, low band), now a pair of runs, +I and -I; VBV's run moved
-       the varactor's bias nodes with it, so its K was a difference of large terms, now
-       they are held. With both, every port but VBV agrees within 0.5 dB at 0.3 and 1
-       MHz at both points; at 4 and 8 MHz the filter's chain reads 1.3 to 1.8 dB above
-       the estimate and the tail gate 1.46 dB at 8 MHz at tt, low band (about 1% of L
-       there, by hand); VBV is off by 1 to 2.6 dB at 0.3 and 1 MHz and by more above,
-       under 0.1% of pn_1m (design notes: "The tuning ports held to the running tank").
-     - The transfer table in pn/README.md (measured at deb9f7b, predicted at feab907 with
-       ``pn/transfer.py --measured``); tests/test_transfer.py; tests/test_pn.py
-       (test_held_preset_node).
+     - Met at pn_1m's offset and at every fm but one. ``make transfer`` found four faults
+       of the estimate's tuning-port term, all mended: one run against run0 read the
+       frequency's drift as part of the step (now a pair of runs, +I and -I); VBV's run
+       moved the varactor's bias nodes with it (now VBV has no K at all: its only path to
+       the tank is those nodes, which the network carries); and VTUNE, which the bench's
+       1 kohm relaxes within about 20 ns, carries the charge the swing puts on the
+       varactor's gates at 4 and 8 MHz, which the perturbed runs (400 ns) see relaxed (now
+       read in those runs and put back in the network). At aae48ff every port agrees within
+       1 dB at 0.3, 1, 4 and 8 MHz at ff, high band and tt, low band, within 0.75 dB at 1
+       MHz, but the filter's chain at ff, high band, 4 MHz: +1.31 dB (about 0.01 dB of L),
+       cause shown by runs (the pair's gates following VB push a displacement current into
+       the tail node; no slow node's voltage carries it), not mended (design notes: "The
+       swing's charge on VTUNE, and VBV without a K").
+     - The transfer table in pn/README.md (``make -j 2 transfer`` at aae48ff, VBV's 0.3 MHz
+       point at d1244b8); tests/test_transfer.py (test_relaxing_node); tests/test_pn.py
+       (test_held_preset_node, test_relaxing_node, test_relaxing_node_left_out).
    * - R23
      - The budget used the K ratio, not the measured excess.
      - project
@@ -282,7 +287,8 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
      - One sine run reads the bias network's drift as modulation.
      - project
      - A pair of runs from one preset with the sine's sign reversed, half their
-       difference, whole cycles, 2 mV on the node, and a repeat at a third of the current.
+       difference, whole cycles, 2 mV on the node (VBV, which moves the tank through 2 Mohm,
+       20 to 200 mV, its own linear RC), and a repeat at a third of the current.
        The estimate's K now comes from pairs too (R22).
      - ``make transfer``: repeat +0.084 dB (ff, high band) and -0.001 dB (tt, low band);
        the + run alone beside the pair (1 to 14 dB apart on VBV at 4 and 8 MHz);

@@ -33,7 +33,7 @@ one instance (`make extract`, layout/merge.py), the coil and the bias block as s
 The core: 380 x 771 um (the tail filter's 172 pF of MIM is 114,264 um^2 of it), the kit's
 DRC clean, signoff's LVS a match (signoff/core.toml).
 
-The last whole run: `.ci/run` on a clean clone of 32e4608 with an empty HOME
+The last whole run: `.ci/run` on a clean clone of aae48ff with an empty HOME
 (2026-12-26): green; signoff/chunktank.toml SIGNOFF OPEN, with only the two items of
 signoff/pending open (pushing_step, and the model's planted fault, which stops the tank at
 ss instead of failing model_agreement); signoff/core.toml SIGNOFF PASS (DRC, LVS,
@@ -45,8 +45,9 @@ estimate (pn/README.md); model_agreement compares the Verilog-A model with the s
 transistors. signoff prints "on the schematic" for these runs because the bias block is a
 schematic; the core in them is the extraction.
 
-The rows of that run (doc/datasheet.py's row table from the run's report and
-spec/values.csv, as in the datasheet; the same figures as the run of 48c9863 before it):
+The rows of that run (its spec/table.md, in the datasheet's form; the same figures as the
+run of 32e4608 that the datasheet names, but for pn_1m at tt, low band, -126.22 against
+-126.23, and the 1/f^3 corner's least, 2.45 against 2.44 kHz):
 
 | Row | Limit | Worst | Where | Values (count, least to greatest) | From | Status |
 |---|---|---|---|---|---|---|
@@ -65,8 +66,8 @@ spec/values.csv, as in the datasheet; the same figures as the run of 48c9863 bef
 | supply pushing \|df/dVDD\| at Vtune 0.6 V, each band, transistors (`pushing`, push) | at most 40 | 21.407 MHz/V | ff band=0 | 6, 2.0587 to 21.407 | transistors | met |
 | power of core, buffer and mirror, bench current included, transistors (`power`, func) | at most 6.2 | 4.2982 mW | tt band=1 | 2, 2.9863 to 4.2982 | transistors | met |
 | model frequency at Vtune 0.225, 0.475, 0.975 V against the extracted transistors (`model_agreement`, model) | at most 1 | 0.91197 % | ff band=0 | 6, 0.12726 to 0.91197 | model against the transistors | met |
-| phase noise at 1 MHz offset at typical (estimate) (`pn_1m_stretch`, pn) | at most -122 | -123.71 dBc/Hz | tt band=0 | 2, -126.23 to -123.71 | estimate on the transistors | met (stretch, gates nothing) |
-| 1/f^3 corner of the phase noise (estimate) (`flicker_corner_stretch`, pn) | at most 100 | 3.73 kHz | ss band=1 | 6, 2.44 to 3.73 | estimate on the transistors | met (stretch, gates nothing) |
+| phase noise at 1 MHz offset at typical (estimate) (`pn_1m_stretch`, pn) | at most -122 | -123.71 dBc/Hz | tt band=0 | 2, -126.22 to -123.71 | estimate on the transistors | met (stretch, gates nothing) |
+| 1/f^3 corner of the phase noise (estimate) (`flicker_corner_stretch`, pn) | at most 100 | 3.73 kHz | ss band=1 | 6, 2.45 to 3.73 | estimate on the transistors | met (stretch, gates nothing) |
 | frequency shift 1 us after a 60 mV supply step while running, Vtune 0.6 V (second review, case 2) (`pushing_step`, push) | at most 40 | 533.98 MHz/V | tt band=0 | 6, 180.72 to 533.98 | transistors | missed; pending: second review, case 2: 181 to 534 MHz/V 1 us after a 60 mV supply step (push on the extracted core, worst at tt, high band; CI at 0aee0f7, the varactor's bias at 2.0 Mohm; 178 to 520 at 6ec04d9 with 1.02 Mohm), against 40; on the schematic 176 to 605 MHz/V. Three recorded attempts (design notes: "A 60 mV supply step moves the frequency", "Supply-step pushing, attempt 2", "attempt 3"): 1, cause found, the varactor's 1 Mohm bias takes about 20 us to pull back what its coupling capacitors carry (608 MHz/V); 2, bias 200 kohm: 511 MHz/V, and 40 would need 19 kohm, -117.5 dBc/Hz a resistor; 3, varactor gates on a node that follows the tank's common mode: 82.6 MHz/V (best figure), with a 4.5 kHz pole in the tuning path and 12% less swing, reverted. Not met with the tap at VDD and Vtune referred to ground as the specification fixes them |
 | supply current with EN = 0, IREF included, the divide-by-two load on its own supply, from a transient (second review, R10) (`standby_current`, standby) | at most 0.3 | 0.2432 mA | ff band=1 | 6, 0.2382 to 0.2432 | transistors | met |
 | largest differential peak after EN rises over the final one (design review R6) (`startup_overshoot`, startup) | at most 1.05 | 1 x | ss band=1 sample 7 | 8, 0.9999 to 1 | transistors | met |
@@ -74,12 +75,13 @@ spec/values.csv, as in the datasheet; the same figures as the run of 48c9863 bef
 | oscillation frequency, low band, Vtune 0.6 V, each of 8 mismatch samples (`function_freq_lo_mc`, func) | at least 0.776, at most 0.824 | 0.81728 GHz | tt band=1 sample 1 | 8, 0.81349 to 0.81728 | transistors | met |
 | differential peak at the divide-by-two input, Vtune 0.6 V, each band, each of 8 mismatch samples (`function_swing_mc`, func) | at least 250 | 523.14 mV | tt band=1 sample 2 | 16, 523.14 to 548.59 | transistors | met |
 
-Phase noise at 1 MHz (estimate, extracted, the estimate's K from pairs of runs): tt
--123.71 / -126.23, ss -124.92 / -129.26, ff -117.95 / -122.12 dBc/Hz (high / low band).
-The transfer check with the tank running holds the estimate's tuning-port terms within
-0.5 dB at 0.3 and 1 MHz at ff, high band and tt, low band, and finds them 1.3 to 1.8 dB low
-at 4 and 8 MHz on the filter's chain (pn/README.md, "The tuning ports with the tank
-running"). -118, 3 dB inside the limit, is missed at ff, high band by 0.05 dB after three
+Phase noise at 1 MHz (estimate, extracted): tt -123.71 / -126.22, ss -124.93 / -129.26,
+ff -117.95 / -122.12 dBc/Hz (high / low band). The transfer check with the tank running
+(`make -j 2 transfer` at aae48ff) holds the estimate's tuning-port terms within 1 dB at
+0.3, 1, 4 and 8 MHz at ff, high band and tt, low band, every port at every point but the
+filter's chain at ff, high band, 4 MHz, +1.31 dB (pn/README.md, "The tuning ports with the
+tank running"; design notes: "The swing's charge on VTUNE, and VBV without a K"). -118, 3
+dB inside the limit, is missed at ff, high band by 0.05 dB after three
 recorded attempts (design notes: "pn_1m toward -118 dBc/Hz at ff, high band" and "The
 tuning ports held to the running tank"; before the estimate's K was mended the same design
 read -118.02). Against the run before the tuning path's change (CI at e98e2ff: -115.75 at
@@ -89,7 +91,7 @@ mA against 0.24311, model_agreement 0.912% against 0.910%. pushing_step stays mi
 varactor bias (534 MHz/V against 520).
 
 The datasheet, doc/datasheet.md with its plots doc/img/ds_*.png, is generated by `make
-datasheet` (doc/datasheet.py) from that whole run with `make bandswitch`, `make settled`,
+datasheet` (doc/datasheet.py) from the whole run at 32e4608 (the same design) with `make bandswitch`, `make settled`,
 `make settled-rows` and `make steps` (all at this design, extracted core): it begins with
 the design, says what was not measured, and gives every row with its worst figure and where,
 the curves, standby, the IREF pin, pushing, band switching and the settled state.
@@ -102,16 +104,15 @@ both bands, extracted core, at ccb4642 with this tree's deck). At ff, high band 
 settled state (`make settled-rows`) model_agreement reads 0.737% and static pushing 20.20
 MHz/V, both met. The benches still read the preset state; the datasheet gives both errors.
 
-CI's time: 4463 s (74 minutes) wall and 501.1 CPU-minutes (user plus system, as .ci/run
-prints them) for .ci/run on a clean clone of 32e4608 with an empty HOME on 8 cores, with
-two of `make settled-rows`' runs beside it for its first ten minutes and `make steps` at low
-priority; the run of 48bff5a, with nothing else on the machine, took 4481 s and 507.9
-CPU-minutes, with the same figures. What dominates (32e4608): signoff/chunktank.toml's
-spec, 3267 s, with its six phase-noise estimates (three ngspice runs at once each, 28 to 34
-runs each since K comes from pairs); then its faults, 474 s; pytest 73 s. Within the
-120-minute limit on 8 cores and over the 30 minutes and 200 CPU-minutes aimed at; at about
-500 CPU-minutes a
-2-core machine would need over 4 hours: the estimate's cost (its own issue) is the lever.
+CI's time: 427.8 CPU-minutes (user plus system, as .ci/run prints them) and 5391 s (90
+minutes) wall for .ci/run on a clean clone of aae48ff with an empty HOME on 8 cores, with
+`make -j 2 transfer` (six ngspice runs) beside it the whole time, so the wall time is not
+a quiet machine's; the run of 48bff5a, with nothing else on the machine, took 4481 s and
+507.9 CPU-minutes. What dominates (aae48ff): signoff/chunktank.toml's spec, 4050 s under
+that load, with its six phase-noise estimates (three ngspice runs at once each, 26 or 32
+runs each); then its faults, 648 s; pytest 64 s. Over the 30 minutes and 200 CPU-minutes
+aimed at; at about 430 CPU-minutes a 2-core machine would need over 3.5 hours: the
+estimate's cost is the lever.
 
 ## Commands
 
@@ -148,9 +149,9 @@ estimate, 7 to 10 minutes wall a run with three ngspice runs at once), `make pn-
 BAND=1 CORNER=tt` (the same with real injections on both sides of the tank, no mirror;
 fails where mirrored devices differ by more than 1 dB; outside CI), `make crossings` (func
 in both bands and stress in the high band at four corner crossings; outside CI, about 20
-ngspice runs), `make transfer` (the tuning ports' transfer with the tank running against
-the estimate's tuning-port term, at ff, high band and tt, low band; outside CI, about 90
-minutes wall a run, pn/README.md). Each target runs into its own folder under build/. `make layout` draws the
+ngspice runs), `make -j 2 transfer` (the tuning ports' transfer with the tank running
+against the estimate's tuning-port term, at ff, high band and tt, low band at once; outside
+CI, about 200 CPU-minutes and 90 to 115 minutes wall a corner, pn/README.md). Each target runs into its own folder under build/. `make layout` draws the
 core into build/gds/core.gds: the five blocks (layout/pair.py, varactor.py, bandbank.py,
 tail.py, cmlbuf.py, each device the kit's own KLayout PCell placed and wired with gdstk)
 placed and joined by layout/core.py; never committed. `make extract` writes the netlist

@@ -896,3 +896,91 @@ VSS. 380 x 518 um. The kit's DRC clean and signoff's LVS a match at the second d
     Also found: the preset passed its first run's four figures through `compose ... values`
     unbracketed, where a negative figure is read as a subtraction; bracketed now (every
     preset of CI at 48bff5a had positive offsets there, so no figure moved).
+
+## The tuning ports above 4 MHz
+
+66. **The swing's charge on VTUNE, and VBV without a K (design review R22, R25, R26).**
+    `make transfer` left the estimate's tuning-port term 1.3 to 1.8 dB under the running
+    tank at 4 and 8 MHz on the filter's chain (both points), 1.46 dB at 8 MHz on the tail
+    gate (tt, low band), and VBV 10 to 30 dB over it there. The same pairs, run again at
+    a6c7306 with `pn/transfer.py --port ... --fm 1 --fm 4 --fm 8` (tail gate, chain, VBV at
+    ff, high band and tt, low band, extracted core), read the table's figures to 0.01 dB.
+    - Where the network is right. Copies of the chain's sine pairs at 4 and 8 MHz (both
+      points) and of the tail gate's at 8 MHz (tt, low band) with every bias node saved
+      (diagnostic decks beside the benches): the tail gate, VBT, VB, the pair's and the
+      buffer's gates, VBBUF, VBMID and VBV move at fm as the .ac at the DC operating point
+      says, within 0.05 dB and 0.3 degrees (0.25 dB at the tail gate at ff); the
+      varactor's bias nodes move 1.5 to 10.7 dB more, their phase turned by 40 to 160
+      degrees, and VTUNE 11 to 26 dB more. What the DC network lacks is at the varactor.
+    - Cause: VTUNE relaxes. The swing moves charge onto the varactor's gates at once, and
+      VTUNE's node (the bench's 1 kohm with its 10 pF and the gates, about 16 ns) gives it
+      back within tens of ns: the perturbed runs, 400 ns long, read VTUNE relaxed, so each
+      K leaves that charge out, while at 4 and 8 MHz VTUNE carries it. Shown by runs: the
+      tail gate stepped 3 mV by a source (VB held at its operating point, tt, low band)
+      moves the frequency 136 MHz/V 10 ns after the step, 112 by 50 ns, while the swing
+      takes its new level at once (3.45 V a volt); and the chain's pair at 4 MHz (ff, high
+      band) with VTUNE held at its operating point by a source reads 0.84 dB less, its
+      ratio to the estimate +0.57 dB instead of +1.36. Hand figure for the charge: a
+      swing of peak a on a capacitance C(v) raises its mean charge by C' a^2 / 4; with the
+      varactor's step (about 6 pF over 0.3 V a device, 20 pF/V) and a channel swing of
+      about 0.375 of the tank's differential peak a side, the pair's gates take about 1.5
+      pC a volt of differential swing where the step is steepest, less off it. The runs
+      read 0.92 (tt, low band) and 0.45 pC (ff, high band) a volt of swing (3.37 and 2.12
+      pC a volt of the tail gate over its 3.67 and 4.74 V of swing a volt): the same
+      order.
+    - Mend (pn/estimate.py, `relax` in pn/chunktank.toml): VTUNE's perturbed runs run from
+      t = 0 and read the charge that came through its DC path, -integral of (v - v(0)) /
+      R_dc; Q_m, the charge a volt at each slow node, solves as K does; the network draws
+      d/dt sum_m Q_m v(m) out of VTUNE (a VCVS chain across a noiseless 1 F capacitor, read
+      by a CCCS), nothing at DC and the whole charge above VTUNE's corner. Known answers:
+      tests/cases/pn_relax.toml (L within 0.03 dB of its closed form; without `relax` 2.7
+      and 18 dB under it at 1 and 10 MHz) and tests/cases/transfer/relax.toml (measured
+      and predicted within 0.08 dB at 1 and 4 MHz).
+    - VBV had a K of its own (-0.35 MHz/V at tt, low band, -1.16 at ff, high band), what
+      was left of its held pair's drift correction, though its only path to the tank is
+      the varactor's 2 Mohm bias lines: at 4 and 8 MHz that K alone was the prediction. It
+      is no slow node now (the preset's reference need not be one); the network carries it
+      to the bias nodes with the lines' own poles. Its pair (two settled runs) goes.
+    - VBV's reading at 4 and 8 MHz: at 2 mV on VBV the tank moves 0.02 to 0.9 kHz a uA,
+      under what a pair resolves (a few hundred Hz). Its node is linear (MIM, rppd, a PMOS
+      drain behind 400 kohm) and the bias nodes move under 0.1 mV at 200 mV on VBV, so the
+      check drives it harder there (40 mV at 4 MHz, 200 mV at 8 MHz). Hand-run pairs: at
+      4 MHz and 14, 34, 40 and 100 mV, 368, 370, 393 and 305 Hz/uA (tt, low band) and
+      694, 748, 817 and 875 (ff, high band), against 387 and 889 predicted; at 8 MHz and
+      14, 40, 66 and 200 mV, 26, 22, 18 and 24 Hz/uA (tt) and 62, 52, 66 and 66 (ff),
+      against 26 and 69. So the reading scatters by 1 to 2 dB there even at 100 mV: a
+      floor of the method, which no amplitude tried here removes.
+    - Tried, not taken (the same pairs, predicted by hand-run copies of the network):
+      VBBUF and VBMID as slow nodes (the chain at ff, 4 MHz +1.13 dB with VTUNE's
+      charge); the pair's and the buffer's gates in place of VB (+1.14 to +1.39, the
+      gates' K 0.3 to 3.6 MHz/V and unlike a side); VBT as a slow node (K -9.7 MHz/V at tt
+      and -65 at ff: collinear with the tail gate through the filter's resistor, -3.0 and
+      -8.7 dB at 8 MHz; the earlier trial's fault); the tail node as a slow node (K -1711
+      MHz/V against VB's +1492, a difference of large terms); the pair's source current
+      through a probe as the variable in place of the tail gate (the chain at ff +0.81
+      and +1.03 dB at 4 and 8 MHz, at tt +1.07 at 4 MHz: the miss moves, it does not go).
+    - What is left: the chain at ff, high band, 4 MHz. With VTUNE held, holding VB too
+      brings it to -0.32 dB, holding VBBUF instead leaves +0.75: the rest runs through VB.
+      A 30 mV step of VB by a source (VTUNE held, ff, high band) moves the frequency 12.6
+      MHz/V 10 ns after the step and 4.7 MHz/V from 100 ns on, while the pair's gates
+      follow VB with about 20 ns: the frequency follows the gates' motion, which pushes a
+      displacement current through the pair's gate capacitance into the tail node as a
+      change of the tail current would (by hand: the gates' 30 mV over their 20 ns on
+      about 1.2 pF of the pair's gates is 1.8 uA at first, and the pair's current moves
+      the frequency 59 kHz a uA at ff, the probe's K above: 3.5 MHz/V, the order of the
+      step's 7.9 MHz/V over its settled 4.7). The estimate's slow nodes act by their
+      voltage; a term in a node's rate of change is not built.
+    - `make -j 2 transfer` at aae48ff (pn/README.md has the table), with VBV's 0.3 MHz
+      point again at 20 mV at d1244b8: every port within 1 dB at every fm at both points
+      but the chain at ff, high band, 4 MHz, +1.31 dB (-11 degrees); at 1 MHz every port
+      within 0.75 dB; the tail gate within 0.46 dB everywhere (was 1.46 at 8 MHz, tt, low
+      band); VBV within 1 dB (was 10 to 30 dB off at 4 and 8 MHz). By hand that term is
+      about 1% of L at 4 MHz, so 1.3 dB on it is about 0.01 dB on L.
+    - pn_1m, CI at aae48ff (extracted, estimate): tt -123.71 / -126.22, ss -124.93 /
+      -129.26, ff -117.95 / -122.12 dBc/Hz (high / low band): within 0.01 dB of the run
+      before. At 1 MHz VTUNE's charge moves little (the tail gate's transfer 0.05 dB), and
+      VBV's K was under 0.1% of the figure. The estimate takes 26 runs in the high band and
+      32 in the low (two fewer: VBV's pair); its perturbed runs save from t = 0.
+    So the transfer check holds the estimate within 1 dB at every point but one, which
+    stays open (pn/README.md, "Limits"); it is a check of the estimate, not a row.
+

@@ -394,13 +394,14 @@ Mohm varactor bias; design notes: "pn_1m toward -118 dBc/Hz at ff, high band"), 
 against the estimate with VTUNE's charge and without VBV's K (design notes: "The swing's
 charge on VTUNE, and VBV without a K"). `make -j 2 transfer` at aae48ff, both points at
 once beside a whole CI run (58 ngspice runs a corner; 196 and 205 CPU-minutes, 111 and 114
-minutes wall). Every node swung within 6% of what it was sized for; the repeat at a third of
-the current (tail gate, 1 MHz) read +0.084 dB (ff, 0) and -0.001 dB (tt, 1). VBV at 0.3 MHz
-was run at 2 mV there (+0.37 dB at ff, 0 and -2.45 dB, -35 degrees, at tt, 1: the bias
+minutes wall). Every node swung within 6% of what it was sized for; the repeat at a third
+of the current (tail gate, 1 MHz) read +0.084 dB (ff, 0) and -0.001 dB (tt, 1). VBV at 0.3
+MHz was run at 2 mV there (+0.37 dB at ff, 0 and -2.45 dB, -35 degrees, at tt, 1: the bias
 nodes move about 25 uV, under what the solver leaves on them) and again at 20 mV, as the
 description now has it, with `python3 pn/transfer.py pn/chunktank.toml --corner C --band B
---port vbv --fm 0.3` at d1244b8 (the description of that commit); the table gives the 20 mV figures. Ratio measured over
-predicted in dB (phase in degrees); misses of 1 dB in bold.
+--port vbv --fm 0.3` at d1244b8 (the description of that commit); the table gives the 20
+mV figures. Ratio measured over predicted in dB (phase in degrees); misses of 1 dB in
+bold.
 
 | corner, band | port | 0.3 MHz | 1 MHz | 4 MHz | 8 MHz |
 |---|---|---|---|---|---|
@@ -442,6 +443,11 @@ What it shows, with the miss in bold:
   amplitude-to-phase conversion, and the slow nodes a fast charge disturbs, are left
   to the tuning-port term, which takes them at the DC operating point, not the
   oscillating one.
+- The tuning-port term moves the frequency by the slow nodes' voltages, with what the
+  swing does to them at once in each node's K and, at a relaxing node (VTUNE), as a charge.
+  A frequency that follows a node's rate of change is not carried: the pair's gates push a
+  displacement current into the tail node while they follow VB, and the filter's chain at
+  ff, high band reads 1.31 dB over the estimate at 4 MHz (make transfer).
 - Only the current at each device's first noise pin is taken, flowing out of the
   second (drain to source for a MOS). Gate-side noise (induced gate noise seen at the
   gate, gate leakage) and the correlation between a device's terminals are left out.
