@@ -1183,8 +1183,8 @@ def _estimate(setup, pool, fast, mirror, pairs, mpairs, allfast, slow, quiet, pa
     if setup.plot:
         draw(setup, fgrid, ip_rows, ltot, leeson, corner)
     return {"f0": f0, "amp": amp0, "amp_leeson": amp_l, "L": L, "corner": corner,
-            "leeson_1m": leeson(1e6), "K": K, "Q": Q, "h": h, "hp": hp, "phases": ph, "weights": wts,
-            "fgrid": fgrid, "ltot": ltot, "rows": rows, "minutes": elapsed}
+            "leeson_1m": leeson(1e6), "K": K, "Q": Q, "h": h, "hp": hp, "phases": ph,
+            "weights": wts, "fgrid": fgrid, "ltot": ltot, "rows": rows, "minutes": elapsed}
 
 
 def sides_table(setup, cfg, isfdev, rows, fgrid, tot):

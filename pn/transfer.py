@@ -29,10 +29,10 @@ node into another) and each modulation frequency fm:
              node, partial_k).
 
 Printed: a table per port (measured and predicted Hz/uA with their phases, the ratio in
-dB and degrees, the node's swing, and what the + run alone would have read), the repeat,
+dB and degrees, the node's swing, and what the + run alone would have read), the repeats,
 and 'name = number' lines: largest_ratio_db (the largest |ratio| in dB over every point
-run), one largest_ratio_db_PORT a port, repeat_db (the repeats' largest difference). The cost:
-wall minutes and the user + system CPU minutes of the ngspice runs.
+run), one largest_ratio_db_PORT a port, repeat_db (the repeats' largest difference). The
+cost: wall minutes and the user + system CPU minutes of the ngspice runs.
 
 --measured DIR reads the sine pairs from the work folder of an earlier run of the same
 circuit, corner and band (each pair's current must be the one sized now) and runs the
@@ -300,7 +300,6 @@ def reread(folder, nm, i0, port, fm):
 def transfer(setup, want_ports, want_fm, measured=None):
     t_start = time.time()
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    c = tcfg(setup)
     ports, fms, rep = select(setup, want_ports, want_fm)
     slow = E.slow_nodes(setup)
     pair = [p.lower() for p in setup.cfg["output"]["pair"]]

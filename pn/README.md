@@ -381,8 +381,12 @@ tanks.spice, K = -20 MHz/V); each reading (and each prediction) against the clos
 | | | 4 MHz | -0.12 dB, +0.0 deg | -0.11 dB |
 | the first with the frequency drifting 1 MHz over 2 us (curved) | the same | 0.5 MHz | +0.01 dB (+ run alone +2.55 dB) | +0.12 dB |
 | | | 5 MHz | +0.01 dB | +0.12 dB |
+| current into g, which moves the tank only through a charge cq A^2 v(g) (cq 50 pF) that exists on vc while it runs and vc's R 1 kohm with C 80 pF (1.99 MHz) takes back; g: 10 kohm with 1 pF | K Zvc (-j w cq A^2) Zg | 1 MHz | -0.06 dB, -0.1 deg | -0.05 dB |
+| | | 4 MHz | -0.08 dB, -0.2 deg | -0.05 dB |
 
-The repeat at a third of the current (first case, 0.5 MHz) read -0.007 dB. The common
+The last case (relax_tank, `pytest -rP tests/test_transfer.py -k relax` at aae48ff) needs
+the relaxing node: without it the prediction has no path from g to the tank. The repeat at a third of the current (first
+case, 0.5 MHz) read -0.007 dB. The common
 -0.1 dB is K as the settled runs read it (-19.75 MHz/V against -20: the tank runs at
 99.89 MHz). A run whose output is removed, and a run that ngspice cannot run, each fail
 the tool; under signoff every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
