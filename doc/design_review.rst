@@ -177,8 +177,8 @@ trust, *datasheet* where it only moves a figure that the datasheet prints.
        a zero now fails CI.
      - CI's log: wall time and CPU-minutes on its last line (at 0aee0f7: 7581 s wall with
        other runs on the machine, CPU not read; at aae48ff: 427.8 CPU-minutes, 5391 s wall
-       beside ``make -j 2 transfer``; each estimate 26 or 32 runs, 29 to 36 minutes wall
-       under that load).
+       beside ``make -j 2 transfer``; at 5f9af47, the machine otherwise idle: 360.0
+       CPU-minutes, 3182 s wall, each estimate 26 or 32 runs and 18 to 23 minutes wall).
    * - R15
      - ``make tune BAND=0 CORNER=tt`` exits 2 on a fresh clone (no gdstk) unless the
        virtual environment was made by hand; .ci/run skipped the main command.

@@ -33,8 +33,9 @@ one instance (`make extract`, layout/merge.py), the coil and the bias block as s
 The core: 380 x 771 um (the tail filter's 172 pF of MIM is 114,264 um^2 of it), the kit's
 DRC clean, signoff's LVS a match (signoff/core.toml).
 
-The last whole run: `.ci/run` on a clean clone of aae48ff with an empty HOME
-(2026-12-26): green; signoff/chunktank.toml SIGNOFF OPEN, with only the two items of
+The last whole run: `.ci/run` on a clean clone of 5f9af47 with an empty HOME
+(2026-12-26): green, with the same figures as the run of aae48ff, the estimate's last code
+change; signoff/chunktank.toml SIGNOFF OPEN, with only the two items of
 signoff/pending open (pushing_step, and the model's planted fault, which stops the tank at
 ss instead of failing model_agreement); signoff/core.toml SIGNOFF PASS (DRC, LVS,
 extraction, core_swing and its two planted faults, both caught by LVS). Corners: tt (1.2 V, 27 C), ss
@@ -104,14 +105,15 @@ both bands, extracted core, at ccb4642 with this tree's deck). At ff, high band 
 settled state (`make settled-rows`) model_agreement reads 0.737% and static pushing 20.20
 MHz/V, both met. The benches still read the preset state; the datasheet gives both errors.
 
-CI's time: 427.8 CPU-minutes (user plus system, as .ci/run prints them) and 5391 s (90
-minutes) wall for .ci/run on a clean clone of aae48ff with an empty HOME on 8 cores, with
-`make -j 2 transfer` (six ngspice runs) beside it the whole time, so the wall time is not
-a quiet machine's; the run of 48bff5a, with nothing else on the machine, took 4481 s and
-507.9 CPU-minutes. What dominates (aae48ff): signoff/chunktank.toml's spec, 4050 s under
-that load, with its six phase-noise estimates (three ngspice runs at once each, 26 or 32
-runs each); then its faults, 648 s; pytest 64 s. Over the 30 minutes and 200 CPU-minutes
-aimed at; at about 430 CPU-minutes a 2-core machine would need over 3.5 hours: the
+CI's time: 3182 s (53 minutes) wall and 360.0 CPU-minutes (user plus system, as .ci/run
+prints them) for .ci/run on a clean clone of 5f9af47 with an empty HOME on 8 cores, nothing
+else on the machine (the run of 48bff5a, on the machine of that time, took 4481 s and 507.9
+CPU-minutes; each estimate now has two runs fewer); the run of aae48ff, with `make -j 2
+transfer` beside it, took 5391 s and 427.8 CPU-minutes. What dominates (5f9af47):
+signoff/chunktank.toml's spec, 2360 s, with its six phase-noise estimates (three ngspice
+runs at once each, 26 or 32 runs, 18 to 23 minutes wall each); then its faults, 317 s;
+pytest 50 s. Within the 120-minute limit on 8 cores and over the 30 minutes and 200
+CPU-minutes aimed at; at 360 CPU-minutes a 2-core machine would need about 3 hours: the
 estimate's cost is the lever.
 
 ## Commands
