@@ -279,11 +279,16 @@ def slow_nodes(setup):
     return [n.lower() for n in setup.cfg.get("slow", {}).get("nodes", [])]
 
 
+def slow_and_preset(setup):
+    """The slow nodes, then the preset's nodes and their reference not among them."""
+    pnodes, pref = preset_cfg(setup)
+    return list(dict.fromkeys(slow_nodes(setup) + pnodes + ([pref] if pref else [])))
+
+
 def basic_nodes(setup, pair):
     """The nodes every settled run saves: the output pair(s), the slow nodes and the
     preset's nodes with their reference."""
-    pnodes, pref = preset_cfg(setup)
-    return sorted(set(pair + slow_nodes(setup) + pnodes + ([pref] if pref else [])) - NL.GROUND)
+    return sorted(set(pair + slow_and_preset(setup)) - NL.GROUND)
 
 
 def step_dc(setup):
@@ -293,8 +298,7 @@ def step_dc(setup):
     current for K; the rest is the linear coupling among the slow nodes that .noise also
     sees."""
     nodes = slow_nodes(setup)
-    pnodes, pref = preset_cfg(setup)
-    targets = list(dict.fromkeys(nodes + pnodes + ([pref] if pref else [])))
+    targets = slow_and_preset(setup)
     body = "\n".join(f"ipq{j} 0 {n} dc 0" for j, n in enumerate(nodes))
     ctl = ["op", "set filetype=binary", f"write dc_op.raw {' '.join(vname(n) for n in targets)}"]
     outs = {}
