@@ -139,7 +139,7 @@ bandswitch: extract
 # the tuning ports' transfer with the tank running against the estimate's tuning-port term
 # (outside CI, design review R22, R25, R26; benches/transfer.toml, pn/README.md): at ff, high
 # band and at tt, low band (make -j 2 transfer runs both at once), three ngspice runs at once
-# a corner (about 250 CPU-minutes and 90 to 130 minutes wall a run); pn/transfer.py
+# a corner (about 200 CPU-minutes and 90 to 130 minutes wall a corner); pn/transfer.py
 # --measured reads a run's pairs again against a changed estimate (pn/README.md)
 .PHONY: transfer transfer-ff transfer-tt
 transfer: transfer-ff transfer-tt
