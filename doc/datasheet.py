@@ -672,9 +672,11 @@ NOT_MEASURED = [
     "not in it.",
     "Not simulated: the output's spectrum, harmonics and duty cycle, supply noise other than "
     "a 60 mV step, ESD, pads and package, ageing, and the varactor's 2 Mohm bias settling in time "
-    "after a disturbance (tens of microseconds): the benches preset it, and the settled state is "
-    "found at one tolerance from its drift, not by a run that long (see 'The settled state, the "
-    "tolerance and the time step').",
+    "after a disturbance while running (tens of microseconds): the benches preset it, and the "
+    "settled state is found at one tolerance from its drift, not by a run that long (see 'The "
+    "settled state, the tolerance and the time step'). At power-up that settling is a failing "
+    "case: the frequency lies above the band until the bias has settled (see 'Start-up from "
+    "standby').",
     "Band switching and start-up are shown at the corners named beside them, nominal, without "
     "mismatch; band switching is no row of the specification and gates nothing.",
 ]
@@ -990,7 +992,13 @@ def write(args):
     L.append(f"EN rises at 10 ns from the standby operating point; each curve is one mismatch sample "
              f"({len(startup)} runs: {', '.join(startup)})."
              + (f" The swing reaches 90% of its final value {min(v for v, _ in t90):.3f} to "
-                f"{max(v for v, _ in t90):.3f} us after EN." if t90 else ""))
+                f"{max(v for v, _ in t90):.3f} us after EN." if t90 else "")
+             + " These times are from a settled standby. When the supply comes up, the tank's nodes "
+             "carry the varactor's bias nodes up through their coupling capacitors, and until those "
+             "have settled through 2 Mohm, tens of microseconds, the frequency lies above the curves "
+             "of this datasheet at every Vtune, above the band over the whole Vtune range at first. "
+             "The coverage rows and the tuning curve hold once it has settled. The tail filter also "
+             "charges from 0 V at power-up, so the swing comes later than here.")
     L.append("")
     L.append("## Standby current")
     L.append("")

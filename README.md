@@ -245,4 +245,6 @@ so the mirror ratio holds), the tail filter, VBV and VBMID stay up, so the IP dr
 every corner). At enable ENT rises about 0.15 us after EN, once VB is up, so the tail's
 current forms in saturation and its channel takes charge from the filtered gate, never gives
 it (design review R6, R11); at disable ENT falls within a nanosecond, the tank decays, and
-VB falls about 0.2 us later (second review, case 4).
+VB falls about 0.2 us later (second review, case 4). After power-up the varactor's bias takes
+tens of microseconds to settle, and until it has the frequency lies above its curve, out of
+the band (datasheet, 'Start-up from standby').
